@@ -1,0 +1,42 @@
+.include lna.spice
+.include lna_bias.spice
+.include lna_bias_wires.spice
+.include lo_amp.spice
+.include lo_amp_wires.spice
+.include lo_driver.spice
+.include lo_driver_wires.spice
+.include mixer_quad.spice
+.include mixer_quad_wires.spice
+
+.subckt frontend vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn
+
+* bias and lna
+xbias ibias biasp biasn vcas vcm vdd vss lna_bias
+xbias_wires ibias biasp biasn vcas vcm vdd vss lna_bias_wires
+xlna rfp rfn biasp biasn vcas mp mn vcm vdd vss lna
+
+* lo buffers
+xamp0 lo0 drive0 vdd vss lo_amp
+xamp0_wires lo0 drive0 vdd vss lo_amp_wires
+xdriver0 drive0 gate0 vdd vss lo_driver
+xdriver0_wires drive0 gate0 vdd vss lo_driver_wires
+xamp90 lo90 drive90 vdd vss lo_amp
+xamp90_wires lo90 drive90 vdd vss lo_amp_wires
+xdriver90 drive90 gate90 vdd vss lo_driver
+xdriver90_wires drive90 gate90 vdd vss lo_driver_wires
+xamp180 lo180 drive180 vdd vss lo_amp
+xamp180_wires lo180 drive180 vdd vss lo_amp_wires
+xdriver180 drive180 gate180 vdd vss lo_driver
+xdriver180_wires drive180 gate180 vdd vss lo_driver_wires
+xamp270 lo270 drive270 vdd vss lo_amp
+xamp270_wires lo270 drive270 vdd vss lo_amp_wires
+xdriver270 drive270 gate270 vdd vss lo_driver
+xdriver270_wires drive270 gate270 vdd vss lo_driver_wires
+
+* quads
+xquad_i mp mn gate0 gate180 bbip bbin vss mixer_quad
+xquad_i_wires mp mn gate0 gate180 bbip bbin vss mixer_quad_wires
+xquad_q mp mn gate90 gate270 bbqp bbqn vss mixer_quad
+xquad_q_wires mp mn gate90 gate270 bbqp bbqn vss mixer_quad_wires
+
+.ends frontend
