@@ -1,0 +1,32 @@
+input compression at band centre, one stepped record
+.include fixture.spice
+
+* 20 mhz if, so that each power step needs only 50 ns of record
+.param fif=20e6
+.param pin_dbm=-40
+.param emf={sqrt(800e-3*10**(pin_dbm/10))}
+.param step=60n
+.param settle=100n
+vdd vdd 0 {vdd}
+iref 0 ibias dc 100u
+
+* settling at -40 dbm, then steps at -40 -24 -21 -18 -15 -12 -9 -6 dbm
+venvelope envelope 0 pwl(0 1 {settle+step} 1 {settle+step+1n} 6.310 {settle+2*step} 6.310
++ {settle+2*step+1n} 8.913 {settle+3*step} 8.913 {settle+3*step+1n} 12.59 {settle+4*step} 12.59
++ {settle+4*step+1n} 17.78 {settle+5*step} 17.78 {settle+5*step+1n} 25.12 {settle+6*step} 25.12
++ {settle+6*step+1n} 35.48 {settle+7*step} 35.48 {settle+7*step+1n} 50.12 {settle+8*step} 50.12)
+bsp emfp 0 v={emf/2}*v(envelope)*sin({2*pi*frf}*time)
+bsn emfn 0 v={-emf/2}*v(envelope)*sin({2*pi*frf}*time)
+vemf emf_v 0 {emf}
+vstep step_s 0 {step}
+vsettle settle_s 0 {settle}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 5p 580n 0 10p
+linearize
+let vi = v(bbip) - v(bbin)
+wrdata compression.txt vi v(envelope) v(emf_v) v(step_s) v(settle_s) v(frf_hz) v(flo_hz)
+.endc
+.end

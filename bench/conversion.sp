@@ -1,0 +1,23 @@
+conversion gain, i/q phase and supply current
+.include fixture.spice
+
+.param pin_dbm=-40
+.param emf={sqrt(800e-3*10**(pin_dbm/10))}
+vdd vdd 0 {vdd}
+iref 0 ibias dc 100u
+vsp emfp 0 sin(0 {emf/2} {frf})
+vsn emfn 0 sin(0 {-emf/2} {frf})
+vemf emf_v 0 {emf}
+
+.control
+tran 5p 250n 0 10p
+linearize
+let vi = v(bbip) - v(bbin)
+let vq = v(bbqp) - v(bbqn)
+let vrf = v(xfe.mp) - v(xfe.mn)
+let idd = -i(vdd)
+set wr_vecnames
+set wr_singlescale
+wrdata conversion.txt vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz)
+.endc
+.end

@@ -1,0 +1,83 @@
+namespace eval wave {}
+
+proc wave::text {path} {
+    if {![file readable $path]} {
+        error "wave: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# Read an ngspice wrdata file written with wr_vecnames. A complex vector fills
+# two columns under one name, so those become NAME.re and NAME.im.
+proc wave::read {path} {
+    set text [text $path]
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "wave: $path is empty"
+    }
+    if {[llength $lines] < 2} {
+        error "wave: $path has a header and no data"
+    }
+
+    set names [columns [lindex $lines 0] $path]
+    set width [llength $names]
+    set data [dict create]
+    foreach name $names {
+        dict set data $name {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set cells [regexp -all -inline {\S+} $line]
+        if {[llength $cells] != $width} {
+            error "wave: $path line $row has [llength $cells] cells, header has $width"
+        }
+        foreach name $names cell $cells {
+            if {![string is double -strict $cell] || [string match -nocase *inf* $cell] \
+                    || [string match -nocase *nan* $cell]} {
+                error "wave: $path line $row has a non-numeric cell '$cell'"
+            }
+            dict lappend data $name [expr {double($cell)}]
+        }
+    }
+    return $data
+}
+
+proc wave::columns {header path} {
+    set raw [regexp -all -inline {\S+} $header]
+    set names {}
+    set count [llength $raw]
+    for {set i 0} {$i < $count} {incr i} {
+        set name [lindex $raw $i]
+        if {[string is double -strict $name]} {
+            error "wave: $path has no header line"
+        }
+        if {$i + 1 < $count && [lindex $raw [expr {$i + 1}]] eq $name} {
+            lappend names $name.re $name.im
+            incr i
+        } else {
+            lappend names $name
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "wave: $path repeats a column name"
+    }
+    return $names
+}
+
+proc wave::column {data name} {
+    if {![dict exists $data $name]} {
+        error "wave: no column '$name' (have [dict keys $data])"
+    }
+    return [dict get $data $name]
+}

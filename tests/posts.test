@@ -1,0 +1,64 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# a conversion record as the deck writes it: 250 ns at 5 ps
+proc write_conversion {folder phase_q {emf 0.02}} {
+    set pi [expr {acos(-1)}]
+    set channel [open [file join $folder conversion.txt] w]
+    puts $channel "time vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz)"
+    for {set n 0} {$n <= 50000} {incr n} {
+        set t [expr {$n * 5e-12}]
+        set vi [expr {0.04 * cos(2 * $pi * 5e6 * $t)}]
+        set vq [expr {0.02 * cos(2 * $pi * 5e6 * $t + $phase_q * $pi / 180)}]
+        set vrf [expr {0.08 * cos(2 * $pi * 5.25e9 * $t)}]
+        puts $channel [format "%.6e %.6e %.6e %.6e %.6e %g 5.25e9 5.245e9" $t $vi $vq $vrf 0.012 $emf]
+    }
+    close $channel
+}
+
+proc run_post {script folder} {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $::root bench $script] 2>@1} output]
+    array unset ::env SIGNOFF_DIR
+    array set ::env $saved
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        return none
+    }
+    return [format %.2f $value]
+}
+
+set folder [makeDirectory posts_run]
+
+test posts-1.1 {conversion: gains against e/2, q leading i} -body {
+    write_conversion $folder 90
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [figure $output gain_i_db] [figure $output gain_q_db] [figure $output iq_phase_deg] \
+        [figure $output lna_gain_db] [figure $output idd_ma]
+} -result {0 12.04 6.02 90.00 18.06 12.00}
+
+test posts-1.2 {conversion: q lagging i reads -90} -body {
+    write_conversion $folder -90
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [figure $output iq_phase_deg]
+} -result {0 -90.00}
+
+test posts-1.3 {conversion: a larger emf lowers the gain} -body {
+    write_conversion $folder 90 0.04
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [figure $output gain_i_db]
+} -result {0 6.02}
+
+test posts-1.4 {conversion: a missing record fails} -body {
+    file delete [file join $folder conversion.txt]
+    lindex [run_post conversion.tcl $folder] 0
+} -result 1
+
+removeDirectory posts_run
+cleanupTests
