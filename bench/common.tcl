@@ -11,7 +11,7 @@ proc run_file {name} {
 }
 
 proc report {name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![wave::number $value]} {
         error "$name is not a finite number: $value"
     }
     puts [format "%s = %.6g" $name $value]
@@ -26,7 +26,7 @@ proc read_values {path} {
     set values [dict create]
     foreach line [split [wave::text $path] \n] {
         if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![wave::number $value]} {
                 error "$path: $name has no number ($value)"
             }
             dict set values $name $value

@@ -14,7 +14,7 @@ proc contributions::read {path} {
             if {$frequency ne ""} {
                 lappend points [list $frequency $densities]
             }
-            if {![string is double -strict $word]} {
+            if {![wave::number $word]} {
                 error "contributions: point '$word' is not a frequency"
             }
             set frequency $word
@@ -23,7 +23,7 @@ proc contributions::read {path} {
             if {$frequency eq ""} {
                 error "contributions: $name comes before any point"
             }
-            if {![string is double -strict $value]} {
+            if {![wave::number $value]} {
                 error "contributions: $name has no number ($value)"
             }
             dict set densities $name $value

@@ -36,7 +36,7 @@ proc noise::average {factors} {
     }
     set sum 0.0
     foreach factor $factors {
-        if {![string is double -strict $factor] || $factor < 1} {
+        if {![wave::number $factor] || $factor < 1} {
             error "noise: '$factor' is not a noise factor"
         }
         set sum [expr {$sum + $factor}]

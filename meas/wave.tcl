@@ -1,5 +1,11 @@
 namespace eval wave {}
 
+# a finite number as ngspice prints it; Tcl's own test also takes nan and inf
+proc wave::number {word} {
+    return [expr {[string is double -strict $word] && ![string match -nocase *nan* $word]
+        && ![string match -nocase *inf* $word]}]
+}
+
 proc wave::text {path} {
     if {![file readable $path]} {
         error "wave: cannot read $path"
@@ -43,8 +49,7 @@ proc wave::read {path} {
             error "wave: $path line $row has [llength $cells] cells, header has $width"
         }
         foreach name $names cell $cells {
-            if {![string is double -strict $cell] || [string match -nocase *inf* $cell] \
-                    || [string match -nocase *nan* $cell]} {
+            if {![number $cell]} {
                 error "wave: $path line $row has a non-numeric cell '$cell'"
             }
             dict lappend data $name [expr {double($cell)}]

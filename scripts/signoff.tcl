@@ -4,7 +4,8 @@ set failed 0
 foreach config $argv {
     set log [file join build [file rootname [file tail $config]].signoff.log]
     file mkdir build
-    set status [catch {exec signoff run $config >& $log} message]
+    # the verdict is read from the last line, whatever the exit status
+    catch {exec signoff run $config >& $log}
     set channel [open $log r]
     set lines [split [string trimright [read $channel]] \n]
     close $channel

@@ -17,6 +17,10 @@ test common-1.3 {a garbled value fails} -body {
     read_values [file join $cases noise_hold_garbled.txt]
 } -returnCodes error -match glob -result {*ron_p has no number*}
 
+test common-1.5 {a nan value fails} -body {
+    read_values [file join $cases noise_hold_nan.txt]
+} -returnCodes error -match glob -result {*ron_p has no number*}
+
 test common-1.4 {a missing file fails} -body {
     read_values [file join $cases no_such_file.txt]
 } -returnCodes error -match glob -result {*cannot read*}

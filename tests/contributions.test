@@ -49,4 +49,8 @@ test contributions-3.3 {a missing file fails} -body {
 test contributions-3.4 {a garbled value fails} -body {
     contributions::read [file join $cases noise_devices_garbled.txt]
 } -returnCodes error -match glob -result {*has no number*}
+
+test contributions-3.5 {an infinite value fails} -body {
+    contributions::read [file join $cases noise_devices_inf.txt]
+} -returnCodes error -match glob -result {*has no number*}
 cleanupTests

@@ -1,6 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas wave.tcl]
 source [file join $root meas noise.tcl]
 
 proc near {got want tolerance} {
@@ -36,6 +37,9 @@ test noise-2.2 {empty list} -body {
 } -returnCodes error -match glob -result {*no factors*}
 test noise-2.3 {garbled factor} -body {
     noise::average {2 x 4}
+} -returnCodes error -match glob -result {*not a noise factor*}
+test noise-2.5 {a nan factor} -body {
+    noise::average {2 nan 4}
 } -returnCodes error -match glob -result {*not a noise factor*}
 test noise-2.4 {gain of zero} -body {
     noise::estimate 2.0 1e-18 0
