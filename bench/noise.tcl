@@ -41,8 +41,13 @@ main {
     set band {}
     set near {}
     set rf_factors {}
+    set source_ratio 1.0
     foreach point [contributions::read [run_file noise_devices.txt]] {
         lassign $point frequency densities
+        set ratio [noise::source_ratio $densities {onoise_rsp onoise_rsn} [expr {$noise::source / 2.0}]]
+        if {abs($ratio - 1.0) > abs($source_ratio - 1.0)} {
+            set source_ratio $ratio
+        }
         set f_rf [contributions::factor $densities {onoise_rsp onoise_rsn} {*.xquad_i.* *.xquad_q.* *xload_*}]
         set offset [expr {abs($frequency - $flo)}]
         set factor [noise::factor $f_rf $density $gain]
@@ -58,6 +63,7 @@ main {
     if {[llength $band] != 8 || [llength $near] != 2} {
         error "expected 8 band points and 2 points at 100 kHz, got [llength $band] and [llength $near]"
     }
+    report source_ratio $source_ratio
     report f_rf_db [noise::average $rf_factors]
     report switch_term [expr {$density / (2.0 * $noise::boltzmann * $noise::t0 * $noise::source * $gain ** 2)}]
     report nf_dsb_db [noise::average $band]

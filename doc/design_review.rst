@@ -69,8 +69,11 @@ that covers it is built.
        tank the loaded Q is 0.6 to 1.0 with the quads held (match bench, schematic,
        tt, ss_hot and ff_cold).
      - The gain rows at ss_hot 5.35 GHz and ff_cold 5.15 GHz, and the loaded Q
-       that the match bench prints (``q_loaded``). The conversion bench does not
-       print it with the quads switching, which is listed.
+       that the match bench prints (``q_loaded``). No loaded Q is taken with the
+       quads switching, because the tank bounds it without them: 240 ohm in
+       parallel with the coil's own 825 ohm (Q = 10, 82.5 ohm of reactance) is
+       186 ohm, a loaded Q of 2.3 with the quads removed, and any quad load
+       only lowers it.
    * - R-7
      - After a supply ramp the quad and baseband nodes start far from vcm and
        drain only through Rb. A start-up figure that watched only the buffers

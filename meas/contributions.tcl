@@ -19,7 +19,7 @@ proc contributions::read {path} {
             }
             set frequency $word
             set densities [dict create]
-        } elseif {[regexp {^(onoise_.+?)\s+=\s+(\S+)\s*$} $line -> name value]} {
+        } elseif {[regexp {^([io]noise_.+?)\s+=\s+(\S+)\s*$} $line -> name value]} {
             if {$frequency eq ""} {
                 error "contributions: $name comes before any point"
             }

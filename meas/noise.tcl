@@ -43,3 +43,32 @@ proc noise::average {factors} {
     }
     return [expr {10.0 * log10($sum / [llength $factors])}]
 }
+
+# Source resistors at the output against their thermal noise at t0 through the
+# gain from the input source. The bench stops when they disagree by more than
+# the tolerance, because a simulator that changes how it takes a resistor's
+# noise temperature would move every noise figure silently.
+proc noise::source_ratio {densities sources resistance {tolerance 0.02}} {
+    variable boltzmann
+    variable t0
+    foreach name [list onoise_spectrum inoise_spectrum {*}$sources] {
+        if {![dict exists $densities $name]} {
+            error "noise: no $name"
+        }
+    }
+    set input [dict get $densities inoise_spectrum]
+    if {$input <= 0 || $resistance <= 0} {
+        error "noise: need a positive input noise and source resistance"
+    }
+    set gain [expr {([dict get $densities onoise_spectrum] / $input) ** 2}]
+    set measured 0.0
+    foreach name $sources {
+        set measured [expr {$measured + [dict get $densities $name] ** 2}]
+    }
+    set expected [expr {[llength $sources] * 4.0 * $boltzmann * $t0 * $resistance * $gain}]
+    set ratio [expr {$measured / $expected}]
+    if {abs($ratio - 1.0) > $tolerance} {
+        error [format "noise: the source term is %.4f of 4kT0R at %.0f K" $ratio $t0]
+    }
+    return $ratio
+}

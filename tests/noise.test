@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas wave.tcl]
 source [file join $root meas noise.tcl]
+source [file join $root meas contributions.tcl]
+set cases [file join $root tests cases]
 
 proc near {got want tolerance} {
     if {abs($got - $want) > $tolerance} {
@@ -44,5 +46,32 @@ test noise-2.5 {a nan factor} -body {
 test noise-2.4 {gain of zero} -body {
     noise::estimate 2.0 1e-18 0
 } -returnCodes error -match glob -result {*gain*}
+
+# source term: gain 10 from vsp, each source 4k t 50 ohm x 100
+proc source_point {index} {
+    set points [contributions::read [file join $::cases noise_source.txt]]
+    return [lindex $points $index 1]
+}
+test noise-3.1 {both sources at 290 K} -body {
+    format %.4f [noise::source_ratio [source_point 0] {onoise_rsp onoise_rsn} 50]
+} -result 1.0000
+test noise-3.2 {both sources 10 % hot fail} -body {
+    noise::source_ratio [source_point 1] {onoise_rsp onoise_rsn} 50
+} -returnCodes error -match glob -result {*source term is 1.1000*}
+test noise-3.3 {one source at 317 K fails} -body {
+    noise::source_ratio [source_point 2] {onoise_rsp onoise_rsn} 50
+} -returnCodes error -match glob -result {*source term is 1.0466*}
+test noise-3.4 {294 K is inside 2 %} -body {
+    format %.4f [noise::source_ratio [source_point 3] {onoise_rsp onoise_rsn} 50]
+} -result 1.0138
+test noise-3.5 {twice the resistance reads half} -body {
+    noise::source_ratio [source_point 0] {onoise_rsp onoise_rsn} 100
+} -returnCodes error -match glob -result {*source term is 0.5000*}
+test noise-3.6 {a point without the input noise fails} -body {
+    noise::source_ratio [source_point 4] {onoise_rsp onoise_rsn} 50
+} -returnCodes error -match glob -result {*no inoise_spectrum*}
+test noise-3.7 {a missing source fails} -body {
+    noise::source_ratio [source_point 0] {onoise_rsp onoise_rsx} 50
+} -returnCodes error -match glob -result {*no onoise_rsx*}
 
 cleanupTests
