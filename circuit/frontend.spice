@@ -6,7 +6,6 @@
 .include lo_driver.spice
 .include lo_driver_wires.spice
 .include mixer_quad.spice
-.include mixer_quad_wires.spice
 
 .subckt frontend vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn
 
@@ -35,8 +34,6 @@ xdriver270_wires drive270 gate270 vdd vss lo_driver_wires
 
 * quads
 xquad_i mp mn gate0 gate180 bbip bbin vss mixer_quad
-xquad_i_wires mp mn gate0 gate180 bbip bbin vss mixer_quad_wires
 xquad_q mp mn gate90 gate270 bbqp bbqn vss mixer_quad
-xquad_q_wires mp mn gate90 gate270 bbqp bbqn vss mixer_quad_wires
 
 .ends frontend

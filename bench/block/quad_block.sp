@@ -1,5 +1,4 @@
 quad block, I and Q quads switching at 5.245 GHz
-.include $ROOT/circuit/mixer_quad_wires.spice
 
 .param flo=5.245e9 frf=5.25e9 tlo={1/flo} tedge=20p
 .param pw={tlo/2-tedge} arf=25m vcmdc=0.3
@@ -32,9 +31,7 @@ vin inan inn 0
 
 * quads with their loads
 Xqi inp inn lo0 lo180 bbip bbin 0 mixer_quad
-Xqiw inp inn lo0 lo180 bbip bbin 0 mixer_quad_wires
 Xqq inp inn lo90 lo270 bbqp bbqn 0 mixer_quad
-Xqqw inp inn lo90 lo270 bbqp bbqn 0 mixer_quad_wires
 XCip bbip 0 cap_cmim w=44.7u l=44.7u
 XCin bbin 0 cap_cmim w=44.7u l=44.7u
 XCqp bbqp 0 cap_cmim w=44.7u l=44.7u
