@@ -1,8 +1,11 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := lna_block lo_block quad_block
 PACKAGES := tcl tcllib patch
+CELLS := mixer_quad
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all test deps measure signoff blocks lock clean
+.PHONY: all test deps measure signoff blocks layout pictures lock clean
 
 all: deps
 	signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
@@ -23,11 +26,25 @@ deps:
 measure: deps
 	tclsh tests/all.tcl
 
-signoff: deps
+signoff: deps layout
 	tclsh scripts/signoff.tcl $(CONFIGS)
 
 blocks:
 	for bench in $(BLOCKS); do signoff sim signoff/frontend.toml $$bench --corner tt || exit 1; done
+
+layout: $(CELLS:%=build/layout/%.gds)
+
+# magic also leaves build/layout/CELL.mag
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/$*.magic.log 2>&1 || (tail -20 build/$*.magic.log; exit 1)
+	test -s $@ || (tail -20 build/$*.magic.log; exit 1)
+
+pictures: $(CELLS:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 lock:
 	signoff lock
