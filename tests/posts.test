@@ -60,5 +60,40 @@ test posts-1.4 {conversion: a missing record fails} -body {
     lindex [run_post conversion.tcl $folder] 0
 } -result 1
 
+# run logs as ngspice writes them, with and without its fallbacks
+proc write_log {folder notes} {
+    set channel [open [file join $folder run.log] w]
+    foreach note $notes {
+        puts $channel $note
+    }
+    puts $channel "idd_ma = 7.0251"
+    close $channel
+}
+
+test posts-2.1 {op: plain newton reads 1} -body {
+    write_log $folder {"Using SPARSE 1.3 as Direct Linear Solver"}
+    lassign [run_post op.tcl $folder] status output
+    list $status [figure $output op_direct]
+} -result {0 1.00}
+
+test posts-2.2 {op: the transient fallback reads 0} -body {
+    write_log $folder {"Warning: source stepping failed" "Note: Transient op started" "Note: Transient op finished successfully"}
+    lassign [run_post op.tcl $folder] status output
+    list $status [figure $output op_direct]
+} -result {0 0.00}
+
+test posts-2.3 {op: gmin stepping that failed alone reads 0} -body {
+    write_log $folder {"Warning: Dynamic gmin stepping failed"}
+    lassign [run_post op.tcl $folder] status output
+    list $status [figure $output op_direct]
+} -result {0 0.00}
+
+test posts-2.4 {op: a log with no operating point fails} -body {
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Error: incomplete or empty netlist"
+    close $channel
+    lindex [run_post op.tcl $folder] 0
+} -result 1
+
 removeDirectory posts_run
 cleanupTests

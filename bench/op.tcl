@@ -1,0 +1,16 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# ngspice notes each fallback it takes in the run log; the point must come from plain Newton
+main {
+    set log [wave::text [run_file run.log]]
+    if {![regexp {idd_ma = } $log]} {
+        error "run.log holds no operating point"
+    }
+    set direct 1
+    foreach note {{gmin stepping failed} {source stepping failed} {Transient op started}} {
+        if {[string first $note $log] >= 0} {
+            set direct 0
+        }
+    }
+    report op_direct $direct
+}
