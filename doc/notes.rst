@@ -69,16 +69,132 @@ at ff_cold (both on the schematic).
 Operating point of the whole front end
 --------------------------------------
 
-With the LO sources at their initial levels every LO buffer sits at its own trip
-point, so the operating point is a chain of high-gain inverters. ngspice's gmin
-and source stepping do not converge there, and the conversion, noise,
-compression and leakage benches start from the operating point that ngspice finds
-by its transient fallback. The conversion, noise and compression benches let the
-receiver settle for 50 to 100 ns with the LO running before they measure, and the
-leakage bench reads its LO tone after 4 ns, which is 21 LO periods. No part of
-the front end holds state, so the point that a run starts from does not matter
-beyond that time. The
-match and stability benches hold the drivers at the rails and converge directly.
+With the LO idle, each ``lo_amp`` rests at its own trip point, and the first
+``lo_driver`` stage, with the same pmos to nmos ratio, rests within a few
+millivolts of its own. The stages after it rail, and every driver output settles
+low (below 3 uV at all four corners). All eight switches are then off, and the
+baseband outputs, which reach the rest of the circuit only through the switches,
+were held by nothing but leakage. Newton iteration cannot settle such a node. At
+tt and ss_cold gmin and source stepping failed and ngspice fell back to its
+transient operating point. At ss_hot and ff_cold the point converged with the
+baseband outputs 51 and 154 mV away from vcm.
+
+The cause was found by changing one thing at a time in the operating point of the
+conversion deck at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Operating point
+   * - none
+     - transient fallback
+   * - LO sources at 0 V instead of their low level
+     - transient fallback
+   * - lo_driver inputs held at the rails through ``rhold`` (switches on)
+     - converges
+   * - ideal 1 Gohm from each baseband output to vcm, LO chains left at their trip points
+     - converges
+   * - first driver stage pmos 16 um instead of 8 um, trip 36 mV above the lo_amp's
+     - converges, gates rest high
+
+The inverter chains at their trip points and the resistors' thermal nodes are
+therefore not the cause, and the LO sources' levels do not reach the DC point
+through the coupling capacitors. A fix inside the LO chain was tried and dropped.
+Skewing the first driver stage decides the resting state, but the ``lo_amp``
+output crosses that stage's trip slowly, and the duty at the quad gates moves by
+0.3 to 0.5 % per millivolt of skew. In the LO block bench a 2/10 um first stage
+(45 mV of skew at tt) gave 71 % duty at tt and no full edge at ss_cold and
+ss_hot. The skew that the duty allows, a few millivolts, is no more than the trip
+mismatch between the two inverters (about 5 mV, one sigma, from the kit's
+mismatch parameters).
+
+The front end now carries a bleed of about 1 Mohm (``rhigh``, w = 0.5 um,
+l = 310 um) from each baseband output to vcm, at the top level. The baseband
+outputs sit at vcm anyway, so no DC current flows, and the conversion gain moves
+by less than 0.01 dB (see below). No nodeset is needed, and an integrator's top
+level finds the same point.
+
+The operating point is checked by the ``op`` bench and its own row
+(``operating_point``), whose script reads the run log and prints ``op_direct = 0``
+where ngspice reports a failed stepping or its transient fallback. From
+``signoff sim signoff/frontend.toml op`` on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+     - Baseband offset from vcm, after
+     - Driver output, after
+   * - tt
+     - transient fallback
+     - gmin stepping
+     - 0.2 uV
+     - 0.6 uV
+   * - ss_cold
+     - transient fallback
+     - gmin stepping
+     - 0.03 uV
+     - 0.002 uV
+   * - ss_hot
+     - converges, outputs 51 mV off
+     - gmin stepping
+     - 0.4 uV
+     - 0.4 uV
+   * - ff_cold
+     - converges, outputs 154 mV off
+     - gmin stepping
+     - 0.7 uV
+     - 2.6 uV
+
+Plain Newton from zero still does not converge, with or without the bleed, and
+ngspice's dynamic gmin stepping completes at every corner, as it always did in
+the match and stability benches. The reason is the diode-connected mirror device
+fed from the ideal 100 uA reference of the benches. With the device and its
+reference replaced by a resistor, Newton converged at once at tt.
+
+The conversion figures moved because the old runs started from the wrong point.
+From ``signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9``
+on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - After, baseband outputs started at the old point
+   * - gain_i_db
+     - 14.94
+     - 15.13
+     - 14.94
+   * - gain_q_db
+     - 14.87
+     - 15.14
+     - 14.87
+   * - iq_phase_deg
+     - 89.61
+     - 90.01
+     - 89.61
+   * - idd_ma
+     - 10.40
+     - 10.39
+     - 10.40
+   * - floor_db
+     - -36.3
+     - -65.8
+     - -36.3
+
+The last column is the new circuit with ``.ic`` holding the baseband outputs at
+the 0.20 V that the transient fallback had left them at, run in plain ngspice from
+the same deck. It gives the old figures to the last digit, so the bleed itself
+changes nothing. The old outputs started 100 mV below vcm and were still settling
+through Rb in the window that starts 50 ns into the record, which raised the
+floor by 30 dB and read the gain 0.2 to 0.26 dB low. Earlier figures of the
+benches that start switching from the operating point (conversion, noise,
+compression, leakage) came from that start and should be read with it.
 
 Cost of the start-up record
 ---------------------------
