@@ -194,7 +194,11 @@ changes nothing. The old outputs started 100 mV below vcm and were still settlin
 through Rb in the window that starts 50 ns into the record, which raised the
 floor by 30 dB and read the gain 0.2 to 0.26 dB low. Earlier figures of the
 benches that start switching from the operating point (conversion, noise,
-compression, leakage) came from that start and should be read with it.
+compression, leakage) came from that start and should be read with it. After
+the change, again with ``signoff sim`` on the schematic, the noise estimate at tt
+and 5.25 GHz reads 3.78 dB (G_c 15.0 dB), and the LO leakage -88.2 dBm at its
+worst of the 20 mismatch samples (sample 4), and every sample's operating point
+converged without the fallback.
 
 Cost of the start-up record
 ---------------------------
