@@ -1,11 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := lna_block lo_block quad_block
+CROSSINGS := op lna_block lo_block quad_block match stability
 PACKAGES := tcl tcllib patch
 CELLS := mixer_quad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test deps measure signoff blocks layout pictures lock clean
+.PHONY: all test deps measure signoff blocks crossings layout pictures lock clean
 
 all: deps
 	signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
@@ -45,6 +46,12 @@ pictures: $(CELLS:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# every bench runs at every crossing, failures too, and the log keeps them all
+crossings:
+	mkdir -p build
+	rm -f build/crossings.log
+	status=0; for bench in $(CROSSINGS); do signoff sim bench/crossings.toml $$bench >> build/crossings.log 2>&1 || status=1; done; cat build/crossings.log; exit $$status
 
 lock:
 	signoff lock
