@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# ngspice notes each fallback it takes in the run log; the point must come from plain Newton
+# ngspice notes each failed stepping and the transient fallback in the run log
 main {
     set log [wave::text [run_file run.log]]
     if {![regexp {idd_ma = } $log]} {

@@ -21,7 +21,10 @@ that covers it is built.
        self-biased LO buffer sits near mid-rail in the operating point, so all
        eight switches conduct partly and short the quads.
      - high
-     - The buffer is split into ``lo_amp`` and ``lo_driver``. The noise, match and
+     - As built, the driver chains resolve low from their trip points, so in
+       the operating point all eight switches are off rather than partly on,
+       and no switching state is held either way. The buffer is split into
+       ``lo_amp`` and ``lo_driver``. The noise, match and
        stability benches pull the ``lo_driver`` inputs to a rail through 50 ohm,
        so one pair of each quad is on through the real drivers.
      - The noise bench prints the four gate voltages and fails unless the on

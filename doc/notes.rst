@@ -118,7 +118,11 @@ The front end now carries a bleed of about 1 Mohm (``rhigh``, w = 0.5 um,
 l = 310 um) from each baseband output to vcm, at the top level. The baseband
 outputs sit at vcm anyway, so no DC current flows, and the conversion gain moves
 by less than 0.01 dB (see below). No nodeset is needed, and an integrator's top
-level finds the same point.
+level finds the same point. The noise estimate leaves the bleeds' IF noise out.
+By hand, each bleed's noise current (0.13 pA/rtHz at 27 C) flows into about
+5 kohm to vcm through the on switches and Rb, about 0.9 nV/rtHz across a
+differential output against 2.2 nV/rtHz from the two on switches. That adds
+about 16 % to the switch term and about 0.06 dB to the estimate at tt.
 
 The operating point is checked by the ``op`` bench and its own row
 (``operating_point``), whose script reads the run log and prints ``op_direct = 0``
