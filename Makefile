@@ -22,3 +22,13 @@ lock:
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null > build/layout/lna_core.log 2>&1
+	test -s $@
