@@ -1,6 +1,5 @@
 .include coil.spice
 .include lna_core.spice
-.include lna_core_wires.spice
 
 .subckt lna rfp rfn biasp biasn vcas mp mn vcm vdd vss
 * input dc blocks, 3 pf
@@ -14,7 +13,11 @@ XLsp sp vss coil l=0.2n
 XLsn sn vss coil l=0.2n
 
 Xcore gp gn sp sn dp dn vcas vss lna_core
-Xcorewires gp gn sp sn dp dn vcas vss lna_core_wires
+
+* gate-source mims, 96 ff, bring the input resonance back to 5.25 ghz with the
+* smaller input pair and its extracted gate capacitance
+XCgsp gp sp cap_cmim w=8u l=8u
+XCgsn gn sn cap_cmim w=8u l=8u
 
 * tank at 5.25 ghz, 0.27 pf across each ld
 * a large ld keeps the coil's own loss small beside the quads' 0.84 ron

@@ -1,13 +1,16 @@
 .subckt lna_core gp gn sp sn dp dn vcas vss
-* the kit's rf model puts a fixed rgo of 40 ohm in each instance whatever ng is,
-* while the extracted core is simulated finger by finger. m= on the kit device
-* stands in for that split and keeps the gate resistance near 6 ohm.
+* the extracted core is simulated finger by finger, so fingers are few and wide.
+* ng=1 with m= keeps the kit's fixed rf gate resistance per finger, as in the layout.
+* pre_layout=0 because the extraction carries the wiring: the kit's pre-layout
+* estimate adds about a third to the gate capacitance and would detune the match.
 
-* input pair, 96 um in 48 fingers of 2 um
-XM1p cp gp sp vss sg13_lv_nmos w=12u l=0.13u ng=6 m=8 rfmode=1
-XM1n cn gn sn vss sg13_lv_nmos w=12u l=0.13u ng=6 m=8 rfmode=1
+* input pair, 72 um in 8 fingers of 9 um
+* 6.2 ma from the 1:30 mirror at tt, since wide fingers carry more current per um
+XM1p cp gp sp vss sg13_lv_nmos w=9u l=0.13u ng=1 m=8 rfmode=1 pre_layout=0
+XM1n cn gn sn vss sg13_lv_nmos w=9u l=0.13u ng=1 m=8 rfmode=1 pre_layout=0
 
-* cascodes, 128 um, wide for m1 headroom at ss_cold
-XM2p dp vcas cp vss sg13_lv_nmos w=16u l=0.13u ng=8 m=8 rfmode=1
-XM2n dn vcas cn vss sg13_lv_nmos w=16u l=0.13u ng=8 m=8 rfmode=1
+* cascodes, 128 um in 8 fingers of 16 um, wide for m1 headroom at ss_cold
+* their gate resistance sits at an ac ground and adds little noise
+XM2p dp vcas cp vss sg13_lv_nmos w=16u l=0.13u ng=1 m=8 rfmode=1 pre_layout=0
+XM2n dn vcas cn vss sg13_lv_nmos w=16u l=0.13u ng=1 m=8 rfmode=1 pre_layout=0
 .ends lna_core
