@@ -5,7 +5,8 @@
 * estimate adds about a third to the gate capacitance and would detune the match.
 
 * input pair, 72 um in 8 fingers of 9 um
-* 6.2 ma from the 1:30 mirror at tt, since wide fingers carry more current per um
+* takes 6.2 ma from the mirror at tt, because 9 um fingers carry more current per um
+* than the mirror's 1.6 um ones
 XM1p cp gp sp vss sg13_lv_nmos w=9u l=0.13u ng=1 m=8 rfmode=1 pre_layout=0
 XM1n cn gn sn vss sg13_lv_nmos w=9u l=0.13u ng=1 m=8 rfmode=1 pre_layout=0
 
