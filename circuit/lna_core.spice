@@ -2,7 +2,7 @@
 * the extracted core is simulated finger by finger, so fingers are few and wide.
 * ng=1 with m= keeps the kit's fixed rf gate resistance per finger, as in the layout.
 * pre_layout=0 because the extraction carries the wiring: the kit's pre-layout
-* estimate adds about a third to the gate capacitance and would detune the match.
+* estimate raises the gate capacitance by about half and would detune the match.
 
 * input pair, 72 um in 8 fingers of 9 um
 * takes 6.2 ma from the mirror at tt, because 9 um fingers carry more current per um
