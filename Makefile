@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := lna_block lo_block quad_block
 CROSSINGS := op lna_block lo_block quad_block match stability
 PACKAGES := tcl tcllib patch
-CELLS := mixer_quad
+CELLS := lna_core mixer_quad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -58,3 +58,4 @@ lock:
 
 clean:
 	rm -rf build
+

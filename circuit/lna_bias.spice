@@ -1,5 +1,5 @@
 .subckt lna_bias ibias biasp biasn vcas vcm vdd vss
-* mirror, 1:30 to the input pair
+* mirror, 100 ua sets about 3.1 ma in each input device
 XM3 ibias ibias vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
 XCmir ibias vss cap_cmim w=36u l=36u
 
