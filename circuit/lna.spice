@@ -14,10 +14,12 @@ XLsn sn vss coil l=0.2n
 
 Xcore gp gn sp sn dp dn vcas vss lna_core
 
-* gate-source mims, 96 ff, bring the input resonance back to 5.25 ghz with the
-* smaller input pair and its extracted gate capacitance
-XCgsp gp sp cap_cmim w=8u l=8u
-XCgsn gn sn cap_cmim w=8u l=8u
+* gate-source mims, 80 ff, bring the input resonance back to the band with the
+* smaller input pair. The value centres the match between the extracted gate
+* capacitance and the kit's pre-layout estimate, about 33 ff more a side, which
+* the extraction may miss inside the device.
+XCgsp gp sp cap_cmim w=7.3u l=7.3u
+XCgsn gn sn cap_cmim w=7.3u l=7.3u
 
 * tank at 5.25 ghz, 0.27 pf across each ld
 * a large ld keeps the coil's own loss small beside the quads' 0.84 ron
