@@ -1,6 +1,9 @@
 conversion gain, i/q phase and supply current
 .include fixture.spice
 
+* 20 mhz if, so that one if period is a 50 ns window
+.param fif=20e6
+
 .param pin_dbm=-40
 .param emf={sqrt(800e-3*10**(pin_dbm/10))}
 vdd vdd 0 {vdd}
@@ -10,7 +13,7 @@ vsn emfn 0 sin(0 {-emf/2} {frf})
 vemf emf_v 0 {emf}
 
 .control
-tran 5p 250n 0 10p
+tran 5p 100n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 let vq = v(bbqp) - v(bbqn)

@@ -8,13 +8,10 @@ main {
     set emf [first $data v(emf_v)]
     set fif [expr {$frf - $flo}]
 
-    # one if period after 50 ns of settling
+    # one if period after 50 ns of settling, the rf tone over its whole periods inside it
     set start 50e-9
     set window [expr {1.0 / $fif}]
-    set rf_periods [expr {round($frf * $window)}]
-    if {abs($frf * $window - $rf_periods) > 1e-6} {
-        error "the window does not hold whole rf periods"
-    }
+    set rf_periods [expr {int(floor($frf * $window + 1e-6))}]
 
     lassign [dft::bin $time [wave::column $data vi] $fif $start 1] amplitude_i phase_i
     lassign [dft::bin $time [wave::column $data vq] $fif $start 1] amplitude_q phase_q

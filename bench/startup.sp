@@ -13,7 +13,7 @@ vsn emfn 0 sin(0 {-emf/2} {frf})
 .control
 set wr_vecnames
 set wr_singlescale
-tran 5p 800n 0 10p
+tran 5p 500n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 wrdata startup.txt vi v(vdd) v(xfe.gate0) v(xfe.gate90) v(xfe.gate180) v(xfe.gate270) v(xfe.mp) v(xfe.mn) v(xfe.vcm) v(frf_hz) v(flo_hz)

@@ -4,16 +4,17 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # a conversion record as the deck writes it: 250 ns at 5 ps
-proc write_conversion {folder phase_q {emf 0.02}} {
+proc write_conversion {folder phase_q {emf 0.02} {fif 5e6} {samples 50000}} {
     set pi [expr {acos(-1)}]
+    set flo [expr {5.25e9 - $fif}]
     set channel [open [file join $folder conversion.txt] w]
     puts $channel "time vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz)"
-    for {set n 0} {$n <= 50000} {incr n} {
+    for {set n 0} {$n <= $samples} {incr n} {
         set t [expr {$n * 5e-12}]
-        set vi [expr {0.04 * cos(2 * $pi * 5e6 * $t)}]
-        set vq [expr {0.02 * cos(2 * $pi * 5e6 * $t + $phase_q * $pi / 180)}]
+        set vi [expr {0.04 * cos(2 * $pi * $fif * $t)}]
+        set vq [expr {0.02 * cos(2 * $pi * $fif * $t + $phase_q * $pi / 180)}]
         set vrf [expr {0.08 * cos(2 * $pi * 5.25e9 * $t)}]
-        puts $channel [format "%.6e %.6e %.6e %.6e %.6e %g 5.25e9 5.245e9" $t $vi $vq $vrf 0.012 $emf]
+        puts $channel [format "%.6e %.6e %.6e %.6e %.6e %g 5.25e9 %.6e" $t $vi $vq $vrf 0.012 $emf $flo]
     }
     close $channel
 }
@@ -54,6 +55,19 @@ test posts-1.3 {conversion: a larger emf lowers the gain} -body {
     lassign [run_post conversion.tcl $folder] status output
     list $status [figure $output gain_i_db]
 } -result {0 6.02}
+
+# 20 mhz: the rf tone is read over 262 whole periods of the 50 ns window
+test posts-1.5 {conversion: a 100 ns record at a 20 MHz if} -body {
+    write_conversion $folder 90 0.02 20e6 20000
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [figure $output gain_i_db] [figure $output gain_q_db] [figure $output iq_phase_deg] \
+        [figure $output lna_gain_db]
+} -result {0 12.04 6.02 90.00 18.06}
+
+test posts-1.6 {conversion: a record that ends inside the window fails} -body {
+    write_conversion $folder 90 0.02 20e6 15000
+    lindex [run_post conversion.tcl $folder] 0
+} -result 1
 
 test posts-1.4 {conversion: a missing record fails} -body {
     file delete [file join $folder conversion.txt]
