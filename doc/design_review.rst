@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and
 worked concrete cases through it by hand. A second reading of the plan and the
-specification added two cases (R-11 and R-12). Each case below is covered by a
+specification added two cases (R-11 and R-12), and a reading of the layout and
+model work before it started added R-13 to R-17. Each case below is covered by a
 bench or a run of the project, or is listed in ``signoff/pending`` until the part
 that covers it is built.
 
@@ -97,8 +98,9 @@ that covers it is built.
      - high
      - Compression as one stepped record at a 20 MHz IF, G_c from a 50 ns record,
        every bench timed.
-     - CPU time of each bench at tt on the schematic in the README. Timing on the
-       extracted netlist waits for the layout, listed.
+     - CPU time of each bench at tt on the extracted core in the README's bench
+       table, with the CPU total of the whole ``signoff run`` and the wall time
+       of ``.ci/run`` on a clean clone.
    * - R-10
      - The specification asks for an own script that measures LU.b and the
        wide-metal spacing.
@@ -106,7 +108,9 @@ that covers it is built.
      - Not written. Both rules are in the kit's KLayout deck that signoff runs
        on every drawn block, and the project writes no second copy of a check
        that signoff makes.
-     - signoff's drc check on ``lna_core`` and ``mixer_quad``, once drawn.
+     - signoff's drc check in ``signoff/lna_core.toml`` and
+       ``signoff/mixer_quad.toml``, which runs the kit's deck on both drawn
+       cells in every CI run.
    * - R-11
      - No port, cell or block supplies vcm. A bench that drives it from an ideal
        source passes every row while the delivered IP has nothing that sets it.
@@ -127,3 +131,49 @@ that covers it is built.
        the LNA driving both switching quads with their real drivers and 3 pF
        loads.
      - Not built yet (the model), listed with that rule.
+   * - R-13
+     - The extracted core is simulated finger by finger, each RF finger a
+       non-quasi-static device. The first sizing (224 fingers of 2 um) would
+       have cost about eleven times the schematic, and the start-up run would
+       have passed signoff's 30-minute limit for one run.
+     - high
+     - The core was drawn and priced on a 30 ns slice of the conversion bench
+       before its sizing was fixed. 12 input and 16 cascode fingers of 8 um a
+       side cost 4.2 times the schematic, so the input pair became 8 fingers of
+       9 um and the cascodes 8 of 16 um (32 fingers in all, 2.7 times). The
+       conversion bench moved to a 20 MHz IF over 100 ns and the start-up
+       record to 500 ns.
+     - The README's bench table, with every bench timed at tt on the extracted
+       core.
+   * - R-14
+     - A model whose only nonlinearity is fitted to the chain's own two-tone
+       run restates that run.
+     - medium
+     - The model's nonlinearity must come from block runs (the LNA with the
+       quads held, one held switch swept at DC), with the chain's two-tone run
+       at 20 and 30 MHz as the transistor reference.
+     - Not built yet (the model), listed.
+   * - R-15
+     - A model fault that starves the LNA can end in a failed fit or an IM3
+       below the floor, which counts as no catch.
+     - medium
+     - The model fault is chosen by trial so that the bench completes and the
+       row is missed by 3 dB or more.
+     - Not built yet (the model fault), listed.
+   * - R-16
+     - A crossing kept as a new corner of ``signoff/frontend.toml`` makes every
+       locked row binding at a corner that the specification does not name.
+     - medium
+     - The crossings are corners of ``bench/crossings.toml``, outside
+       ``signoff/``, run by ``make crossings``. A failing case would be kept as
+       a row on an existing corner with ``at``, or in a small configuration of
+       its own. None failed.
+     - The crossings run recorded in ``doc/crossings.rst``.
+   * - R-17
+     - The own script for LU.b and the wide-metal spacing is never written, and
+       the seeded-noise transient that checks the noise estimate is in no
+       piece of work.
+     - low
+     - The script stays unwritten for the reason given in R-10, stated in the
+       README. The noise cross-check stays listed until it is built.
+     - The README, and ``signoff/pending``.
