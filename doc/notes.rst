@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Failures met while the first cut was designed, each with its cause and fix.
+Failures met while the front end was designed and drawn, each with its cause and
+fix.
 
 Gate resistance of the input pair
 ---------------------------------
@@ -13,8 +14,9 @@ is, while an extracted core is simulated finger by finger with far less. Written
 as one device per transistor, the LNA read an F_rf of 4.1 dB and a gain of
 15.4 dB at tt in its block bench. The input pair and the cascodes are now eight
 copies through the kit device's own ``m``, which brings the gate resistance near
-6 ohm. The copies share one mismatch draw, which the leakage row must be read
-with. The drawn core will carry the fingers themselves.
+6 ohm. The drawn core carries the fingers themselves (see the cost of the
+extracted core below), and the schematic now writes them as ``ng=1`` devices
+with ``m``, which is how the extraction gives them back.
 
 Source temperature in ``.noise``
 --------------------------------
@@ -217,3 +219,75 @@ The plan priced the startup bench at 240 s of CPU a run. Its 800 ns record takes
 supply ramp. The record is kept at 800 ns so that a start-up of up to about 750 ns
 can still be shown against the 1000 ns row. A whole ``signoff run`` of the
 schematic took 16 minutes on 8 cores (94 CPU minutes).
+
+Cost of the extracted core
+--------------------------
+
+signoff simulates each RF finger of an extracted netlist as a device of its own.
+The core was therefore drawn and extracted before its sizing was fixed, and a
+30 ns slice of the conversion bench at tt was timed on it against the schematic
+(ngspice's own analysis time, on a shared machine, so within about 15 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the core
+     - RF devices
+     - CPU of the slice
+   * - schematic, 48 input and 64 cascode fingers of 2 um a side
+     - 4
+     - 15.9 s
+   * - extracted, 12 input and 16 cascode fingers of 8 um a side
+     - 56
+     - 62.0 s
+   * - extracted, 8 input fingers of 9 um and 8 cascode fingers of 16 um a side
+     - 32
+     - 43.4 s
+
+Each extracted finger costs about 0.7 s of the slice, so the first sizing drawn
+finger for finger would have cost about eleven times the schematic. At a factor
+of 4.2 the start-up run would have passed signoff's 30-minute limit for one run,
+so the cascodes went to 16 um fingers, where their gate resistance sits at an AC
+ground. The input pair's 9 um fingers give 10.9 ohm of series gate resistance and
+68.5 fF a side at 5.25 GHz, against 7.1 ohm and 124 fF for the first sizing, and
+F_rf in the LNA block bench at tt still fell from 2.50 dB (first sizing,
+schematic) to 2.09 dB (extracted, with the gate-source MIMs of the next section
+at 96 fF).
+
+Supply current of wide fingers
+------------------------------
+
+With 96 um of 8 um fingers the LNA drew 7.8 mA instead of 5.9 mA from the same
+100 uA reference, because a wide finger carries about 30 % more current per
+micrometre than the mirror's 1.6 um fingers. The input pair was cut to 72 um
+(8 fingers of 9 um), which draws 6.2 mA at tt and keeps 0.41 V across M1 at
+ss_cold. A longer channel makes it worse (11.8 mA at L = 0.18 um).
+
+Input match on the extracted core
+---------------------------------
+
+The first extraction of the smaller pair read an S11 of -1.9 dB. The kit's
+``pre_layout=1`` default adds estimated overlap and fringe capacitance, about half
+the gate capacitance (101 against 68.5 fF for 8 fingers of 9 um), which the
+extracted devices do not carry, and the schematic had been matched with it. The
+schematic core now sets ``pre_layout=0`` like the extraction, and a gate-source
+MIM on each side brings the input resonance back into the band. Whether silicon
+carries the pre-layout estimate is not settled, so the MIM (80 fF, 7.3 um square)
+centres the match between the two: from ``signoff sim signoff/frontend.toml
+match``, the worst S11 over the four corners is -10.5 dB (ff_cold) on the
+extracted core and -11.1 dB (ss_cold) on the schematic with ``pre_layout=1``. A
+96 fF MIM gave -14.7 dB extracted and only -8.5 dB with the estimate.
+
+Drawing with the kit's generator
+--------------------------------
+
+``sg13g2::sg13_lv_nmos_draw`` draws at the origin whatever the box, and moving a
+device afterwards with a selection also caught parts of its neighbours. Each
+device is now drawn into a cell of its own and placed with ``getcell``, then
+flattened. The kit's deck then found two area and notch faults. In
+``lna_core`` the unused gate contact pad at one end of each unit stood alone
+below Metal1's minimum area (M1.d, 24 errors), so both pads of every unit are
+strapped. In ``mixer_quad`` the LO straps stopped partway along a gate contact
+row, whose Metal2 is notched between the vias (M2.b), so the straps now cover
+the whole row. Saving the cell under a path also renamed it, so the layout
+scripts save from inside ``build/layout``.
