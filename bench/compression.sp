@@ -24,6 +24,7 @@ vsettle settle_s 0 {settle}
 .control
 set wr_vecnames
 set wr_singlescale
+save bbip bbin envelope emf_v step_s settle_s frf_hz flo_hz
 tran 5p 580n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)

@@ -13,6 +13,7 @@ vsn emfn 0 sin(0 {-emf/2} {frf})
 vemf emf_v 0 {emf}
 
 .control
+save bbip bbin bbqp bbqn xfe.mp xfe.mn i(vdd) emf_v frf_hz flo_hz
 tran 5p 100n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)

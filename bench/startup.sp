@@ -13,6 +13,7 @@ vsn emfn 0 sin(0 {-emf/2} {frf})
 .control
 set wr_vecnames
 set wr_singlescale
+save bbip bbin vdd xfe.gate0 xfe.gate90 xfe.gate180 xfe.gate270 xfe.mp xfe.mn xfe.vcm frf_hz flo_hz
 tran 5p 500n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
