@@ -28,10 +28,10 @@ XLdn dn vdd coil l=2.5n
 XCexp dp vdd cap_cmim w=13.3u l=13.3u
 XCexn dn vdd cap_cmim w=13.3u l=13.3u
 
-* 240 ohm across each tank keeps the quad-node swing, and so the compression point,
+* 177 ohm across each tank keeps the quad-node swing, and so the compression point,
 * from following r_on over the corners. its noise at the output is about 1 % of the source's.
-XRdp dp vdd vss rppd w=2u l=1.6u b=0
-XRdn dn vdd vss rppd w=2u l=1.6u b=0
+XRdp dp vdd vss rppd w=2u l=1.1u b=0
+XRdn dn vdd vss rppd w=2u l=1.1u b=0
 
 * coupling to the quads, 1.9 pf
 XCcp dp mp cap_cmim w=36u l=36u

@@ -69,14 +69,14 @@ that covers it is built.
      - The MIM moves by 10 % between capacitor corners and detunes a high-Q tank
        by about 5 %.
      - low
-     - Loaded Q of at most 3.5 at the highest-Q corner. With 240 ohm across each
+     - Loaded Q of at most 3.5 at the highest-Q corner. With 177 ohm across each
        tank the loaded Q is 0.6 to 1.0 with the quads held (match bench, schematic,
        tt, ss_hot and ff_cold).
      - The gain rows at ss_hot 5.35 GHz and ff_cold 5.15 GHz, and the loaded Q
        that the match bench prints (``q_loaded``). No loaded Q is taken with the
-       quads switching, because the tank bounds it without them: 240 ohm in
+       quads switching, because the tank bounds it without them: 177 ohm in
        parallel with the coil's own 825 ohm (Q = 10, 82.5 ohm of reactance) is
-       186 ohm, a loaded Q of 2.3 with the quads removed, and any quad load
+       146 ohm, a loaded Q of 1.8 with the quads removed, and any quad load
        only lowers it.
    * - R-7
      - After a supply ramp the quad and baseband nodes start far from vcm and

@@ -278,6 +278,46 @@ match``, the worst S11 over the four corners is -10.5 dB (ff_cold) on the
 extracted core and -11.1 dB (ss_cold) on the schematic with ``pre_layout=1``. A
 96 fF MIM gave -14.7 dB extracted and only -8.5 dB with the estimate.
 
+Compression after the layout
+----------------------------
+
+With the drawn core and the corrected operating point, the first whole
+``signoff run`` on the extracted core read a conversion gain of 19.0 to 19.3 dB
+at ss_cold and an input P1dB of -20.15 dBm there, inside the -21 dBm row by only
+0.85 dB and below the budget's -19 dBm floor. The smaller input pair and its new
+match had raised the gain by about 1 dB at every corner. The resistor across each
+tank was cut from 240 ohm (l = 1.6 um) to 177 ohm (l = 1.1 um), which trades
+gain for swing on the quad nodes about one for one. From ``signoff sim`` on the
+extracted core, with the compression record of that time (20 MHz IF, 580 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank resistor
+     - P1dB at ss_cold
+     - Gain at ff_cold, 5.35 GHz
+     - Gain at ss_hot, 5.35 GHz
+   * - 240 ohm (l = 1.6 um)
+     - -20.15 dBm
+     - 13.27 dB
+     - 17.75 dB
+   * - l = 1.3 um
+     - -19.39 dBm
+     - 12.75 dB
+     - 16.99 dB
+   * - 177 ohm (l = 1.1 um)
+     - -18.63 dBm
+     - 12.30 dB
+     - 16.33 dB
+
+A shorter compression record was tried to save CPU time: a 40 MHz IF with 50 ns
+of settling and eight 35 ns steps (330 ns). At ss_cold on the extracted core with
+the 177 ohm resistors it read -19.55 dBm against -18.63 dBm from the 580 ns
+record, and took 582 s of CPU. The two differ because each power step moves the
+quad nodes' DC level, which settles through Rb with a time constant of about
+40 ns, so the shorter steps read the gain before it settles. The 580 ns record
+was kept, and its figure carries about 1 dB of that uncertainty.
+
 Drawing with the kit's generator
 --------------------------------
 

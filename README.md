@@ -22,20 +22,21 @@ sit outside the core, which holds the LNA transistors and both quads.
 Each block is one hand-written SPICE subcircuit in `circuit/`, with the reasons
 for its sizes beside the devices. The leaf cells are listed in
 `signoff/frontend.toml`; `lna` and `frontend` are levels that the benches include.
-Each leaf has its estimated wire loads in a file of its own (`*_wires.spice`),
-instantiated beside it by the level above, so that it can be dropped when the
-leaf is drawn and extracted.
+`lna_core` and `mixer_quad` are drawn in Magic and every bench of the front end
+simulates them from their extracted layout. The leaves that are not drawn carry
+estimated wire loads in files of their own (`*_wires.spice`), instantiated beside
+them by the level above.
 
 | Cell | Contents |
 |---|---|
-| `lna_core` | input pair M1 (96 um in 48 fingers of 2 um) and cascodes M2 (128 um), L = 0.13 um |
-| `mixer_quad` | four 8 um switches, used twice (I and Q) |
+| `lna_core` | input pair M1 (72 um in 8 fingers of 9 um) and cascodes M2 (128 um in 8 fingers of 16 um), L = 0.13 um, drawn |
+| `mixer_quad` | four 8 um switches in 2 fingers, used twice (I and Q), drawn |
 | `lo_amp` | 150 fF input coupling MIM and an inverter self-biased by a 12 kohm rhigh feedback resistor |
 | `lo_driver` | three tapered inverters that drive one gate pair of a quad |
-| `lna_bias` | 1:30 mirror with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider |
+| `lna_bias` | diode-connected mirror (100 uA sets about 3.1 mA in each input device) with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider |
 | `coil` | ideal inductor with its series loss for Q = 10 at 5.25 GHz |
-| `lna` | `lna_core`, Lg = 4.8 nH, Ls = 0.2 nH, Ld = 2.5 nH with 0.27 pF and 240 ohm across it, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm to vcm |
-| `frontend` | `lna`, `lna_bias`, four `lo_amp` and `lo_driver` pairs, two `mixer_quad` |
+| `lna` | `lna_core`, Lg = 4.8 nH, Ls = 0.2 nH, 80 fF gate-source MIMs, Ld = 2.5 nH with 0.27 pF and 177 ohm across it, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm to vcm |
+| `frontend` | `lna`, `lna_bias`, four `lo_amp` and `lo_driver` pairs, two `mixer_quad`, and a 1 Mohm rhigh bleed from each baseband output to vcm |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -48,7 +49,32 @@ leaf is drawn and extracted.
 The quad nodes and the baseband outputs sit at vcm, which `lna_bias` makes with
 an rppd divider from vdd (about 2 kohm Thevenin, decoupled by a MIM). vcm is 0.30
 V at tt, 0.27 V at the slow corners (1.08 V) and 0.33 V at ff_cold (1.32 V). The
-baseband filter that follows must accept that common mode.
+baseband filter that follows must accept that common mode. With the LO idle the
+drivers rest low and all eight switches are off, so the bleeds hold the baseband
+outputs at vcm. No DC current flows through them, and the operating point of the
+whole front end converges without ngspice's transient fallback, also in an
+integrator's top level.
+
+## Layout
+
+`layout/lna_core.tcl` and `layout/mixer_quad.tcl` are Magic Tcl scripts that
+place the kit's `sg13g2::sg13_lv_nmos_draw` devices, wire them and label the
+ports on metal in the top cell. `make layout` writes `build/layout/CELL.gds`, and
+`make pictures` draws `doc/CELL.png` from it with `layout/picture.py` (KLayout's
+Python module). Each drawn cell has a configuration of kind analog of its own,
+with the four corners of the front end, drc, lvs, pex and one row on the block.
+
+| Cell | Arrangement | Row of its own configuration |
+|---|---|---|
+| `lna_core` | M1p and M1n as eight two-finger units a side, interdigitated in common centroid (d A B B A B A A B d) with end dummies on vss; each cascode beside its own input device, the n half turned by 180 degrees; a substrate ring around each group | core gain, gate pair to drain pair at 5.25 GHz into the tank and a quad stand-in, at least 3.8 dB (`bench/block/lna_core_gain.sp`) |
+| `mixer_quad` | the four switches in a 2 x 2 array, mirror-symmetric about both axes, with lop and lon crossing once in the centre, so each RF and baseband node sees the same gate and wiring to both LO phases; a substrate ring | on-resistance of one held switch at vcm with the 3 pF loads, 60 to 400 ohm (`bench/block/quad_ron.sp`) |
+
+![lna_core](doc/lna_core.png)
+![mixer_quad](doc/mixer_quad.png)
+
+A planted layout fault, `tests/faults/merged_sources.patch`, draws the source
+tracks of M1p and M1n as one piece, as for a pair with a tail current source.
+`signoff run signoff/lna_core.toml` must see it refused by lvs (sp and sn shorted).
 
 ## Results
 
@@ -111,35 +137,50 @@ conversion gain from the switching transient at a 20 MHz IF. The bench fails
 unless the held on gates are within 50 mV of vdd and the off gates within 50 mV
 of vss.
 
+The noise bench also checks its own source term at every noise point: the
+contributions of the two source resistors must lie within 2 % of
+2 x 4kT0 x 50 ohm x |H|^2, or the bench fails. The 290 K source relies on
+ngspice-45 adding TNOM to a resistor's instance temperature in `.noise`, and a
+simulator that changed that rule would otherwise move every noise figure.
+
+The `op` bench finds the operating point of the whole front end with the LO idle
+and fails when ngspice reports a failed stepping or falls back to its transient
+operating point.
+
 The block benches in `bench/block/` (`make blocks`) were used to size the LNA,
-the LO buffer and the quads, and are not part of the sign-off.
+the LO buffer and the quads. Two of them carry the rows of the drawn cells'
+configurations, and the others are not part of the sign-off. `make crossings`
+runs the block benches and the match and stability benches at the supply,
+temperature and passive crossings of `bench/crossings.toml`, outside CI, and
+`doc/crossings.rst` records that run.
 
 ## Running
 
 The project needs the `signoff` command, ngspice 45 with the OSDI models of the
-kit, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and Tcl 8.6 with tcllib.
-`signoff` is the project's sign-off: its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`.
+kit, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, and Tcl 8.6 with
+tcllib. `signoff` is the project's sign-off: its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
 ```
-apt-get install -y tcl tcllib make patch
+make
 make test
 ```
 
-`make test` runs the tests of the measurement procedures and then `signoff run`
-on each configuration in `signoff/`, prints `signoff/pending`, and fails on
-`SIGNOFF FAIL` or `SIGNOFF ERROR`. `make` alone runs the conversion bench at tt
-and band centre and prints its figures. `.ci/run` installs the packages and runs
-`make test`.
+Both install the Debian packages that the project uses (tcl, tcllib, patch)
+where they are missing, through `make deps`. `make` runs the conversion bench at
+tt and band centre and prints its figures. `make test` runs the tests of the
+measurement procedures, draws the layouts, and then `signoff run` on each
+configuration in `signoff/`, prints `signoff/pending`, and fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs make where it is missing
+and runs `make test`.
 
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. The front end is on transistors and signed off on the schematic with
-estimated wire loads. The layout of `lna_core` and `mixer_quad`, the OpenVAF model
-with the IIP3 and model-agreement rows, the layout and model faults, the
-crossings and the datasheet are not built yet.
+prints: the OpenVAF model with the IIP3 and model-agreement rows, the model
+fault, the switching transient with seeded noise sources that checks the noise
+estimate, and the datasheet.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
@@ -150,4 +191,6 @@ writes no second copy of a check that `signoff` makes.
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the
   bench that covers it.
-- `doc/notes.rst`: design failures met so far, with cause and fix.
+- `doc/notes.rst`: design failures met so far, with cause and fix, and the
+  comparison of the schematic with the extracted core.
+- `doc/crossings.rst`: the crossings run, with every figure.
