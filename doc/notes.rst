@@ -313,9 +313,9 @@ extracted core, with the compression record of that time (20 MHz IF, 580 ns):
 A shorter compression record was tried to save CPU time: a 40 MHz IF with 50 ns
 of settling and eight 35 ns steps (330 ns). At ss_cold on the extracted core with
 the 177 ohm resistors it read -19.55 dBm against -18.63 dBm from the 580 ns
-record, and took 582 s of CPU. The two differ because each power step moves the
-quad nodes' DC level, which settles through Rb with a time constant of about
-40 ns, so the shorter steps read the gain before it settles. The 580 ns record
+record, and took 582 s of CPU. The cause was not traced. The likeliest one is
+settling: each power step can move the quad nodes' DC level, which settles
+through Rb with a time constant of about 40 ns, longer than the shorter steps. The 580 ns record
 was kept, and its figure carries about 1 dB of that uncertainty.
 
 Drawing with the kit's generator
