@@ -11,9 +11,9 @@ vsn emfn 0 dc 0 ac 0.5 180
 R1 emfp rfp 50
 R2 emfn rfn 50
 
-* quad stand-in, 0.84 ron per side
-Rlp mp vcm 126
-Rln mn vcm 126
+* quad stand-in, the 1.2 ron per side that the quad block bench measures at tt
+Rlp mp vcm 181
+Rln mn vcm 181
 Cqp mp 0 50f
 Cqn mn 0 50f
 
