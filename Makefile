@@ -47,11 +47,17 @@ pictures: $(CELLS:%=doc/%.png)
 doc/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
-# every bench runs at every crossing, failures too, and the log keeps them all
-crossings:
+# every bench runs at every crossing and sign-off corner, failures too, and the logs keep them all
+crossings: deps layout
 	mkdir -p build
-	rm -f build/crossings.log
-	status=0; for bench in $(CROSSINGS); do signoff sim bench/crossings.toml $$bench >> build/crossings.log 2>&1 || status=1; done; cat build/crossings.log; exit $$status
+	rm -f build/crossings.log build/crossings_signoff.log
+	status=0; \
+	for bench in $(CROSSINGS); do signoff sim bench/crossings.toml $$bench >> build/crossings.log 2>&1 || status=1; done; \
+	for bench in $(CROSSINGS); do signoff sim signoff/frontend.toml $$bench >> build/crossings_signoff.log 2>&1 || status=1; done; \
+	cat build/crossings.log build/crossings_signoff.log; \
+	tclsh scripts/crossings.tcl -doc doc/crossings.rst -benches "$(CROSSINGS)" \
+		build/crossings.log bench/crossings.toml build/crossings_signoff.log signoff/frontend.toml || status=1; \
+	exit $$status
 
 lock:
 	signoff lock

@@ -1,0 +1,5 @@
+include = "tests/cases/crossings_one.toml"
+
+[[bench]]
+name = "op"
+deck = "bench/op.sp"

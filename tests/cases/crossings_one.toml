@@ -1,0 +1,5 @@
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
