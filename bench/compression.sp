@@ -6,7 +6,7 @@ input compression at band centre, one stepped record
 .param pin_dbm=-40
 .param emf={sqrt(800e-3*10**(pin_dbm/10))}
 .param step=60n
-.param settle=100n
+.param settle=60n
 vdd vdd 0 {vdd}
 iref 0 ibias dc 100u
 
@@ -25,7 +25,7 @@ vsettle settle_s 0 {settle}
 set wr_vecnames
 set wr_singlescale
 save bbip bbin envelope emf_v step_s settle_s frf_hz flo_hz
-tran 5p 580n 0 10p
+tran 5p 540n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 wrdata compression.txt vi v(envelope) v(emf_v) v(step_s) v(settle_s) v(frf_hz) v(flo_hz)

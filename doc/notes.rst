@@ -214,11 +214,15 @@ converged without the fallback.
 Cost of the start-up record
 ---------------------------
 
-The plan priced the startup bench at 240 s of CPU a run. Its 800 ns record takes
-480 s at tt on the schematic, because the whole receiver is simulated through the
-supply ramp. The record is kept at 800 ns so that a start-up of up to about 750 ns
-can still be shown against the 1000 ns row. A whole ``signoff run`` of the
-schematic took 16 minutes on 8 cores (94 CPU minutes).
+The plan priced the startup bench at 240 s of CPU a run. Its first 800 ns record
+took 480 s at tt on the schematic, because the whole receiver is simulated
+through the supply ramp. On the extracted core a 500 ns record took 737 s at tt,
+and one at ss_hot ran out of memory while eight runs shared the machine, because
+ngspice kept every node of the extracted netlist. The transient benches now save
+only the nodes that their scripts read. The record is 400 ns (544 s at ss_cold),
+which leaves about 120 ns of settled record after the slowest start-up (about
+275 ns at ss_cold and ss_hot). A start-up that took longer than the record
+would fail the bench, not pass it.
 
 Cost of the extracted core
 --------------------------
@@ -317,6 +321,61 @@ record, and took 582 s of CPU. The cause was not traced. The likeliest one is
 settling: each power step can move the quad nodes' DC level, which settles
 through Rb with a time constant of about 40 ns, longer than the shorter steps. The 580 ns record
 was kept, and its figure carries about 1 dB of that uncertainty.
+
+Schematic against the extracted core
+------------------------------------
+
+The same benches at tt and 5.25 GHz on the final design, once with ``lna_core``
+and ``mixer_quad`` extracted (as signed off) and once with their schematics
+(``signoff sim signoff/frontend.toml BENCH --corner tt --at frf=5.25e9``, with
+and without ``--schematic``). The other blocks are schematics with estimated
+wire loads in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted core
+     - Difference
+   * - conversion gain, I
+     - 14.32 dB
+     - 14.43 dB
+     - +0.11 dB
+   * - LNA gain in place
+     - 16.76 dB
+     - 16.84 dB
+     - +0.08 dB
+   * - noise estimate, 1 to 20 MHz IF
+     - 3.55 dB
+     - 3.52 dB
+     - -0.03 dB
+   * - S11, worst over the band (at 5.15 GHz in both)
+     - -10.36 dB
+     - -11.73 dB
+     - -1.37 dB
+   * - least mu factor, 0.1 to 20 GHz
+     - 1.119
+     - 1.119
+     - 0
+   * - LO leakage, worst of 20 samples
+     - -94.7 dBm
+     - -93.8 dBm
+     - +0.9 dB
+
+Two differences pass 0.5 dB. S11 sits near the minimum of a resonance, so small
+changes of the input network move it by decibels. The extracted fingers carry
+less gate resistance and more gate capacitance than the schematic's devices, and
+the extraction adds 5 fF on each gate line and 15 fF on each source track, all
+of which move the input's resonance and real part. These were not separated by
+a run of their own. The leakage comes from mismatch. In the schematic the eight
+copies of each core device share one draw through ``m``, while the extracted core
+draws each of its 32 fingers and each switch apart, so the two runs sample
+different mismatch, and a 0.9 dB change of the worst of 20 samples is within
+their spread (4.5 dB standard deviation in both). The least mu factor lies at
+the 100 MHz end of the sweep, where the core's wiring does not reach, and is
+1.079 at ff_cold on the extracted core, above the 1.05 at which the circuit
+would need more stability margin.
 
 Drawing with the kit's generator
 --------------------------------
