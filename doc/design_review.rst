@@ -70,8 +70,8 @@ that covers it is built.
        by about 5 %.
      - low
      - Loaded Q of at most 3.5 at the highest-Q corner. With 177 ohm across each
-       tank the loaded Q is 0.6 to 1.0 with the quads held (match bench, schematic,
-       tt, ss_hot and ff_cold).
+       tank the loaded Q is 0.52 to 0.89 with the quads held (match bench on the
+       extracted core, ``signoff run`` at all four corners).
      - The gain rows at ss_hot 5.35 GHz and ff_cold 5.15 GHz, and the loaded Q
        that the match bench prints (``q_loaded``). No loaded Q is taken with the
        quads switching, because the tank bounds it without them: 177 ohm in
