@@ -117,15 +117,24 @@ the 3 pF `cap_cmim` loads. A Tcl script beside each deck reads what the deck wro
 with the procedures in `meas/` and prints the figures. A band point is an RF tone
 at 5.15, 5.25 or 5.35 GHz with the LO 5 MHz below it.
 
-| Bench | What it runs | CPU per run at tt, schematic |
+| Bench | What it runs | CPU per run, extracted core |
 |---|---|---|
-| conversion | 250 ns transient at -40 dBm; single-bin DFT of I, Q and the quad input over one IF period after 50 ns | 150 s |
-| noise | 100 ns switching transient for G_c, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 60 s |
-| match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 1 s |
-| compression | one 580 ns record at a 20 MHz IF, 100 ns settling, then eight 60 ns steps from -40 to -6 dBm | 280 s |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, DFT of both RF pins | 5 s a sample |
-| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 2 s |
-| startup | 800 ns transient from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 480 s |
+| op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 2 s |
+| conversion | 100 ns transient at -40 dBm and a 20 MHz IF; single-bin DFT of I, Q and the quad input over one IF period after 50 ns | 157 s |
+| noise | 80 ns switching transient for G_c, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 136 s |
+| match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 2 s |
+| compression | one 540 ns record at a 20 MHz IF, 60 ns settling, then eight 60 ns steps from -40 to -6 dBm | 1059 s (ss_cold) |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, DFT of both RF pins | 16 s a sample |
+| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 3 s |
+| startup | 400 ns transient from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 544 s (ss_cold) |
+
+The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
+--corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
+mixer_quad extracted, on this project's 8-core machine with other runs beside
+it. The conversion bench reads the gain at a 20 MHz IF to keep its record short.
+At tt and 5.25 GHz on the extracted core a 250 ns record at a 5 MHz IF read
+15.72 dB against 15.63 dB at 20 MHz (both with the 240 ohm tank resistors of
+that time), so the baseband pole costs less than 0.1 dB at 20 MHz.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis.
 It holds the quads in one switching state by pulling the `lo_driver` inputs to the
