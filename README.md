@@ -115,7 +115,10 @@ which holds the front end, the four LO sources (0.894 V peak-to-peak trapezoids 
 20 ps edges behind 50 ohm), the two 50 ohm RF source resistors held at 290 K and
 the 3 pF `cap_cmim` loads. A Tcl script beside each deck reads what the deck wrote
 with the procedures in `meas/` and prints the figures. A band point is an RF tone
-at 5.15, 5.25 or 5.35 GHz with the LO 20 MHz below it, except in the leakage bench, which runs the LO alone at 5.25 GHz.
+at 5.15, 5.25 or 5.35 GHz. The conversion, compression and start-up benches put
+the LO 20 MHz below it. The noise bench puts the LO 5 MHz below it and reads G_c
+from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
+5.25 GHz.
 
 | Bench | What it runs | CPU per run, extracted core |
 |---|---|---|
