@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all test deps measure signoff blocks crossings layout pictures lock clean
 
-all: deps
+all: deps layout
 	signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
 
 test: deps measure signoff
