@@ -78,35 +78,46 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 
 ## Results
 
-All figures below come from one `signoff run signoff/frontend.toml` on the
-schematic with estimated wire loads (no layout is extracted yet). The typical
-column is the tt corner, the worst column the worst of tt, ss_cold, ss_hot and
-ff_cold over the three band points. The noise figure is an estimate from `.noise`
-with the quads held. Leakage is the worst of 20 fixed-seed mismatch samples at tt.
+All figures below come from the `signoff run signoff/frontend.toml` inside one
+`.ci/run` on a clean clone (2026-12-24), with `lna_core` and `mixer_quad`
+simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
+the coils from the schematic with estimated wire loads. The typical column is the
+tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the
+three band points. The noise figure is an estimate from `.noise` with the quads
+held. Leakage is the worst of 20 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 89.6 deg | | |
-| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 89.5 to 89.7 deg | 91.6 deg | ss_cold, 5.25 GHz |
-| Conversion gain, I | at least 5 dB | 14.8 dB | 12.4 dB | ff_cold, 5.35 GHz |
-| Conversion gain, Q | at least 5 dB | 14.8 dB | 12.5 dB | ff_cold, 5.35 GHz |
-| DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.8 dB | 4.3 dB | ss_hot, 5.35 GHz |
-| DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.8 dB | 4.3 dB | ss_hot, 5.35 GHz |
-| S11, 5.15 to 5.35 GHz | at most -7 dB | -13.0 dB | -11.6 dB | ss_hot |
-| Input P1dB, band centre | at least -21 dBm | -12.3 dBm | -17.7 dBm | ss_cold |
-| LO leakage at the RF input | at most -50 dBm | -88.2 dBm | | tt, sample 4 |
-| Supply current, LO buffers included | at most 20 mA | 10.5 mA | | tt only |
+| I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.0 deg | | |
+| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 90.0 deg | every corner within 0.01 deg |
+| Conversion gain, I | at least 5 dB | 14.4 dB | 12.3 dB | ff_cold, 5.15 GHz |
+| Conversion gain, Q | at least 5 dB | 14.4 dB | 12.3 dB | ff_cold, 5.15 GHz |
+| DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
+| DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
+| S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold, 5.15 GHz |
+| Input P1dB, band centre | at least -21 dBm | -12.5 dBm | -18.6 dBm | ss_cold |
+| LO leakage at the RF input | at most -50 dBm | -93.8 dBm | | tt, sample 11 |
+| Supply current, LO buffers included | at most 20 mA | 10.6 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
 | lo_amp loop phase margin | at least 45 deg | 72.3 deg | 71.4 deg | ff_cold |
-| Start-up from a supply ramp | at most 1000 ns | 226 ns | 286 ns | ss_cold |
-| vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.33 V (0.27 V at ss) | ff_cold |
+| Start-up from a supply ramp | at most 1000 ns | 221 ns | 273 ns | ss_cold |
+| vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.27 V to 0.33 V | ss_hot, ff_cold |
+| Operating point without the transient fallback (own row) | 1 | 1 | 1 | every corner |
 | IIP3 of the model | at least -12 dBm | not built | | |
 | Model against transistors, conversion gain | at most 1 dB | not built | | |
 
 The conversion bench also prints the LNA gain in place with the LO running
-(`lna_gain_db`, 17.2 dB at tt and band centre), and the noise bench the held
-R_on, G_c, F_rf and the switch term. The match bench prints the tank's loaded Q
-with the quads held (`q_loaded`, 0.66 at tt and 0.97 at ss_hot).
+(`lna_gain_db`, 16.8 dB at tt and band centre, 15.2 dB at ff_cold and 5.35 GHz),
+and the noise bench the held R_on (106 to 248 ohm), G_c, F_rf (1.8 to 2.6 dB) and
+the switch term (0.14 to 0.28). The match bench prints the tank's loaded Q with
+the quads held (`q_loaded`, 0.60 at tt and 0.89 at ss_cold).
+
+The drawn cells' own configurations, in the same `.ci/run`:
+
+| Configuration | Row | Limit | Worst | Verdict |
+|---|---|---|---|---|
+| `signoff/lna_core.toml` | core gain at 5.25 GHz into the tank | at least 3.8 dB | 4.6 dB at ss_hot | SIGNOFF PASS, layout fault caught by lvs |
+| `signoff/mixer_quad.toml` | on-resistance of a held switch at vcm | 60 to 400 ohm | 99 ohm (ff_cold) to 298 ohm (ss_cold) | SIGNOFF PASS |
 
 ## Testbenches
 
@@ -130,6 +141,12 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, DFT of both RF pins | 16 s a sample |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 3 s |
 | startup | 400 ns transient from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 544 s (ss_cold) |
+
+The whole `.ci/run` on a clean clone (tests, layouts and the three
+configurations, the front end's planted fault included) took 30 min 55 s on the
+wall and 190 CPU minutes on 8 cores, with the `signoff run` of the front end
+nearly all of it. CI may run on 2 cores, where that is about 95 minutes against
+its 120-minute limit, so any new run must be priced against it.
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
