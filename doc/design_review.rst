@@ -142,7 +142,7 @@ that covers it is built.
        side cost 4.2 times the schematic, so the input pair became 8 fingers of
        9 um and the cascodes 8 of 16 um (32 fingers in all, 2.7 times). The
        conversion bench moved to a 20 MHz IF over 100 ns and the start-up
-       record to 500 ns.
+       record to 400 ns.
      - The README's bench table, with every bench timed at tt on the extracted
        core.
    * - R-14

@@ -60,8 +60,9 @@ slow corners. The larger swing on the quad nodes at the slow corners brought the
 input P1dB at ss_hot to about -21 dBm once the record was read correctly (see
 below), against a worst-corner floor of -19 dBm in the budget. A 240 ohm rppd
 across each tank takes 3 to 6 dB of gain, most at the slow corners. The input
-P1dB is now -17.7 dBm at its worst corner (ss_cold) and the conversion gain 12.4
-to 18.2 dB, again from a whole ``signoff run`` on the schematic.
+P1dB was then -17.7 dBm at its worst corner (ss_cold) and the conversion gain 12.4
+to 18.2 dB, again from a whole ``signoff run`` on the schematic before the core
+was drawn. The resistor was cut again after the layout (see below).
 
 First step of the compression record
 ------------------------------------
