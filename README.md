@@ -11,10 +11,10 @@ supplied reference current. The coils are lumped with a Q of 10 at 5.25 GHz and
 sit outside the core, which holds the LNA transistors and both quads.
 
 ```
- rfp, rfn -- Cin -- Lg -- lna_core (M1 + Ls, M2) -- Ld || Cex || Rd to vdd -- Cc --+-- quad I (lo0, lo180) -- bbip, bbin
- (100 ohm                                                                         +-- quad Q (lo90, lo270) -- bbqp, bbqn
-  differential)     lna_bias: ibias -- mirror -- Rg to each gate, vcas, vcm       +-- Rb to vcm
- lo0, lo90, lo180, lo270 -- lo_amp -- lo_driver -- quad gates                       (3 pF on each output)
+ rfp, rfn -- Cin -- Lg -- lna_core (M1 + Cgs + Ls, M2) -- Ld || Cex || Rd to vdd -- Cc --+-- quad I (lo0, lo180) -- bbip, bbin
+ (100 ohm                                                                               +-- quad Q (lo90, lo270) -- bbqp, bbqn
+  differential)     lna_bias: ibias -- mirror -- Rg to each gate, vcas, vcm             +-- Rb to vcm
+ lo0, lo90, lo180, lo270 -- lo_amp -- lo_driver -- quad gates            (3 pF and a 1 Mohm bleed to vcm on each output)
 ```
 
 ## Blocks
