@@ -27,7 +27,7 @@ noise, so ``temp=16.85`` gave a 317 K source and an F_rf about 0.2 dB low. A bar
 against 8.95e-10 for 290 K. The source resistors now carry ``temp=-10.15``, which
 ngspice takes as 290 K. The noise bench checks the source term at every noise
 point: the ``rsp`` and ``rsn`` contributions at the quad input must lie within
-2 % of 2 x 4kT0 x 50 ohm x |H|^2, with |H| from the input-referred noise, or the
+2 % of ``2 x 4kT0 x 50 ohm x |H|^2``, with ``|H|`` from the input-referred noise, or the
 bench fails. It prints the worst ratio as ``source_ratio`` (1.0000 at tt on the
 schematic). With the fixture's source resistors set back to ``temp=16.85`` the
 noise bench at tt and 5.25 GHz stopped with a source term of 1.0931, and gave no
