@@ -78,8 +78,8 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 
 ## Results
 
-All figures below come from the `signoff run signoff/frontend.toml` inside one
-`.ci/run` on a clean clone (2026-12-24), with `lna_core` and `mixer_quad`
+All figures below come from the `signoff run signoff/frontend.toml` inside the
+first of those `.ci/run` on a clean clone (2026-12-24), with `lna_core` and `mixer_quad`
 simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
 the coils from the schematic with estimated wire loads. The typical column is the
 tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the
@@ -143,10 +143,12 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | startup | 400 ns transient from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 544 s (ss_cold) |
 
 The whole `.ci/run` on a clean clone (tests, layouts and the three
-configurations, the front end's planted fault included) took 30 min 55 s on the
-wall and 190 CPU minutes on 8 cores, with the `signoff run` of the front end
-nearly all of it. CI may run on 2 cores, where that is about 95 minutes against
-its 120-minute limit, so any new run must be priced against it.
+configurations, the front end's planted fault included) took 30 min 55 s and
+32 min 29 s on the wall in two runs on 8 cores, and 190 and 198 CPU minutes
+(user and system), with the `signoff run` of the front end nearly all of it.
+That is close to the 200 CPU minutes that CI can afford on 2 cores within its
+120-minute limit, so any new run must be paid for by a shorter one. The
+compression bench (four runs of about 1060 s) is the largest item.
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
