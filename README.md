@@ -78,9 +78,9 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 
 ## Results
 
-All figures below come from the `signoff run signoff/frontend.toml` inside the
-first of those `.ci/run` on a clean clone (2026-12-24), with `lna_core` and `mixer_quad`
-simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
+All figures below come from the `signoff run signoff/frontend.toml` inside a
+`.ci/run` on a clean clone (2026-12-24, and a second such run gave the same
+figures), with `lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
 the coils from the schematic with estimated wire loads. The typical column is the
 tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the
 three band points. The noise figure is an estimate from `.noise` with the quads
