@@ -3,17 +3,11 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
+source [file join $root meas wave.tcl]
 set folder [makeDirectory crossings_run]
 
 proc case {name} {
     return [file join $::cases $name]
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # the generator reads configurations relative to the project root, as make runs it
@@ -24,13 +18,13 @@ proc generate {doc arguments} {
     cd $::root
     set status [catch {exec tclsh scripts/crossings.tcl -doc $draft -benches {op match} {*}$arguments} output]
     cd $here
-    return [list $status $output [slurp $draft]]
+    return [list $status $output [wave::text $draft]]
 }
 
 test crossings-1.1 {a two-corner log gives the known tables} -body {
     lassign [generate [case crossings_doc.rst] [list [case crossings_two.log] [case crossings_two.toml]]] \
         status output text
-    list $status $output [expr {$text eq [slurp [case crossings_two.rst]]}]
+    list $status $output [expr {$text eq [wave::text [case crossings_two.rst]]}]
 } -result {0 {} 1}
 
 test crossings-1.2 {a second log adds its corners after the first} -body {
@@ -44,13 +38,13 @@ test crossings-1.2 {a second log adds its corners after the first} -body {
 test crossings-1.3 {the generator leaves its own output unchanged} -body {
     lassign [generate [case crossings_two.rst] [list [case crossings_two.log] [case crossings_two.toml]]] \
         status output text
-    list $status [expr {$text eq [slurp [case crossings_two.rst]]}]
+    list $status [expr {$text eq [wave::text [case crossings_two.rst]]}]
 } -result {0 1}
 
 test crossings-2.1 {a garbled line fails and names its line} -body {
     lassign [generate [case crossings_doc.rst] [list [case crossings_garbled.log] [case crossings_two.toml]]] \
         status output text
-    list $status $output [expr {$text eq [slurp [case crossings_doc.rst]]}]
+    list $status $output [expr {$text eq [wave::text [case crossings_doc.rst]]}]
 } -match glob -result {1 {*crossings_garbled.log line 1 is garbled at "vcm_v"*} 1}
 
 test crossings-2.2 {a missing log fails} -body {
@@ -85,7 +79,7 @@ test crossings-2.6 {a corner that the configuration does not list fails} -body {
 test crossings-2.7 {a document without the markers fails and is kept} -body {
     lassign [generate [case crossings_unmarked.rst] [list [case crossings_two.log] [case crossings_two.toml]]] \
         status output text
-    list $status [expr {$text eq [slurp [case crossings_unmarked.rst]]}] $output
+    list $status [expr {$text eq [wave::text [case crossings_unmarked.rst]]}] $output
 } -match glob -result {1 1 {*needs the line*}}
 
 cleanupTests

@@ -102,6 +102,12 @@ test posts-2.3 {op: gmin stepping that failed alone reads 0} -body {
     list $status [figure $output op_direct]
 } -result {0 0.00}
 
+test posts-2.5 {op: gmin stepping that completes reads 1} -body {
+    write_log $folder {"Note: Starting dynamic gmin stepping" "Trying gmin =   1.0000E-03 Note: One successful gmin step"}
+    lassign [run_post op.tcl $folder] status output
+    list $status [figure $output op_direct]
+} -result {0 1.00}
+
 test posts-2.4 {op: a log with no operating point fails} -body {
     set channel [open [file join $folder run.log] w]
     puts $channel "Error: incomplete or empty netlist"
