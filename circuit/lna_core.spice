@@ -1,8 +1,9 @@
 .subckt lna_core gp gn sp sn dp dn vcas vss
 * the extracted core is simulated finger by finger, so fingers are few and wide.
 * ng=1 with m= keeps the kit's fixed rf gate resistance per finger, as in the layout.
-* pre_layout=0 because the extraction carries the wiring: the kit's pre-layout
-* estimate raises the gate capacitance by about half and would detune the match.
+* pre_layout=0 as in the extraction, which carries its own wiring. the kit's
+* pre-layout estimate adds about half to the gate capacitance, and the gate-source
+* mims in lna.spice centre the match between the two.
 
 * input pair, 72 um in 8 fingers of 9 um
 * takes 6.2 ma from the mirror at tt, because 9 um fingers carry more current per um

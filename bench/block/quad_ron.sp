@@ -17,7 +17,6 @@ XCp outp 0 cap_cmim w=44.7u l=44.7u
 XCn outn 0 cap_cmim w=44.7u l=44.7u
 
 .control
-set num_threads=1
 op
 let ron = (v(inp)-v(outp))/i(voutp)
 echo "ron_ohm = $&ron"
