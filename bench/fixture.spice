@@ -9,10 +9,13 @@
 .param lo_emf=0.894
 
 * four-phase lo, each from 50 ohm
+* lo180 and lo270 are inverted copies of lo0 and lo90 rather than delayed ones, so
+* that their edges fall on the same computed breakpoints. Delayed copies put two
+* breakpoints about 1e-22 s apart after some 5000 periods, and ngspice stopped there.
 vlo0 lo0_emf 0 pulse({-lo_emf/2} {lo_emf/2} 0 {lo_edge} {lo_edge} {tlo/2-lo_edge} {tlo})
 vlo90 lo90_emf 0 pulse({-lo_emf/2} {lo_emf/2} {tlo/4} {lo_edge} {lo_edge} {tlo/2-lo_edge} {tlo})
-vlo180 lo180_emf 0 pulse({-lo_emf/2} {lo_emf/2} {tlo/2} {lo_edge} {lo_edge} {tlo/2-lo_edge} {tlo})
-vlo270 lo270_emf 0 pulse({-lo_emf/2} {lo_emf/2} {3*tlo/4} {lo_edge} {lo_edge} {tlo/2-lo_edge} {tlo})
+vlo180 lo180_emf 0 pulse({lo_emf/2} {-lo_emf/2} 0 {lo_edge} {lo_edge} {tlo/2-lo_edge} {tlo})
+vlo270 lo270_emf 0 pulse({lo_emf/2} {-lo_emf/2} {tlo/4} {lo_edge} {lo_edge} {tlo/2-lo_edge} {tlo})
 rlo0 lo0_emf lo0 50
 rlo90 lo90_emf lo90 50
 rlo180 lo180_emf lo180 50
