@@ -6,15 +6,15 @@ input compression at band centre, one stepped record
 .param pin_dbm=-40
 .param emf={sqrt(800e-3*10**(pin_dbm/10))}
 .param step=60n
-.param settle=60n
+.param settle=40n
 vdd vdd 0 {vdd}
 iref 0 ibias dc 100u
 
-* settling at -40 dbm, then steps at -40 -24 -21 -18 -15 -12 -9 -6 dbm
-venvelope envelope 0 pwl(0 1 {settle+step} 1 {settle+step+1n} 6.310 {settle+2*step} 6.310
-+ {settle+2*step+1n} 8.913 {settle+3*step} 8.913 {settle+3*step+1n} 12.59 {settle+4*step} 12.59
-+ {settle+4*step+1n} 17.78 {settle+5*step} 17.78 {settle+5*step+1n} 25.12 {settle+6*step} 25.12
-+ {settle+6*step+1n} 35.48 {settle+7*step} 35.48 {settle+7*step+1n} 50.12 {settle+8*step} 50.12)
+* settling at -40 dbm, then steps at -40 -21 -18 -15 -12 -9 -6 dbm
+venvelope envelope 0 pwl(0 1 {settle+step} 1 {settle+step+1n} 8.913 {settle+2*step} 8.913
++ {settle+2*step+1n} 12.59 {settle+3*step} 12.59 {settle+3*step+1n} 17.78 {settle+4*step} 17.78
++ {settle+4*step+1n} 25.12 {settle+5*step} 25.12 {settle+5*step+1n} 35.48 {settle+6*step} 35.48
++ {settle+6*step+1n} 50.12 {settle+7*step} 50.12)
 bsp emfp 0 v={emf/2}*v(envelope)*sin({2*pi*frf}*time)
 bsn emfn 0 v={-emf/2}*v(envelope)*sin({2*pi*frf}*time)
 vemf emf_v 0 {emf}
@@ -25,7 +25,7 @@ vsettle settle_s 0 {settle}
 set wr_vecnames
 set wr_singlescale
 save bbip bbin envelope emf_v step_s settle_s frf_hz flo_hz
-tran 5p 540n 0 10p
+tran 5p 460n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 wrdata compression.txt vi v(envelope) v(emf_v) v(step_s) v(settle_s) v(frf_hz) v(flo_hz)

@@ -14,7 +14,7 @@ vemf emf_v 0 {emf}
 
 .control
 save bbip bbin bbqp bbqn xfe.mp xfe.mn i(vdd) emf_v frf_hz flo_hz
-tran 5p 100n 0 10p
+tran 5p 80n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 let vq = v(bbqp) - v(bbqn)

@@ -8,8 +8,8 @@ main {
     set emf [first $data v(emf_v)]
     set fif [expr {$frf - $flo}]
 
-    # one if period after 50 ns of settling, the rf tone over its whole periods inside it
-    set start 50e-9
+    # one if period after 30 ns of settling, the rf tone over its whole periods inside it
+    set start 30e-9
     set window [expr {1.0 / $fif}]
     set rf_periods [expr {int(floor($frf * $window + 1e-6))}]
 

@@ -14,7 +14,7 @@ vsn emfn 0 sin(0 {-emf/2} {frf})
 set wr_vecnames
 set wr_singlescale
 save bbip bbin vdd xfe.gate0 xfe.gate90 xfe.gate180 xfe.gate270 xfe.mp xfe.mn xfe.vcm frf_hz flo_hz
-tran 5p 400n 0 10p
+tran 5p 350n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 wrdata startup.txt vi v(vdd) v(xfe.gate0) v(xfe.gate90) v(xfe.gate180) v(xfe.gate270) v(xfe.mp) v(xfe.mn) v(xfe.vcm) v(frf_hz) v(flo_hz)

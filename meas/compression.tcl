@@ -27,3 +27,38 @@ proc compression::p1db {powers gains {drop 1.0}} {
     }
     error "compression: gain never falls $drop dB below [lindex $gains 0] dB"
 }
+
+# Input powers and gains of a stepped record (compression.txt), each step read
+# 10 ns after its change over one if period
+proc compression::record {data} {
+    set time [wave::column $data time]
+    set envelope [wave::column $data v(envelope)]
+    set emf [lindex [wave::column $data v(emf_v)] 0]
+    set step [lindex [wave::column $data v(step_s)] 0]
+    set settle [lindex [wave::column $data v(settle_s)] 0]
+    set fif [expr {[lindex [wave::column $data v(frf_hz)] 0] - [lindex [wave::column $data v(flo_hz)] 0]}]
+
+    set steps [expr {int(round(([lindex $time end] - $settle) / $step))}]
+    set powers {}
+    set gains {}
+    for {set k 0} {$k < $steps} {incr k} {
+        set start [expr {$settle + $k * $step + 10e-9}]
+        set stop [expr {$start + 1.0 / $fif}]
+        if {$stop > ($settle + ($k + 1) * $step) * 1.000001} {
+            error "step $k is shorter than one if period"
+        }
+        set sum 0.0
+        set count 0
+        foreach t $time level $envelope {
+            if {$t >= $start && $t <= $stop} {
+                set sum [expr {$sum + $level}]
+                incr count
+            }
+        }
+        set drive [expr {$emf * $sum / $count}]
+        lassign [dft::bin $time [wave::column $data vi] $fif $start 1] amplitude
+        lappend powers [rf::dbm $drive]
+        lappend gains [rf::gain_db $amplitude $drive]
+    }
+    return [list $powers $gains]
+}

@@ -57,8 +57,8 @@ test posts-1.3 {conversion: a larger emf lowers the gain} -body {
 } -result {0 6.02}
 
 # 20 mhz: the rf tone is read over 262 whole periods of the 50 ns window
-test posts-1.5 {conversion: a 100 ns record at a 20 MHz if} -body {
-    write_conversion $folder 90 0.02 20e6 20000
+test posts-1.5 {conversion: an 80 ns record at a 20 MHz if} -body {
+    write_conversion $folder 90 0.02 20e6 16000
     lassign [run_post conversion.tcl $folder] status output
     list $status [figure $output gain_i_db] [figure $output gain_q_db] [figure $output iq_phase_deg] \
         [figure $output lna_gain_db]
