@@ -1,0 +1,174 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root meas deck.tcl]
+source [file join $root meas model.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# ngspice in batch mode, failing on any error, aborted analysis or missing output
+proc simulate {deck outputs} {
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
+    set text [wave::text $log]
+    foreach pattern {{Error} {aborted} {Timestep too small} {no simulations run}} {
+        if {[string first $pattern $text] >= 0} {
+            error "[file tail $deck]: ngspice reports '$pattern', see $log"
+        }
+    }
+    if {$status} {
+        error "[file tail $deck]: ngspice failed: $message"
+    }
+    foreach output $outputs {
+        if {![file exists [run_file $output]]} {
+            error "[file tail $deck]: no $output"
+        }
+    }
+}
+
+proc transistors {name outputs {overrides {}}} {
+    set deck [deck::write [run_file $name.sp] [file join $::root bench model $name.sp] \
+        [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] $overrides]
+    simulate $deck $outputs
+}
+
+# the model in place of frontend, driven by the benches' own fixture
+proc model_run {name body parameters outputs {overrides {}}} {
+    set card ".model frontend_model frontend"
+    dict for {key value} $parameters {
+        append card [format " %s=%.6g" $key $value]
+    }
+    set ports "vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn"
+    set prologue [list .control "pre_osdi [run_file frontend.osdi]" .endc $card \
+        ".subckt frontend $ports" "nmodel $ports frontend_model" ".ends frontend"]
+    set deck [deck::write [run_file $name.sp] $body [setting SIGNOFF_HEADER] "" $overrides \
+        {frontend.spice} $prologue]
+    simulate $deck $outputs
+    file rename -force [run_file [lindex $outputs 0]] [run_file $name.txt]
+    return [run_file $name.txt]
+}
+
+# conversion gain and single-point intercept of a two-tone record
+proc two_tone {path} {
+    set data [wave::read $path]
+    set time [wave::column $data time]
+    set emf [first $data v(emf_v)]
+    set fif [expr {[first $data v(frf_hz)] - [first $data v(flo_hz)]}]
+    set spacing [first $data v(spacing_hz)]
+    set settle [expr {[lindex $time end] - 1.0 / $spacing}]
+    set levels [model::products $time [wave::column $data vi] $fif $spacing $settle]
+    set reference [expr {20.0 * log10($emf / 2.0)}]
+    set gain [expr {([dict get $levels fundamental] + [dict get $levels upper]) / 2.0 - $reference}]
+    set rejection [expr {([dict get $levels fundamental] + [dict get $levels upper]
+        - [dict get $levels im3] - [dict get $levels im3_upper]) / 2.0}]
+    return [dict create gain $gain iip3 [expr {[rf::dbm $emf] + $rejection / 2.0}] levels $levels \
+        im3_dbc [expr {-$rejection}]]
+}
+
+main {
+    set temp [setting SIGNOFF_TEMP]
+    cd [setting SIGNOFF_DIR]
+
+    # block runs on transistors
+    transistors switch {switch.txt}
+    transistors lo {lo.txt}
+    transistors lna {lna_op.txt lna_source.txt lna_tank.txt lna_quad.txt lna_bias.txt lna_tones.txt}
+
+    set op [read_values [run_file lna_op.txt]]
+    if {[value $op gates] > 0.05} {
+        error "a quad gate is [value $op gates] V above vss in the held-off state"
+    }
+    set supply [value $op supply]
+    set vcm [value $op vcm]
+    set lna [model::lna [wave::read [run_file lna_source.txt]] [wave::read [run_file lna_tank.txt]] \
+        [wave::read [run_file lna_quad.txt]] [wave::read [run_file lna_bias.txt]] 5.25e9]
+    set cubic [model::cubic [wave::read [run_file lna_tones.txt]] $lna 10e-9]
+    set switch [model::switch [wave::read [run_file switch.txt]] $supply $vcm $temp]
+    set lo_data [wave::read [run_file lo.txt]]
+    set lo [model::lo $lo_data]
+    set rlo 10e3
+    set drive [model::drive $lo_data $lo $switch $vcm $temp [expr {$rlo / ($rlo + 50.0)}]]
+
+    set parameters [dict get $lna values]
+    dict set parameters a3 [dict get $cubic a3]
+    dict set parameters vcm $vcm
+    foreach name {beta vt0 n m} {
+        dict set parameters $name [dict get $switch $name]
+    }
+    foreach name {vlow vth tau} {
+        dict set parameters $name [dict get $lo $name]
+    }
+    dict set parameters vhigh [dict get $drive vhigh]
+    dict set parameters vstep 0.01
+    dict set parameters rlo $rlo
+    dict set parameters rref [expr {[value $op reference] / 100e-6}]
+
+    report lna_gm_ms [expr {1e3 * [dict get $parameters gm]}]
+    report lna_a3_per_v2 [dict get $cubic a3]
+    report lna_a3_angle_deg [dict get $cubic angle_deg]
+    report tank_r_ohm [dict get $parameters rt]
+    report tank_l_nh [expr {1e9 * [dict get $parameters lt]}]
+    report tank_c_ff [expr {1e15 * [dict get $parameters ct]}]
+    report coupling_pf [expr {1e12 * [dict get $parameters cc]}]
+    report switch_ron_ohm [dict get $switch ron]
+    report switch_fit_error_pct [expr {100.0 * [dict get $switch error]}]
+    report lo_rise_ps [expr {1e12 * [dict get $lo rise]}]
+    report lo_duty_pct [expr {100.0 * [dict get $lo duty]}]
+    report lo_gate_high_v [dict get $lo vhigh]
+    report model_gate_high_v [dict get $drive vhigh]
+    set channel [open [run_file parameters.txt] w]
+    dict for {key value} $parameters {
+        puts $channel "$key $value"
+    }
+    close $channel
+
+    # transistor reference, the whole chain switching
+    transistors chain {chain.txt}
+    set reference [two_tone [run_file chain.txt]]
+
+    # the model, compiled for this run
+    set status [catch {exec openvaf [file join $root model frontend.va] -o [run_file frontend.osdi] 2>@1} message]
+    if {$status || ![file exists [run_file frontend.osdi]]} {
+        error "openvaf failed: $message"
+    }
+    set tones [file join $root bench model tones.sp]
+    set model [two_tone [model_run model_chain $tones $parameters {tones.txt}]]
+
+    # the model's own compression point, then tones 5 and 6 mhz above the lo
+    # from 10 to 30 db below it
+    set path [model_run model_compression [file join $root bench compression.sp] $parameters {compression.txt}]
+    lassign [compression::record [wave::read $path]] powers gains
+    set p1db [compression::p1db $powers $gains]
+    set sweep [open [run_file two_tone.txt] w]
+    puts $sweep "pin_dbm fundamental_dbv im3_dbv"
+    set inputs {}
+    set fundamentals {}
+    set products {}
+    foreach below {30 20 10} {
+        set pin [expr {$p1db - $below}]
+        set path [model_run model_sweep $tones $parameters {tones.txt} \
+            [dict create frf 5.2495e9 fif 5e6 spacing 1e6 settle 30n pin_dbm $pin]]
+        set levels [dict get [two_tone $path] levels]
+        lappend inputs $pin
+        lappend fundamentals [dict get $levels fundamental]
+        lappend products [dict get $levels im3]
+        puts $sweep [format "%.3f %.4f %.4f" $pin [dict get $levels fundamental] [dict get $levels im3]]
+        file delete $path
+    }
+    close $sweep
+    set intercept [model::intercept $inputs $fundamentals $products]
+
+    report transistor_gain_db [dict get $reference gain]
+    report transistor_im3_dbc [dict get $reference im3_dbc]
+    report transistor_iip3_dbm [dict get $reference iip3]
+    report model_gain_db [dict get $model gain]
+    report model_chain_iip3_dbm [dict get $model iip3]
+    report model_ip1db_dbm $p1db
+    report slope_fundamental [dict get $intercept slope]
+    report slope_im3 [dict get $intercept slope3]
+    report iip3_dbm [dict get $intercept iip3]
+    report gain_error_db [expr {abs([dict get $model gain] - [dict get $reference gain])}]
+}

@@ -1,0 +1,31 @@
+whole chain on transistors, two tones 20 and 30 mhz above the lo
+.include ../fixture.spice
+
+* lo at 5.225 ghz, tones at 5.245 and 5.255 ghz about band centre
+.param frf=5.245e9
+.param fif=20e6
+.param spacing=10e6
+.param pin_dbm=-35
+.param emf={sqrt(800e-3*10**(pin_dbm/10))}
+vdd vdd 0 {vdd}
+iref 0 ibias dc 100u
+vsp1 emfp tonep sin(0 {emf/2} {frf})
+vsp2 tonep 0 sin(0 {emf/2} {frf+spacing})
+vsn1 emfn tonen sin(0 {-emf/2} {frf})
+vsn2 tonen 0 sin(0 {-emf/2} {frf+spacing})
+vemf emf_v 0 {emf}
+vspacing spacing_hz 0 {spacing}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save bbip bbin bbqp bbqn emf_v frf_hz flo_hz spacing_hz
+
+* 30 ns to settle, then one 100 ns period of the 10 mhz beat
+tran 5p 130n 0 10p
+linearize
+let vi = v(bbip) - v(bbin)
+let vq = v(bbqp) - v(bbqn)
+wrdata chain.txt vi vq v(emf_v) v(frf_hz) v(flo_hz) v(spacing_hz)
+.endc
+.end

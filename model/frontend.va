@@ -1,0 +1,132 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn);
+    inout vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn;
+    electrical vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn;
+    electrical xp, xn, yp, yn, dp, dn, mp, mn, g0, g90, g180, g270;
+    branch (xp, yp) input_p;
+    branch (xn, yn) input_n;
+    branch (dp, vdd) coil_p;
+    branch (dn, vdd) coil_n;
+
+    // input match, a series resonator to vss on each side
+    parameter real rin = 50 from (0:inf);
+    parameter real lin = 1n from (0:inf);
+    parameter real cin = 1p from (0:inf);
+
+    // lna, port voltage to tank current, with its third-order term
+    parameter real gm = 50m from (0:inf);
+    parameter real a3 = 0;
+
+    // tank on each side to vdd, coupling, quad node and its bias
+    parameter real rt = 200 from (0:inf);
+    parameter real lt = 1n from (0:inf);
+    parameter real ct = 1p from (0:inf);
+    parameter real cc = 4p from (0:inf);
+    parameter real cq = 0 from [0:inf);
+    parameter real rb = 5k from (0:inf);
+    parameter real vcm = 0.3;
+    parameter real rbleed = 1M from (0:inf);
+
+    // switches, ekv channel with pinch-off voltage (vg - vt0) / n; m widens the
+    // weak to strong inversion step beyond the thermal voltage
+    parameter real beta = 10m from (0:inf);
+    parameter real vt0 = 0.4;
+    parameter real n = 1.3 from (0:inf);
+    parameter real m = 1 from (0:inf);
+
+    // lo drive, gate levels, port threshold and edge time constant
+    parameter real vhigh = 1.2;
+    parameter real vlow = 0;
+    parameter real vth = 0;
+    parameter real vstep = 10m from (0:inf);
+    parameter real tau = 10p from (0:inf);
+    parameter real rlo = 10k from (0:inf);
+    parameter real rref = 5k from (0:inf);
+
+    real vin, ilna, ut, charge;
+    real vp0, vp90, vp180, vp270;
+
+    analog function real channel;
+        input x, ut;
+        real x, ut, z;
+        begin
+            z = x / (2 * ut);
+            if (z > 40)
+                channel = z * z;
+            else
+                channel = ln(1 + exp(z)) * ln(1 + exp(z));
+        end
+    endfunction
+
+    analog function real gate;
+        input v, vhigh, vlow, vth, vstep;
+        real v, vhigh, vlow, vth, vstep;
+        begin
+            gate = vlow + (vhigh - vlow) * (1 + tanh((v - vth) / (2 * vstep))) / 2;
+        end
+    endfunction
+
+    analog begin
+        ut = m * $vt;
+        charge = 2 * n * beta * ut * ut;
+
+        // input match
+        I(rfp, xp) <+ V(rfp, xp) / rin;
+        V(input_p) <+ lin * ddt(I(input_p));
+        I(yp, vss) <+ cin * ddt(V(yp, vss));
+        I(rfn, xn) <+ V(rfn, xn) / rin;
+        V(input_n) <+ lin * ddt(I(input_n));
+        I(yn, vss) <+ cin * ddt(V(yn, vss));
+
+        // lna into the tank
+        vin = V(rfp, rfn);
+        ilna = gm * (vin + a3 * vin * vin * vin);
+        I(vss, dp) <+ ilna;
+        I(vss, dn) <+ -ilna;
+
+        // tank
+        V(coil_p) <+ lt * ddt(I(coil_p));
+        V(coil_n) <+ lt * ddt(I(coil_n));
+        I(dp, vdd) <+ V(dp, vdd) / rt + ct * ddt(V(dp, vdd));
+        I(dn, vdd) <+ V(dn, vdd) / rt + ct * ddt(V(dn, vdd));
+
+        // coupling and quad nodes
+        I(dp, mp) <+ cc * ddt(V(dp, mp));
+        I(dn, mn) <+ cc * ddt(V(dn, mn));
+        I(mp, vss) <+ (V(mp, vss) - vcm) / rb + cq * ddt(V(mp, vss));
+        I(mn, vss) <+ (V(mn, vss) - vcm) / rb + cq * ddt(V(mn, vss));
+
+        // lo drive, each gate follows its port with one time constant
+        I(lo0, vss) <+ V(lo0, vss) / rlo;
+        I(lo90, vss) <+ V(lo90, vss) / rlo;
+        I(lo180, vss) <+ V(lo180, vss) / rlo;
+        I(lo270, vss) <+ V(lo270, vss) / rlo;
+        I(g0, vss) <+ V(g0, vss) - gate(V(lo0, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g0, vss));
+        I(g90, vss) <+ V(g90, vss) - gate(V(lo90, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g90, vss));
+        I(g180, vss) <+ V(g180, vss) - gate(V(lo180, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g180, vss));
+        I(g270, vss) <+ V(g270, vss) - gate(V(lo270, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g270, vss));
+
+        // quads, channel current from each end's inversion
+        vp0 = (V(g0, vss) - vt0) / n;
+        vp90 = (V(g90, vss) - vt0) / n;
+        vp180 = (V(g180, vss) - vt0) / n;
+        vp270 = (V(g270, vss) - vt0) / n;
+        I(mp, bbip) <+ charge * (channel(vp0 - V(bbip, vss), ut) - channel(vp0 - V(mp, vss), ut));
+        I(mn, bbin) <+ charge * (channel(vp0 - V(bbin, vss), ut) - channel(vp0 - V(mn, vss), ut));
+        I(mp, bbin) <+ charge * (channel(vp180 - V(bbin, vss), ut) - channel(vp180 - V(mp, vss), ut));
+        I(mn, bbip) <+ charge * (channel(vp180 - V(bbip, vss), ut) - channel(vp180 - V(mn, vss), ut));
+        I(mp, bbqp) <+ charge * (channel(vp90 - V(bbqp, vss), ut) - channel(vp90 - V(mp, vss), ut));
+        I(mn, bbqn) <+ charge * (channel(vp90 - V(bbqn, vss), ut) - channel(vp90 - V(mn, vss), ut));
+        I(mp, bbqn) <+ charge * (channel(vp270 - V(bbqn, vss), ut) - channel(vp270 - V(mp, vss), ut));
+        I(mn, bbqp) <+ charge * (channel(vp270 - V(bbqp, vss), ut) - channel(vp270 - V(mn, vss), ut));
+
+        // baseband bleeds and the reference input
+        I(bbip, vss) <+ (V(bbip, vss) - vcm) / rbleed;
+        I(bbin, vss) <+ (V(bbin, vss) - vcm) / rbleed;
+        I(bbqp, vss) <+ (V(bbqp, vss) - vcm) / rbleed;
+        I(bbqn, vss) <+ (V(bbqn, vss) - vcm) / rbleed;
+        I(ibias, vss) <+ V(ibias, vss) / rref;
+    end
+endmodule
