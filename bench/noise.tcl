@@ -51,6 +51,8 @@ main {
         set f_rf [contributions::factor $densities {onoise_rsp onoise_rsn} {*.xquad_i.* *.xquad_q.* *xload_*}]
         set offset [expr {abs($frequency - $flo)}]
         set factor [noise::factor $f_rf $density $gain]
+        puts [format "noise point %.4g MHz from the LO: F_rf %.4f dB, estimate %.4f dB" \
+            [expr {($frequency - $flo) / 1e6}] [expr {10.0 * log10($f_rf)}] [expr {10.0 * log10($factor)}]]
         if {$offset >= 0.99e6 && $offset <= 20.01e6} {
             lappend band $factor
             lappend rf_factors $f_rf
