@@ -1,12 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := lna_block lo_block quad_block
 CROSSINGS := op lna_block lo_block quad_block match stability
-PACKAGES := tcl tcllib patch
+PACKAGES := tcl tcllib patch gnuplot-nox
 CELLS := lna_core mixer_quad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test deps measure signoff blocks crossings layout pictures lock clean
+.PHONY: all test deps measure signoff blocks crossings layout pictures datasheet datasheet-table lock clean
 
 all: deps layout
 	signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
@@ -58,6 +58,70 @@ crossings: deps layout
 	tclsh scripts/crossings.tcl -doc doc/crossings.rst -benches "$(CROSSINGS)" \
 		build/crossings.log bench/crossings.toml build/crossings_signoff.log signoff/frontend.toml || status=1; \
 	exit $$status
+
+# Each sweep is one signoff sim call, which empties its folder on the next call,
+# so the records that the plots read are copied to build/datasheet/BENCH first.
+DATASHEET_CORES ?= 3
+GAIN_CORNERS := tt,ss_hot,ff_cold
+GAIN_FREQUENCIES := 5.10e9,5.15e9,5.20e9,5.25e9,5.30e9,5.35e9,5.40e9
+NOISE_CORNERS := tt,ss_hot,ff_cold
+MATCH_CORNERS := tt,ss_cold,ss_hot,ff_cold
+COMPRESSION_CORNERS := tt,ss_cold,ff_cold
+SWEEP_INPUTS := $(wildcard circuit/*.spice) bench/fixture.spice bench/common.tcl $(wildcard meas/*.tcl) \
+	signoff/frontend.toml signoff/frontend.limits.toml $(CELLS:%=build/layout/%.gds)
+PLOTS := gain noise s11 compression
+DRAWN := $(PLOTS:%=doc/datasheet/%.png) doc/datasheet/two_tone.png
+
+# $(1) bench, $(2) arguments of signoff sim, $(3) files kept from each run folder
+define sweep
+	rm -rf build/datasheet/$(1) build/datasheet/$(1).new
+	signoff sim -j $(DATASHEET_CORES) signoff/frontend.toml $(1) $(2)
+	mkdir -p build/datasheet/$(1).new
+	for run in build/signoff/frontend.sim.$(1)/spec/$(1)/*/; do \
+		folder=build/datasheet/$(1).new/$$(basename $$run); \
+		mkdir -p $$folder; \
+		for file in $(3); do cp $$run/$$file $$folder/ || exit 1; done; \
+	done
+	ls build/signoff/frontend.sim.$(1)/netlists > build/datasheet/$(1).new/netlists.txt
+	printf '%s\n%s\n' "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(git describe --always --dirty)" > build/datasheet/$(1).new/run.txt
+	cp build/signoff/frontend.sim.$(1)/spec/values.csv build/datasheet/$(1).new/
+	mv build/datasheet/$(1).new build/datasheet/$(1)
+endef
+
+datasheet: datasheet-table $(DRAWN)
+
+datasheet-table:
+	tclsh scripts/datasheet.tcl table build/signoff/frontend/spec/values.csv doc/datasheet.rst
+
+build/datasheet/conversion/values.csv: $(SWEEP_INPUTS) bench/conversion.sp bench/conversion.tcl
+	$(call sweep,conversion,--corner $(GAIN_CORNERS) --at frf=$(GAIN_FREQUENCIES),post.log)
+
+build/datasheet/noise/values.csv: $(SWEEP_INPUTS) bench/noise.sp bench/noise.tcl
+	$(call sweep,noise,--corner $(NOISE_CORNERS) --at frf=5.25e9,post.log)
+
+build/datasheet/match/values.csv: $(SWEEP_INPUTS) bench/match.sp bench/match.tcl
+	$(call sweep,match,--corner $(MATCH_CORNERS),match.txt)
+
+build/datasheet/compression/values.csv: $(SWEEP_INPUTS) bench/compression.sp bench/compression.tcl
+	$(call sweep,compression,--corner $(COMPRESSION_CORNERS) --at frf=5.25e9,post.log)
+
+# the model runs last, so that a missing model bench stops make after every other plot
+build/datasheet/model/values.csv: $(SWEEP_INPUTS) | $(PLOTS:%=doc/datasheet/%.png)
+	tclsh scripts/datasheet.tcl bench signoff/frontend.toml model
+	$(call sweep,model,--corner tt,two_tone.txt)
+
+doc/datasheet/gain.png: build/datasheet/conversion/values.csv
+doc/datasheet/noise.png: build/datasheet/noise/values.csv
+doc/datasheet/s11.png: build/datasheet/match/values.csv
+doc/datasheet/compression.png: build/datasheet/compression/values.csv
+doc/datasheet/two_tone.png: build/datasheet/model/values.csv build/datasheet/compression/values.csv
+
+# the caption of each plot names its run, and plots drawn side by side share the document
+doc/datasheet/%.png: scripts/datasheet.tcl scripts/plot/%.gp scripts/plot/style.gp
+	mkdir -p build/datasheet/plot doc/datasheet
+	tclsh scripts/datasheet.tcl $* build/datasheet build/datasheet/plot
+	gnuplot -e "folder = 'build/datasheet/plot'; output = '$@'" scripts/plot/$*.gp
+	flock build/datasheet/document.lock tclsh scripts/datasheet.tcl caption doc/datasheet.rst $* build/datasheet
 
 lock:
 	signoff lock
