@@ -69,6 +69,7 @@ MATCH_CORNERS := tt,ss_cold,ss_hot,ff_cold
 COMPRESSION_CORNERS := tt,ss_cold,ff_cold
 SWEEP_INPUTS := $(wildcard circuit/*.spice) bench/fixture.spice bench/common.tcl $(wildcard meas/*.tcl) \
 	signoff/frontend.toml signoff/frontend.limits.toml $(CELLS:%=build/layout/%.gds)
+SIMULATED := circuit bench meas layout signoff
 PLOTS := gain noise s11 compression
 DRAWN := $(PLOTS:%=doc/datasheet/%.png) doc/datasheet/two_tone.png
 
@@ -83,7 +84,8 @@ define sweep
 		for file in $(3); do cp $$run/$$file $$folder/ || exit 1; done; \
 	done
 	ls build/signoff/frontend.sim.$(1)/netlists > build/datasheet/$(1).new/netlists.txt
-	printf '%s\n%s\n' "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(git describe --always --dirty)" > build/datasheet/$(1).new/run.txt
+	printf '%s\n%s%s\n' "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(git rev-parse --short HEAD)" \
+		"$$(git diff --quiet HEAD -- $(SIMULATED) || echo -dirty)" > build/datasheet/$(1).new/run.txt
 	cp build/signoff/frontend.sim.$(1)/spec/values.csv build/datasheet/$(1).new/
 	mv build/datasheet/$(1).new build/datasheet/$(1)
 endef
