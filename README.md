@@ -198,20 +198,21 @@ make
 make test
 ```
 
-Both install the Debian packages that the project uses (tcl, tcllib, patch)
-where they are missing, through `make deps`. `make` runs the conversion bench at
-tt and band centre and prints its figures. `make test` runs the tests of the
-measurement procedures, draws the layouts, and then `signoff run` on each
-configuration in `signoff/`, prints `signoff/pending`, and fails on
+Both install the Debian packages that the project uses (tcl, tcllib, patch,
+gnuplot-nox) where they are missing, through `make deps`. `make` runs the
+conversion bench at tt and band centre and prints its figures. `make test` runs
+the tests of the measurement procedures, draws the layouts, and then `signoff
+run` on each configuration in `signoff/`, prints `signoff/pending`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs make where it is missing
-and runs `make test`.
+and runs `make test`. `make datasheet` runs the sweeps of the datasheet and
+draws its plots, outside CI (see the datasheet).
 
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the OpenVAF model with the IIP3 and model-agreement rows, the model
 fault, the switching transient with seeded noise sources that checks the noise
-estimate, and the datasheet.
+estimate, and the datasheet's two-tone plot of the model.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
@@ -225,3 +226,5 @@ writes no second copy of a check that `signoff` makes.
 - `doc/notes.rst`: design failures met so far, with cause and fix, and the
   comparison of the schematic with the extracted core.
 - `doc/crossings.rst`: the crossings run, with every figure.
+- `doc/datasheet.rst`: the datasheet, with the table of electrical
+  characteristics from a whole `signoff run` and the plots of `make datasheet`.
