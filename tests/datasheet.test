@@ -249,4 +249,55 @@ test datasheet-9.3 {a sweep without its stamp fails} -setup {
     removeDirectory datasheet_records
 } -returnCodes error -match glob -result {*cannot read*run.txt*}
 
+# A held noise run as the noise deck writes it: G_c = 4 at a 20 MHz IF, 150 ohm
+# switches at 27 C, F_rf = 2 below the LO and 1.5 above it.
+proc write_noise_run {folder} {
+    set pi [expr {acos(-1)}]
+    set flo 5.245e9
+    set channel [open [file join $folder noise_gain.txt] w]
+    puts $channel "time vi v(emf_v) v(ftone_hz) v(flo_hz)"
+    for {set n 0} {$n <= 16000} {incr n} {
+        set t [expr {$n * 5e-12}]
+        puts $channel [format "%.6e %.9e 0.02 5.265e9 %g" $t [expr {0.04 * cos(2 * $pi * 20e6 * $t)}] $flo]
+    }
+    close $channel
+
+    datasheet::write [file join $folder noise_hold.txt] [join {
+        "v(vdd) = 1.2" "v(xfe.gate0) = 1.2" "v(xfe.gate90) = 1.2" "v(xfe.gate180) = 0" "v(xfe.gate270) = 0"
+        "ron_p = 150" "ron_n = 150"
+    } \n]
+
+    set source [expr {4.0 * $noise::boltzmann * $noise::t0 * 50.0 * 100.0}]
+    set text "noise at the quad input\n"
+    foreach offset {-20e6 -10e6 -5e6 -1e6 1e6 5e6 10e6 20e6 -1e5 1e5} {
+        set f_rf [expr {$offset < 0 ? 2.0 : 1.5}]
+        set device [expr {($f_rf - 1.0) * 2.0 * $source}]
+        set switch [expr {3.0 * $source}]
+        set total [expr {2.0 * $source + $device + $switch}]
+        append text "point [expr {$flo + $offset}]\n"
+        append text "inoise_spectrum = [expr {sqrt($total) / 10.0}]\n"
+        append text "onoise_spectrum = [expr {sqrt($total)}]\n"
+        append text "onoise_rsp = [expr {sqrt($source)}]\nonoise_rsn = [expr {sqrt($source)}]\n"
+        append text "onoise_n.xfe.xlna.m1 = [expr {sqrt($device)}]\n"
+        append text "onoise_n.xfe.xquad_i.m1 = [expr {sqrt($switch)}]\n"
+    }
+    datasheet::write [file join $folder noise_devices.txt] $text
+}
+
+test datasheet-10.1 {the noise post's lines at each IF read back as the DSB estimate} -setup {
+    set run [makeDirectory datasheet_noise_run]
+    write_noise_run $run
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $run
+    set ::env(SIGNOFF_TEMP) 27
+} -body {
+    set status [catch {exec tclsh [file join $::root bench noise.tcl] 2>@1} output]
+    datasheet::write [file join $run post.log] $output
+    list $status [regexp -line {^nf_dsb_db = 4.0604\d*$} $output] [datasheet::noise_points [file join $run post.log]]
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    removeDirectory datasheet_noise_run
+} -result {0 1 {{0.1 4.0605} {1 4.0605} {5 4.0605} {10 4.0605} {20 4.0605}}}
+
 cleanupTests
