@@ -93,7 +93,8 @@ endef
 datasheet: datasheet-table $(DRAWN)
 
 datasheet-table:
-	tclsh scripts/datasheet.tcl table build/signoff/frontend/spec/values.csv doc/datasheet.rst
+	mkdir -p build/datasheet
+	flock build/datasheet/document.lock tclsh scripts/datasheet.tcl table build/signoff/frontend/spec/values.csv doc/datasheet.rst
 
 build/datasheet/conversion/values.csv: $(SWEEP_INPUTS) bench/conversion.sp bench/conversion.tcl
 	$(call sweep,conversion,--corner $(GAIN_CORNERS) --at frf=$(GAIN_FREQUENCIES),post.log)
