@@ -667,7 +667,11 @@ proc datasheet::plot {name records out} {
                     compression {
                         set points [compression_points [file join $folder post.log]]
                         set title [format "%s, P1dB %.1f dBm" $corner [p1db $points]]
-                        lappend series [list [list input gain $title] $points]
+                        lassign [lindex $points 0] first - small
+                        set rows [lmap point $points {
+                            linsert $point end [format %.3f [expr {$small + [lindex $point 0] - $first}]]
+                        }]
+                        lappend series [list [list input gain $title linear] $rows]
                     }
                 }
                 lappend styles [expr {[lsearch $corners $corner] + 1}]
