@@ -6,6 +6,8 @@ set xlabel "RF frequency (GHz)"
 set ylabel "Conversion gain (dB)"
 set key outside right top
 set xtics 0.05
+set autoscale xfix
+set offsets 0.01, 0.01, 0, 0
 set format x "%.2f"
 
 # band edges

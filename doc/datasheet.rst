@@ -1,0 +1,475 @@
+5 GHz zero-IF I/Q receive front end
+===================================
+
+The IP is the receive front end of a Wi-Fi radio for the 5.15 to 5.35 GHz band,
+built from IHP SG13G2 ``sg13_lv`` devices on a 1.2 V supply. A differential
+cascode LNA with inductive source degeneration drives two double-balanced
+passive NMOS quads, I and Q, through coupling capacitors, and the quads mix the
+RF signal directly to baseband. The quads carry no DC current, so their switches
+add no flicker noise at the baseband outputs. Self-biased inverter buffers
+square up the four LO phases that the system supplies, and a current mirror sets
+the LNA bias from a supplied reference current. The baseband filter that follows
+is not part of the IP.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                              vdd    ibias
+                               |       |
+                        +------+-------+------+
+                        |       lna_bias      |  mirror, cascode gate, vcm divider
+                        +--+-------------+----+
+                           | gate bias   | vcm
+                           v             v
+   rfp --+-- Cin -- Lg --+---------------------+-- Cc --+--> mixer_quad I --> bbip, bbin
+                         | lna: lna_core M1,M2 |        |      (lo0, lo180)
+   rfn --+-- Cin -- Lg --+ Ls, gate-source MIM +-- Cc --+--> mixer_quad Q --> bbqp, bbqn
+                         | tank Ld, Cex, Rd    |        |      (lo90, lo270)
+                         +---------------------+        +-- Rb to vcm
+
+   lo0, lo90, lo180, lo270 --> lo_amp --> lo_driver --> quad gates (one chain per phase)
+
+Each baseband output is bled to vcm through about 1 Mohm, which holds it there
+while the LO is idle. ``lna_core`` (input pair and cascodes) and ``mixer_quad``
+are drawn and extracted. ``lna_bias``, ``lo_amp`` and ``lo_driver`` are
+schematics with estimated wire loads, and the coils are lumped with a Q of 10 at
+5.25 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Contents
+   * - ``lna_core``
+     - input pair M1 (72 um in 8 fingers of 9 um) and cascodes M2 (128 um in 8
+       fingers of 16 um), L = 0.13 um, drawn in common centroid
+   * - ``lna``
+     - ``lna_core``, Lg = 4.8 nH, Ls = 0.2 nH, 80 fF gate-source MIMs, Ld = 2.5 nH
+       with 0.27 pF and 177 ohm across it, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm
+   * - ``mixer_quad``
+     - four 8 um switches in 2 fingers, used once for I and once for Q, drawn
+   * - ``lo_amp``
+     - 150 fF coupling MIM and an inverter self-biased through 12 kohm
+   * - ``lo_driver``
+     - three tapered inverters driving one gate pair of a quad
+   * - ``lna_bias``
+     - diode-connected mirror (100 uA sets about 3.1 mA in each input device),
+       10 kohm gate feeds, RC-filtered cascode gate and the vcm divider
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+   * - rfp, rfn
+     - in
+     - RF input, 100 ohm differential, DC at 0 V outside the IP
+   * - ibias
+     - in
+     - reference current into the bias mirror, 100 uA
+   * - lo0, lo90, lo180, lo270
+     - in
+     - four-phase LO, 50 % duty, each phase 0 dBm from 50 ohm
+   * - bbip, bbin
+     - out
+     - I baseband, differential, at vcm
+   * - bbqp, bbqn
+     - out
+     - Q baseband, differential, at vcm
+
+The baseband outputs sit at vcm, which ``lna_bias`` makes with a divider from
+vdd (about 2 kohm Thevenin), so the common mode follows the supply. The filter
+that follows must accept it. With the LO idle every switch is off and the
+outputs are held at vcm by the bleeds.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - RF frequency
+     - 5.15
+     -
+     - 5.35
+     - GHz
+   * - RF source impedance, differential
+     -
+     - 100
+     -
+     - ohm
+   * - Reference current into ibias
+     -
+     - 100
+     -
+     - uA
+   * - LO power of each phase, from 50 ohm
+     -
+     - 0
+     -
+     - dBm
+   * - IF
+     - 0.1
+     -
+     - 20
+     - MHz
+   * - Load on each baseband output
+     -
+     - 3
+     -
+     - pF
+
+Every figure below comes from a transistor-level simulation (or the model, where
+stated) at the four sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors, capacitors, HBTs
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -20 C
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+The testbenches drive the front end from two 50 ohm source resistors held at
+290 K and four LO sources (0.894 V peak-to-peak trapezoids with 20 ps edges
+behind 50 ohm), and load each baseband output with 3 pF. A band point is an RF
+tone at 5.15, 5.25 or 5.35 GHz. The conversion, compression and start-up
+testbenches put the LO 20 MHz below it and drive -40 dBm, where the input power
+is the available power of the differential source. The conversion gain is the
+differential I (or Q) amplitude over half the source EMF, the voltage across a
+matched input. The LO leakage is taken with the LO alone at 5.25 GHz over 20
+fixed-seed mismatch samples. The ``vcm_level`` and ``operating_point`` rows are
+the project's own, the others are the specification's.
+
+.. generated by scripts/datasheet.tcl from build/signoff/frontend/spec/values.csv (make datasheet-table), do not edit by hand
+
+This table is generated by ``scripts/datasheet.tcl`` (``make datasheet-table``)
+from the values that ``signoff run signoff/frontend.toml`` wrote in its run of
+2026-12-24 04:16 UTC, with lna_core and mixer_quad extracted and coil, lna_bias,
+lo_amp and lo_driver from their schematics. Minimum and maximum are taken over
+every point of the row. Typical is tt at the middle band point, or the median of
+the tt mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12 9 9 9 6 15
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - I/Q phase, Q minus I, band centre
+     - tt, 5.25 GHz
+     - 80 to 100
+     - 89.99
+     - 89.99
+     - 89.99
+     - deg
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - I/Q phase, Q minus I
+     - every corner, 5.15, 5.25 and 5.35 GHz
+     - 80 to 100
+     - 89.99
+     - 89.99
+     - 90.01
+     - deg
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Conversion gain, I
+     - every corner, 5.15, 5.25 and 5.35 GHz
+     - at least 5
+     - 12.29
+     - 14.43
+     - 17.82
+     - dB
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Conversion gain, Q
+     - every corner, 5.15, 5.25 and 5.35 GHz
+     - at least 5
+     - 12.29
+     - 14.43
+     - 17.82
+     - dB
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - DSB noise figure, 1 to 20 MHz IF (estimate)
+     - every corner, 5.15, 5.25 and 5.35 GHz
+     - at most 7
+     - 3.094
+     - 3.525
+     - 3.996
+     - dB
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - DSB noise figure, 100 kHz IF (estimate)
+     - every corner, 5.15, 5.25 and 5.35 GHz
+     - at most 10 (stretch)
+     - 3.094
+     - 3.525
+     - 3.996
+     - dB
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Input reflection S11, 5.15 to 5.35 GHz
+     - every corner
+     - at most -7
+     - -15.03
+     - -11.73
+     - -10.44
+     - dB
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Input 1 dB compression point, band centre
+     - every corner
+     - at least -21
+     - -18.63
+     - -12.46
+     - -8.494
+     - dBm
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - LO leakage at the RF input
+     - tt, 20 mismatch samples
+     - at most -50
+     - -118.9
+     - -98.62
+     - -93.77
+     - dBm
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Supply current, LO buffers included
+     - tt, 5.15, 5.25 and 5.35 GHz
+     - at most 20
+     - 10.45
+     - 10.52
+     - 10.59
+     - mA
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - LNA mu factor, 0.1 to 20 GHz
+     - every corner
+     - at least 1.0
+     - 1.079
+     - 1.119
+     - 1.197
+     -
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - lo_amp loop phase margin
+     - every corner
+     - at least 45
+     - 71.45
+     - 72.28
+     - 78.23
+     - deg
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Start-up from a supply ramp
+     - every corner
+     - at most 1000
+     - 167.5
+     - 223.9
+     - 281.1
+     - ns
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Input IIP3
+     -
+     - at least -12
+     - not measured
+     - not measured
+     - not measured
+     - dBm
+     - model, not in the run of 2026-12-24 04:16 UTC (pending)
+   * - Conversion gain, model against transistors
+     -
+     - at most 1.0
+     - not measured
+     - not measured
+     - not measured
+     - dB
+     - model, not in the run of 2026-12-24 04:16 UTC (pending)
+   * - Common mode vcm at the end of start-up
+     - every corner
+     - 0.2 to 0.4
+     - 0.2689
+     - 0.3001
+     - 0.331
+     - V
+     - extracted core, run of 2026-12-24 04:16 UTC
+   * - Operating point without the transient fallback
+     - every corner
+     - at least 1
+     - 1
+     - 1
+     - 1
+     -
+     - extracted core, run of 2026-12-24 04:16 UTC
+
+.. end of the generated table
+
+Noise figure
+------------
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from
+``.noise`` with the quads held in one switching state. The testbench pulls each
+``lo_driver`` input to a rail through 50 ohm, so that the gate0 and gate90
+switch pairs are on and the gate180 and gate270 pairs are off, driven through
+the real LO chain. It fails unless the on gates are within 50 mV of vdd and the
+off gates within 50 mV of vss. The DSB noise factor is then taken as
+
+.. code-block:: text
+
+   F = (pi^2 / 8) F_rf + N_bb / (2 k T0 R_s G_c^2)
+
+with R_s = 100 ohm and T0 = 290 K. F_rf is the noise factor at the quad input
+from the per-device ``.noise`` contributions of everything but the switches and
+the baseband loads, at RF points 0.1, 1, 5, 10 and 20 MHz either side of the LO.
+N_bb is 2 x 4kT R_on of the two on switches at the corner temperature, with R_on
+from a 1 kHz AC run in the held state. G_c is the conversion gain read from a
+switching transient at a 20 MHz IF. The pi^2/8 term folds the RF noise of both
+sidebands through the square-wave LO. The testbench also checks its own source
+term at every point, within 2 % of 2 x 4kT0 x 50 ohm x abs(H)^2.
+
+The held state limits what the estimate covers. The quad input is loaded by one
+held pair of switches instead of the time-varying load of a running LO, and the
+LNA and tank see that load. The estimate leaves out the IF noise of the quad
+bias resistors and of the baseband bleeds, which adds about 0.06 dB at tt by
+hand. The following were not simulated:
+
+- a periodic (or harmonic-balance) noise analysis of the switching front end,
+- flicker noise at IF from the LO buffers, which reaches the baseband through
+  the switching instants of the quads,
+- a switching transient with seeded noise sources that checks the estimate,
+  which is still open in ``signoff/pending``.
+
+Characteristic curves
+---------------------
+
+The curves are drawn by ``make datasheet``, which runs each sweep with
+``signoff sim``, keeps its records in ``build/datasheet`` and draws the plots
+with gnuplot. Each caption names the run that made the plot and the netlists it
+simulated.
+
+.. figure:: datasheet/gain.png
+
+   Conversion gain of I (solid) and Q (dashed) at -40 dBm and a 20 MHz IF,
+   against RF frequency. Q lies on I within 0.01 dB, and the dotted lines mark
+   the band edges. From |gain run|.
+
+.. figure:: datasheet/noise.png
+
+   DSB noise figure estimate against IF at 5.25 GHz, the noise factors of the
+   two sidebands averaged at each IF. The estimate has no flicker noise from
+   the LO buffers, so it stays flat down to 100 kHz. From |noise run|.
+
+.. figure:: datasheet/s11.png
+
+   Input reflection against 100 ohm differential with the quads held, across
+   the band. From |s11 run|.
+
+.. figure:: datasheet/compression.png
+
+   Differential I output amplitude against available input power at 5.25 GHz
+   and a 20 MHz IF, one stepped record for each corner, with the input 1 dB
+   compression point of each. From |compression run|.
+
+The two-tone plot of the model, with the fundamental and third-order lines of
+the model, their extrapolation to the IIP3 and the transistors' compression
+steps at tt for comparison, is not drawn yet. The model bench does not exist in
+``signoff/frontend.toml``, and ``make datasheet`` stops at that step with a
+message that names it.
+
+Layout
+------
+
+``lna_core`` and ``mixer_quad`` are drawn in Magic from the kit's NMOS
+generator. The pictures show the drawn layout, written to
+``build/layout/CELL.gds`` by ``make layout`` and drawn by ``make pictures``. The
+testbenches above simulate the netlists extracted from these layouts.
+
+.. figure:: lna_core.png
+
+   Drawn layout of ``lna_core`` from ``layout/lna_core.tcl``, pictured by
+   ``make pictures`` (the picture of commit 066dd2e). M1p and M1n are eight two-finger units a side,
+   interdigitated in common centroid with end dummies, each cascode sits beside
+   its own input device, and a substrate ring surrounds each group.
+
+.. figure:: mixer_quad.png
+
+   Drawn layout of ``mixer_quad`` from ``layout/mixer_quad.tcl``, pictured by
+   ``make pictures`` (the picture of commit 15691f7). The four switches form a 2 x 2 array,
+   mirror-symmetric about both axes, with the LO lines crossing once in the
+   centre and a substrate ring around the array.
+
+Regenerating the datasheet
+--------------------------
+
+``make datasheet-table`` rewrites the table of electrical characteristics from
+``build/signoff/frontend/spec/values.csv``, which a whole ``signoff run
+signoff/frontend.toml`` leaves. It fails when the file is missing or when a row
+of the specification has no value, unless the row is listed in
+``signoff/pending``. ``make datasheet`` rewrites the table, runs the sweeps
+whose inputs changed and draws every plot. ``DATASHEET_CORES`` sets the cores
+of each ``signoff sim`` call (3 by default), and ``make -j3 datasheet`` runs up
+to three sweeps at a time. The model sweep runs last, after every other plot,
+so that a missing model bench stops ``make`` with every transistor plot drawn.
+
+For the plots above the four sweeps ran three at a time with 3 cores each, on
+the project's 8-core machine with other work beside them. From empty records
+they took 19 min 12 s on the wall and 109 CPU minutes (user and system). The
+conversion sweep (21 runs of about 160 s) and the compression sweep (three runs
+of up to about 1000 s) are nearly all of it. Drawing the table and the plots
+takes under a second, and ``make datasheet`` then stopped at the model sweep as
+described above.
+
+.. generated by scripts/datasheet.tcl as make datasheet draws each plot, do not edit by hand
+.. |noise run| replace:: ``signoff sim`` of the noise bench at tt, ss_hot and ff_cold, finished 2026-12-24 07:06 UTC at commit 60a26fd, with lna_core and mixer_quad extracted and coil, lna_bias, lo_amp and lo_driver from their schematics (``make datasheet``)
+.. |s11 run| replace:: ``signoff sim`` of the match bench at tt, ss_cold, ss_hot and ff_cold, finished 2026-12-24 07:06 UTC at commit 60a26fd, with lna_core and mixer_quad extracted and coil, lna_bias, lo_amp and lo_driver from their schematics (``make datasheet``)
+.. |gain run| replace:: ``signoff sim`` of the conversion bench at tt, ss_hot and ff_cold, finished 2026-12-24 07:22 UTC at commit 47e8b7a, with lna_core and mixer_quad extracted and coil, lna_bias, lo_amp and lo_driver from their schematics (``make datasheet``)
+.. |compression run| replace:: ``signoff sim`` of the compression bench at tt, ss_cold and ff_cold, finished 2026-12-24 07:21 UTC at commit 47e8b7a, with lna_core and mixer_quad extracted and coil, lna_bias, lo_amp and lo_driver from their schematics (``make datasheet``)
+.. end of the generated captions
