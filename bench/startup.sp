@@ -10,6 +10,10 @@ iref 0 ibias pwl(0 0 100n 100u)
 vsp emfp 0 sin(0 {emf/2} {frf})
 vsn emfn 0 sin(0 {-emf/2} {frf})
 
+* a looser tolerance than the other benches' 1e-4 runs this record a third faster;
+* the start-up time at ss_cold came out the same to 0.1 ns
+.options reltol=3e-4
+
 .control
 set wr_vecnames
 set wr_singlescale
