@@ -90,9 +90,12 @@ that covers it is built.
    * - R-8
      - An IIP3 fitted from the compression sweep restates P1dB.
      - low
-     - The model's third-order term comes from a short transistor two-tone run at
-       the same corner.
-     - Not built yet (the model), listed.
+     - The model's third-order terms come from short block runs at the same
+       corner: a two-tone run of the LNA with the quads held off, and a DC
+       sweep of one switch against gate and node voltage.
+     - The model bench prints the model's IIP3 from its own two-tone sweep
+       beside the transistors' single-point intercept of the switching chain,
+       at every corner.
    * - R-9
      - CI time once the core is drawn and simulated finger by finger.
      - high
@@ -127,10 +130,14 @@ that covers it is built.
        quads, whose resistance moves with the node swing and which carry most of
        the LNA's load conductance.
      - medium
-     - The model's third-order term must come from a two-tone transistor run of
-       the LNA driving both switching quads with their real drivers and 3 pF
-       loads.
-     - Not built yet (the model), listed with that rule.
+     - The quads are switches of their own in the model, each an EKV channel
+       whose conductance follows its gate and both of its node voltages, fitted
+       to a DC sweep of one extracted switch. The LNA's term is read with the
+       quads held off, so that the switches' nonlinearity is not counted twice.
+       The whole chain switching, with its real drivers and 3 pF loads, is the
+       reference for the model's gain.
+     - The model bench at every corner, and the model fault (long tank
+       resistors), which lowers the model's IIP3 by 8 to 13 dB.
    * - R-13
      - The extracted core is simulated finger by finger, each RF finger a
        non-quasi-static device. The first sizing (224 fingers of 2 um) would

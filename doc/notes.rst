@@ -391,3 +391,63 @@ strapped. In ``mixer_quad`` the LO straps stopped partway along a gate contact
 row, whose Metal2 is notched between the vias (M2.b), so the straps now cover
 the whole row. Saving the cell under a path also renamed it, so the layout
 scripts save from inside ``build/layout``.
+
+Breakpoints of the delayed LO sources
+-------------------------------------
+
+The fixture first drew lo180 and lo270 as copies of lo0 and lo90 delayed by half
+a period. Their edges coincide with those of lo0 and lo90, but ngspice computes
+each source's breakpoints apart, and after about 5000 LO periods two of them
+stood about 1e-22 s apart. A 1 us record of the model stopped at 954 ns with a
+time step of 2.5e-24 s ("trouble with node vdd#branch"), while the transistor
+benches, at 540 ns or less, had not reached that point. lo180 and lo270 are now
+lo0 and lo90 with their levels exchanged and the same delays. The waveforms are
+the same after the first 20 ps edge, and the 1 us record runs to its end.
+
+Gate level of the model
+-----------------------
+
+The first fit took the model's gate high level as the median of the driver's
+gate over its high phase. The model's conversion gain then read 0.87 dB above
+the transistors at tt and 0.75 dB at ff_cold, and its IIP3 came within 0.6 dB of
+the row at ss_cold. The driver's gate rises up to 90 mV above the supply after
+each rising edge, and a switch's conductance grows with that overdrive, so the
+real switches carried 8 to 27 % more mean conductance over an LO period than the
+model's. The model's gate level is now the one that gives the same mean
+conductance, which brings the gain error to 0.14 dB at tt and 0.46 dB at
+ss_cold, and the least IIP3 to -9.8 dBm (``signoff sim`` of the model bench at
+the four corners, extracted core). The fit itself is described in Model of the front end, Parameters.
+
+CPU time with the model
+-----------------------
+
+The model bench costs 319 s of CPU at tt on the extracted core, most of it the
+130 ns transistor reference (about 200 s), and its fault runs it again at
+every corner. Before the model, CI took 189 to 198 CPU minutes of its 200. The
+records were shortened where a run showed that the figure stays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figure before and after, extracted core
+   * - conversion
+     - reads one 50 ns window after 30 ns instead of 50 ns, 80 ns record
+     - gain_i 17.731 and 17.734 dB at ss_cold, 14.430 and 14.436 dB at tt
+   * - compression
+     - 40 ns of settling instead of 60 ns, the -24 dBm step left out, 460 ns
+     - P1dB -18.615 and -18.612 dBm at ss_cold, -8.494 and -8.509 dBm at ff_cold
+   * - start-up
+     - 350 ns record instead of 400 ns
+     - 273 and 265 ns at ss_cold, with the fixture's new LO sources
+   * - compression, start-up, noise
+     - reltol 3e-4 in the deck instead of 1e-4
+     - P1dB -18.612 and -18.610 dBm at ss_cold, -8.509 and -8.421 dBm at ff_cold;
+       start-up 265.2 ns both; noise estimate 3.094 and 3.097 dB at ss_cold
+
+The same looser tolerance in the conversion bench moved gain_i by 0.05 dB at
+ss_cold, so the conversion bench and the model bench's transistor reference keep
+1e-4. A 25 MHz IF in the compression record read P1dB 0.3 dB lower at ss_cold
+and was not taken, and neither was a 40 MHz tone for the noise bench's G_c,
+which read 0.7 dB lower at ss_cold.

@@ -1,0 +1,274 @@
+Model of the front end
+======================
+
+``model/frontend.va`` is a Verilog-A model of the whole chain with the ports of
+``frontend``, compiled by OpenVAF. The ``model`` bench fits its parameters at
+each corner from short block runs on transistors, simulates it in the benches'
+own fixture (the real LO sources behind 50 ohm, the 50 ohm source resistors and
+the 3 pF ``cap_cmim`` loads) and compares it with a two-tone run of the whole
+chain on transistors. The model is continuous in time. Its LO drive is a smooth
+function of the LO port voltage, so it needs none of the event operators that
+OpenVAF does not support.
+
+Equations
+---------
+
+Every element is one side of the differential circuit, between a node and vss
+or vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Equation
+   * - Input match
+     - a series ``rin``, ``lin``, ``cin`` from each RF port to vss
+   * - LNA
+     - i = gm (v + a3 v^3) into dp and out of dn, with v = V(rfp) - V(rfn)
+   * - Tank
+     - ``rt``, ``lt`` and ``ct`` in parallel from each of dp and dn to vdd
+   * - Coupling and quad bias
+     - ``cc`` from the tank node to the quad node, ``rb`` from the quad node to
+       ``vcm``, and ``cq`` from the quad node to vss
+   * - LO drive
+     - each gate follows vlow + (vhigh - vlow)(1 + tanh((V(lo) - vth) / 2 vstep)) / 2
+       through one time constant ``tau``, and each LO port is ``rlo`` to vss
+   * - Switches
+     - EKV channel, I = 2 n beta (m Ut)^2 [F(vp - V(b)) - F(vp - V(a))] from a
+       to b, F(x) = ln^2(1 + exp(x / 2 m Ut)), vp = (V(g) - vt0) / n, for the
+       eight switches of the I and Q quads
+   * - Outputs and reference
+     - ``rbleed`` from each baseband output to vcm, ``rref`` from ibias to vss
+
+The model holds no noise and no supply current. The baseband loads are the
+fixture's, not the model's.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Parameter
+     - Block run that sets it
+   * - rin, lin, cin
+     - input impedance of the LNA with both quads held off through their real
+       drivers, AC over 4.75 to 5.75 GHz: ``rin`` is half the real part at
+       5.25 GHz, ``lin`` and ``cin`` the least-squares fit of half the
+       imaginary part within 250 MHz of it
+   * - gm
+     - the same run: the LNA's current into the tank node, from the Y matrix of
+       the tank and quad nodes (test currents into each) and the two node
+       voltages under source drive, over the port voltage at 5.25 GHz
+   * - rt, lt, ct
+     - the tank's admittance from that Y matrix, its real part at 5.25 GHz and
+       a least-squares fit of its imaginary part within 250 MHz
+   * - cc, cq, rb
+     - the coupling and quad-node admittances of the same Y matrix, and the
+       quad-node impedance at 1 MHz for ``rb``
+   * - a3
+     - two tones at 5.24 and 5.26 GHz, -25 dBm each, with the quads held off,
+       read at the port and at the quad input (``bench/model/lna.sp``)
+   * - beta, vt0, n, m
+     - DC sweep of one switch of a quad, 10 mV across it, gate 0 to 1.4 V and
+       node 0 to 1.2 V (``bench/model/switch.sp``), fitted over the upper half
+       of the gate swing and vcm +- 0.3 V
+   * - vlow, vth, tau, vhigh
+     - one ``lo_amp`` and ``lo_driver`` driving two switch gates of a quad from
+       the fixture's LO source (``bench/model/lo.sp``)
+   * - vcm, rref
+     - the operating point of the held-off run
+
+The LNA's tank current at each tone is the quad voltage over the transfer from
+a tank test current to the quad voltage at that frequency, so the quads' and
+the coupling's own response divides out. For i = g (v + a3 v^3) the lower
+product is (3/4) g a3 V1^2 conj(V2). The bench keeps the size of that ratio and
+the sign of its real part. A memoryless cubic would give a real a3, but the
+transistors' product stands 29 to 80 degrees off the real axis, because the
+bias network and the tank respond at the 20 MHz tone spacing. The angle is
+printed as ``lna_a3_angle_deg``. Using the real part alone would shrink the
+LNA's product by up to 15 dB and flatter the model.
+
+The switch fit is a Levenberg-Marquardt fit of the EKV conductance at equal
+source and drain voltage, 2 n beta m Ut ln(1 + e^z) / (1 + e^-z) with
+z = (vp - v) / (2 m Ut), on the error relative to the on conductance at the gate
+high and vcm. ``m`` widens the step between weak and strong inversion, because
+a single slope factor could not follow both the strong-inversion slope against
+the node voltage and the weak-inversion slope (64 mV a decade at ss_cold). The
+bench fails if the fit misses by more than 20 % at the gate high within
+vcm +- 0.2 V, and prints the miss as ``switch_fit_error_pct``.
+
+``tau`` is the 10 to 90 % rise of the driver's gate over ln 9, and ``vth`` moves
+both crossings of the port's trapezoid to give the gate's duty at half swing.
+The driver's gate overshoots the supply by up to 90 mV after each rising edge,
+so a gate level taken from its median left the model's switches 8 to 27 %
+weaker on average than the real ones, and the model's conversion gain 0.75 to
+0.87 dB high at tt and ff_cold. ``vhigh`` is therefore the level at which the
+model's own gate waveform gives the fitted switch the same mean conductance
+over an LO period, at vcm, as the driver's gate does.
+
+The bench
+---------
+
+``bench/model.tcl`` is the command of the ``model`` bench in
+``signoff/frontend.toml``. At each corner it writes its decks from
+``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` (the extracted ``lna_core`` and
+``mixer_quad`` and the other leaves) and the levels above them, and runs, in
+order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Deck
+     - Run
+   * - ``bench/model/switch.sp``
+     - the switch sweep
+   * - ``bench/model/lo.sp``
+     - 6 ns of one LO chain at 5.225 GHz
+   * - ``bench/model/lna.sp``
+     - the held-off AC runs and 60 ns of the LNA two-tone
+   * - ``bench/model/chain.sp``
+     - the transistor reference: the whole chain switching, tones 20 and 30 MHz
+       above a 5.225 GHz LO at -35 dBm each, 30 ns of settling and one 100 ns
+       period of the tone spacing
+   * - ``bench/model/tones.sp``
+     - the model at the reference's stimulus, for its gain
+   * - ``bench/compression.sp``
+     - the model in the compression bench's stepped record, for its P1dB
+   * - ``bench/model/tones.sp``
+     - the model with tones 5 and 6 MHz above a 5.2445 GHz LO, at 30, 20 and
+       10 dB below its P1dB, each over 30 ns and one 1 us period
+
+The model runs use the benches' own fixture with ``circuit/frontend.spice`` left
+out and a ``frontend`` subcircuit around the OSDI device in its place. The
+two-tone sweep of the model runs at reltol 1e-3, which moved its products at
+-80 dBc by 0.1 dB against 1e-4 and halves its time.
+
+Conversion gain is the mean of the two tones' I gains against e/2 over one whole
+period of the spacing. The intercept fits lines to the lower tone and the lower
+product against input power, fails unless their slopes are 1 and 3 within 0.15
+and 0.3, and then meets the two lines refitted with slopes of exactly 1 and 3.
+The bench exits non-zero when a simulation reports an error or leaves no
+output, or when a fit fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - ``iip3_dbm``
+     - the model's input IIP3 per tone, tones 5 and 6 MHz above the LO (row iip3)
+   * - ``gain_error_db``
+     - model against transistor conversion gain at the reference's stimulus
+       (row model_agreement)
+   * - ``transistor_gain_db``, ``model_gain_db``
+     - the two conversion gains
+   * - ``transistor_iip3_dbm``, ``transistor_im3_dbc``
+     - the transistors' single-point intercept at -35 dBm per tone, tones 20 and
+       30 MHz above the LO, and their third-order product against the tones
+   * - ``model_chain_iip3_dbm``
+     - the model's single-point intercept at the same stimulus
+   * - ``model_ip1db_dbm``, ``slope_fundamental``, ``slope_im3``
+     - the model's P1dB and the fitted slopes of its sweep
+   * - ``lna_*``, ``tank_*``, ``switch_*``, ``lo_*``, ``model_gate_high_v``
+     - fitted parameters and the fits' checks
+
+Each run leaves ``parameters.txt`` with the model card's values and
+``two_tone.txt`` with the sweep (``pin_dbm fundamental_dbv im3_dbv``), which the
+datasheet's two-tone plot reads.
+
+Results
+-------
+
+From the ``signoff run signoff/frontend.toml`` of the final design, with
+``lna_core`` and ``mixer_quad`` extracted and the other leaves from their
+schematics (2026-12-24). The transistor columns come from the switching chain
+on transistors, the model columns from the model with that corner's fitted
+parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, transistors
+     - Gain, model
+     - Gain error (row, at most 1 dB)
+     - IIP3, model (row, at least -12 dBm)
+     - IIP3, transistors, single point
+     - Product, transistors
+     - IIP3, model, single point
+     - P1dB, model
+   * - tt
+     - 14.39 dB
+     - 14.53 dB
+     - 0.14 dB
+     - -4.8 dBm
+     - +0.7 dBm
+     - -71.5 dBc
+     - -3.8 dBm
+     - -14.5 dBm
+   * - ss_cold
+     - 17.54 dB
+     - 17.08 dB
+     - 0.46 dB
+     - -9.8 dBm
+     - -9.0 dBm
+     - -51.9 dBc
+     - -9.9 dBm
+     - -19.3 dBm
+   * - ss_hot
+     - 16.33 dB
+     - 16.01 dB
+     - 0.31 dB
+     - -7.9 dBm
+     - -7.1 dBm
+     - -55.8 dBc
+     - -7.9 dBm
+     - -17.5 dBm
+   * - ff_cold
+     - 12.30 dB
+     - 12.61 dB
+     - 0.31 dB
+     - -2.0 dBm
+     - +4.3 dBm
+     - -78.7 dBc
+     - -0.9 dBm
+     - -11.6 dBm
+
+The fitted slopes of the sweeps lie between 0.985 and 0.986 for the tone and
+2.988 and 3.016 for the product. The LNA's third-order term runs from -3.5/V^2
+(ff_cold) to -7.4/V^2 (ss_hot), 29 to 80 degrees off the real axis, and the
+switch fit misses by at most 8 % (ss_cold). The model bench took 319 s of CPU at
+tt in a ``signoff sim`` of its own, about 200 s of it the transistor reference.
+
+Limits of the model
+-------------------
+
+The model's IIP3 is lower than the transistors' single-point intercept at every
+corner, by about 1 dB at the slow corners and 4 to 5 dB at tt and ff_cold. Its
+switches see an ideal gate, while the real gate is driven through the
+``lo_driver``'s output resistance and follows the quad node through the
+switch's gate capacitance, which lowers the swing of the overdrive. The
+transistor reference's lower and upper products fall on the bins of the tones'
+difference (10 MHz) and of the lower tone's second harmonic (40 MHz). Even-order
+products cancel at the balanced output only as far as the circuit is balanced,
+and these runs carry no mismatch. At tt and ff_cold the
+transistors' product lies 70 to 80 dB below the tones, close to the record's
+numerical floor, so their intercept there is a rough figure. The model holds no
+memory at the tone spacing, so the LNA's product is carried by its size alone.
+
+The model fault
+---------------
+
+``tests/faults/long_tank_resistors.patch`` draws both tank resistors 11 um long
+instead of 1.1 um, 1.46 kohm in place of 177 ohm at tt. The chain still converts,
+with 4 to 6 dB more conversion gain, so the quad nodes swing further and
+the intercept falls. The model bench completes at every corner with it. In the fault run of the same
+``signoff run``, the model's IIP3 fell to -13.5 dBm (tt), -17.6 dBm (ss_cold),
+-15.4 dBm (ss_hot) and -14.8 dBm (ff_cold), so the row misses at every corner,
+by 5.6 dB at ss_cold. The model still agrees with the transistors within
+0.71 dB.

@@ -78,9 +78,8 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 
 ## Results
 
-All figures below come from the `signoff run signoff/frontend.toml` inside a
-`.ci/run` on a clean clone (2026-12-24, and a second such run gave the same
-figures), with `lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
+All figures below come from a whole `signoff run signoff/frontend.toml` of the
+final design on the project's machine (2026-12-24), with `lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
 the coils from the schematic with estimated wire loads. The typical column is the
 tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the
 three band points. The noise figure is an estimate from `.noise` with the quads
@@ -96,15 +95,15 @@ held. Leakage is the worst of 20 fixed-seed mismatch samples at tt.
 | DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold, 5.15 GHz |
 | Input P1dB, band centre | at least -21 dBm | -12.5 dBm | -18.6 dBm | ss_cold |
-| LO leakage at the RF input | at most -50 dBm | -93.8 dBm | | tt, sample 11 |
+| LO leakage at the RF input | at most -50 dBm | -93.7 dBm | | tt, sample 11 |
 | Supply current, LO buffers included | at most 20 mA | 10.6 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
 | lo_amp loop phase margin | at least 45 deg | 72.3 deg | 71.4 deg | ff_cold |
-| Start-up from a supply ramp | at most 1000 ns | 221 ns | 273 ns | ss_cold |
+| Start-up from a supply ramp | at most 1000 ns | 218 ns | 265 ns | ss_cold |
 | vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.27 V to 0.33 V | ss_hot, ff_cold |
 | Operating point without the transient fallback (own row) | 1 | 1 | 1 | every corner |
-| IIP3 of the model | at least -12 dBm | not built | | |
-| Model against transistors, conversion gain | at most 1 dB | not built | | |
+| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -4.8 dBm | -9.8 dBm | ss_cold |
+| Model against transistors, conversion gain at band centre | at most 1 dB | 0.14 dB | 0.46 dB | ss_cold |
 
 The conversion bench also prints the LNA gain in place with the LO running
 (`lna_gain_db`, 16.8 dB at tt and band centre, 15.2 dB at ff_cold and 5.35 GHz),
@@ -112,12 +111,32 @@ and the noise bench the held R_on (106 to 248 ohm), G_c, F_rf (1.8 to 2.6 dB) an
 the switch term (0.14 to 0.28). The match bench prints the tank's loaded Q with
 the quads held (`q_loaded`, 0.60 at tt and 0.89 at ss_cold).
 
-The drawn cells' own configurations, in the same `.ci/run`:
+Both planted faults of the front end are caught in the same run: the swapped Q
+phases turn the I/Q phase over (function_typ), and the long tank resistors
+lower the model's IIP3 to -17.6 dBm at ss_cold (iip3).
+
+The drawn cells' own configurations, in the `.ci/run` on a clean clone:
 
 | Configuration | Row | Limit | Worst | Verdict |
 |---|---|---|---|---|
 | `signoff/lna_core.toml` | core gain at 5.25 GHz into the tank | at least 3.8 dB | 4.6 dB at ss_hot | SIGNOFF PASS, layout fault caught by lvs |
 | `signoff/mixer_quad.toml` | on-resistance of a held switch at vcm | 60 to 400 ohm | 99 ohm (ff_cold) to 298 ohm (ss_cold) | SIGNOFF PASS |
+
+## Model
+
+`model/frontend.va` is a Verilog-A model of the whole chain with the ports of
+`frontend`, compiled by OpenVAF: the input match as a series resonator, the LNA
+as a transconductance with a third-order term into its tank, the coupling
+capacitor and quad bias, the LO drive as a smooth function of each LO port, and
+the eight switches as EKV channels. The `model` bench (`bench/model.tcl`, a
+command bench of `signoff/frontend.toml`) fits its parameters at each corner
+from block runs on the extracted core (the LNA with the quads held off through
+their drivers, one switch swept at DC, one LO chain), runs the whole chain on
+transistors with two tones 20 and 30 MHz above the LO as the reference for the
+gain, and sweeps the model with tones 5 and 6 MHz above the LO for its IIP3.
+Model of the front end (`doc/model.rst`) gives the equations, the fits and the
+results at each corner. A planted fault, `tests/faults/long_tank_resistors.patch`,
+draws the tank resistors ten times too long, and the iip3 row must miss.
 
 ## Testbenches
 
@@ -134,21 +153,21 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | Bench | What it runs | CPU per run, extracted core |
 |---|---|---|
 | op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 2 s |
-| conversion | 100 ns transient at -40 dBm and a 20 MHz IF; single-bin DFT of I, Q and the quad input over one IF period after 50 ns | 157 s |
-| noise | 80 ns switching transient for G_c, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 136 s |
+| conversion | 80 ns transient at -40 dBm and a 20 MHz IF; single-bin DFT of I, Q and the quad input over one IF period after 30 ns | 112 s (ss_cold) |
+| noise | 80 ns switching transient for G_c at reltol 3e-4, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 96 s (ss_cold) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 2 s |
-| compression | one 540 ns record at a 20 MHz IF, 60 ns settling, then eight 60 ns steps from -40 to -6 dBm | 1059 s (ss_cold) |
+| compression | one 460 ns record at a 20 MHz IF and reltol 3e-4, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 615 s (ss_cold) |
 | leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, DFT of both RF pins | 16 s a sample |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 3 s |
-| startup | 400 ns transient from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 544 s (ss_cold) |
+| startup | 350 ns transient at reltol 3e-4 from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 295 s (ss_cold) |
+| model | block runs, the 130 ns two-tone reference of the whole chain, and the model's runs (see Model) | 319 s, of which about 200 s the reference |
 
-The whole `.ci/run` on a clean clone (tests, layouts and the three
-configurations, the front end's planted fault included) took 30 min 55 s and
-32 min 29 s on the wall in two runs on 8 cores, and 190 and 198 CPU minutes
-(user and system), with the `signoff run` of the front end nearly all of it.
-That is close to the 200 CPU minutes that CI can afford on 2 cores within its
-120-minute limit, so any new run must be paid for by a shorter one. The
-compression bench (four runs of about 1060 s) is the largest item.
+The whole `signoff run signoff/frontend.toml` with its two faults took 165 CPU
+minutes (user and system) and 26 min 49 s on the wall on 8 cores, of which the
+model fault took 6 min. Before the model, the whole `.ci/run` on a clean clone
+took 189 to 198 CPU minutes. The model and its fault added about 40 CPU minutes,
+which shorter records and a looser tolerance in the compression, start-up and
+noise benches paid for (see the design notes, CPU time with the model).
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
@@ -188,8 +207,8 @@ temperature and passive crossings of `bench/crossings.toml`, outside CI, and
 ## Running
 
 The project needs the `signoff` command, ngspice 45 with the OSDI models of the
-kit, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, and Tcl 8.6 with
-tcllib. `signoff` is the project's sign-off: its last line is the verdict, and
+kit, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, and Tcl 8.6
+with tcllib. `signoff` is the project's sign-off: its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -210,9 +229,9 @@ draws its plots, outside CI (see the datasheet).
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints: the OpenVAF model with the IIP3 and model-agreement rows, the model
-fault, the switching transient with seeded noise sources that checks the noise
-estimate, and the datasheet's two-tone plot of the model.
+prints. One item stands there: the switching transient with seeded noise sources
+that checks the noise estimate once at tt. Every row of the specification is met
+at every corner.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
@@ -226,5 +245,6 @@ writes no second copy of a check that `signoff` makes.
 - `doc/notes.rst`: design failures met so far, with cause and fix, and the
   comparison of the schematic with the extracted core.
 - `doc/crossings.rst`: the crossings run, with every figure.
+- `doc/model.rst`: the model of the front end, its fits and its results.
 - `doc/datasheet.rst`: the datasheet, with the table of electrical
   characteristics from a whole `signoff run` and the plots of `make datasheet`.
