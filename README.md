@@ -79,7 +79,8 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from a whole `signoff run signoff/frontend.toml` of the
-final design on the project's machine (2026-12-24), with `lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
+final design on the project's machine (2026-12-24, and the `.ci/run` on a clean
+clone gave the same figures), with `lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
 the coils from the schematic with estimated wire loads. The typical column is the
 tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the
 three band points. The noise figure is an estimate from `.noise` with the quads
@@ -162,10 +163,12 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | startup | 350 ns transient at reltol 3e-4 from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 295 s (ss_cold) |
 | model | block runs, the 130 ns two-tone reference of the whole chain, and the model's runs (see Model) | 319 s, of which about 200 s the reference |
 
-The whole `signoff run signoff/frontend.toml` with its two faults took 165 CPU
-minutes (user and system) and 26 min 49 s on the wall on 8 cores, of which the
-model fault took 6 min. Before the model, the whole `.ci/run` on a clean clone
-took 189 to 198 CPU minutes. The model and its fault added about 40 CPU minutes,
+The whole `.ci/run` on a clean clone with an empty HOME (tests, layouts and the
+three configurations with their planted faults) took 26 min 43 s on the wall on
+8 cores and 156 CPU minutes (user and system), nearly all of it the `signoff
+run` of the front end, whose figures were those of the Results table to the last
+digit. The model fault took 6 min 26 s of that on the wall. Before the model, the
+whole `.ci/run` took 189 to 198 CPU minutes. The model and its fault added about 40 CPU minutes,
 which shorter records and a looser tolerance in the compression, start-up and
 noise benches paid for (see the design notes, CPU time with the model).
 
