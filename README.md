@@ -164,11 +164,12 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | model | block runs, the 130 ns two-tone reference of the whole chain, and the model's runs (see Model) | 319 s, of which about 200 s the reference |
 
 The whole `.ci/run` on a clean clone with an empty HOME (tests, layouts and the
-three configurations with their planted faults) took 26 min 43 s on the wall on
-8 cores and 156 CPU minutes (user and system), nearly all of it the `signoff
-run` of the front end, whose figures were those of the Results table to the last
-digit. The model fault took 6 min 26 s of that on the wall. Before the model, the
-whole `.ci/run` took 189 to 198 CPU minutes. The model and its fault added about 40 CPU minutes,
+three configurations with their planted faults) took 26 min 43 s and 30 min 25 s
+on the wall in two runs on 8 cores, and 156 and 182 CPU minutes (user and
+system), nearly all of it the `signoff run` of the front end, whose figures were
+those of the Results table to the last digit in both. The model fault took
+6 min 26 s of the first on the wall. Before the model, the whole `.ci/run` took
+189 to 198 CPU minutes. The model and its fault added about 40 CPU minutes,
 which shorter records and a looser tolerance in the compression, start-up and
 noise benches paid for (see the design notes, CPU time with the model).
 
