@@ -6,7 +6,7 @@ CELLS := lna_core mixer_quad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test deps measure signoff blocks crossings layout pictures datasheet datasheet-table lock clean
+.PHONY: all test deps measure signoff blocks crossings layout pictures datasheet datasheet-table lock clean skew compression-check
 
 all: deps layout
 	signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
@@ -125,6 +125,27 @@ doc/datasheet/%.png: scripts/datasheet.tcl scripts/plot/%.gp scripts/plot/style.
 	tclsh scripts/datasheet.tcl $* build/datasheet build/datasheet/plot
 	gnuplot -e "folder = 'build/datasheet/plot'; output = '$@'" scripts/plot/$*.gp
 	flock build/datasheet/document.lock tclsh scripts/datasheet.tcl caption doc/datasheet.rst $* build/datasheet
+
+# i/q phase error against the quad gate skew over fixed-seed mismatch samples, outside CI
+CONFIG ?= signoff/frontend.toml
+SKEW_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.conversion
+
+skew: deps layout
+	signoff sim $(CONFIG) conversion --corner tt --at frf=5.25e9 --samples 8
+	tclsh scripts/skew.tcl $(SKEW_RUN)
+
+# fixed-power compression runs against the stepped record at one corner, outside CI
+# The lowest power is the small-signal reference, and the others must bracket the
+# 1 dB point at CHECK_CORNER.
+CHECK_CORNER ?= ss_cold
+CHECK_POWERS ?= -40,-22,-21,-20,-19,-18,-17
+CHECK_RUNS = build/signoff/$(basename $(notdir $(CONFIG))).sim
+
+compression-check: deps layout
+	signoff sim $(CONFIG) compression --corner $(CHECK_CORNER) -j 3
+	signoff sim $(CONFIG) compression_point --corner $(CHECK_CORNER) --at pin_dbm=$(CHECK_POWERS) -j 3
+	tclsh scripts/compression_check.tcl $(CHECK_RUNS).compression/spec/compression \
+		$(CHECK_RUNS).compression_point/spec/compression_point
 
 lock:
 	signoff lock

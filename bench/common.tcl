@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {wave dft rf iq noise compression startup contributions loop} {
+foreach library {wave dft rf iq gate noise compression startup contributions loop} {
     source [file join $root meas $library.tcl]
 }
 

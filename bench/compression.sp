@@ -21,9 +21,9 @@ vemf emf_v 0 {emf}
 vstep step_s 0 {step}
 vsettle settle_s 0 {settle}
 
-* a looser tolerance than the other benches' 1e-4 runs this record about a quarter
-* faster; p1db moved by 0.002 db at ss_cold and 0.09 db at ff_cold
-.options reltol=3e-4
+* a looser tolerance than the conversion bench's 1e-4 runs this record faster;
+* against 3e-4 p1db moved by 0.08 db at ss_cold
+.options reltol=1e-3
 
 .control
 set wr_vecnames

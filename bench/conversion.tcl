@@ -1,5 +1,21 @@
 source [file join [file dirname [info script]] common.tcl]
 
+proc gate_timing {data time flo start stop} {
+    set level [expr {0.5 * [first $data supply]}]
+    set period [expr {1.0 / $flo}]
+    set duties {}
+    foreach name {gate0 gate90 gate180 gate270} {
+        set pulses [gate::pulses $time [wave::column $data $name] $level $period $start $stop]
+        lappend duties [gate::duty $pulses $period]
+        set centre($name) [gate::phase $pulses $period]
+    }
+    set skew [gate::skew [gate::pair $centre(gate0) $centre(gate180)] \
+        [gate::pair $centre(gate90) $centre(gate270)]]
+    report gate_duty_min_pct [expr {100.0 * [tcl::mathfunc::min {*}$duties]}]
+    report gate_duty_max_pct [expr {100.0 * [tcl::mathfunc::max {*}$duties]}]
+    report gate_skew_deg $skew
+}
+
 main {
     set data [wave::read [run_file conversion.txt]]
     set time [wave::column $data time]
@@ -8,8 +24,9 @@ main {
     set emf [first $data v(emf_v)]
     set fif [expr {$frf - $flo}]
 
-    # one if period after 30 ns of settling, the rf tone over its whole periods inside it
-    set start 30e-9
+    # one if period after 20 ns of settling, the rf tone over its whole periods inside
+    # it; against 30 ns the gains moved by at most 0.001 db at the four corners
+    set start 20e-9
     set window [expr {1.0 / $fif}]
     set rf_periods [expr {int(floor($frf * $window + 1e-6))}]
 
@@ -30,8 +47,16 @@ main {
     report floor_db [rf::gain_db $floor $emf]
     if {min($amplitude_i, $amplitude_q) > 10.0 * $floor} {
         report iq_phase_deg [iq::phase $phase_i $phase_q]
+        report image_rejection_db [iq::image_rejection_db $amplitude_i $phase_i $amplitude_q $phase_q]
     } else {
-        puts "iq phase not printed: a tone is less than 20 dB above the floor"
+        puts "iq phase and image rejection not printed: a tone is less than 20 dB above the floor"
+    }
+
+    # quad gates over the same window, crossing half the supply; a late q pair reads
+    # positive, and with the lo below the rf tone it raises iq_phase_deg by about
+    # 1.5 times that angle
+    if {[catch {gate_timing $data $time $flo $start [expr {$start + $window}]} message]} {
+        puts "gate timing not printed: $message"
     }
 
     set current 0.0

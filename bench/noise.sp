@@ -15,9 +15,10 @@ vtone ftone_hz 0 {ftone}
 iron_p xfe.mp bbip dc 0 ac 0
 iron_n xfe.mn bbin dc 0 ac 0
 
-* a looser tolerance than the other benches' 1e-4 runs the switching record a
-* quarter faster; the estimate at ss_cold moved by 0.004 db
-.options reltol=3e-4
+* a looser tolerance than the conversion bench's 1e-4 runs the switching record
+* faster; against 3e-4 the estimate at ss_hot and 5.35 ghz moved by 0.01 db and
+* g_c by 0.09 db
+.options reltol=1e-3
 
 .control
 set wr_vecnames

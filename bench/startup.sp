@@ -10,9 +10,9 @@ iref 0 ibias pwl(0 0 100n 100u)
 vsp emfp 0 sin(0 {emf/2} {frf})
 vsn emfn 0 sin(0 {-emf/2} {frf})
 
-* a looser tolerance than the other benches' 1e-4 runs this record a third faster;
-* the start-up time at ss_cold came out the same to 0.1 ns
-.options reltol=3e-4
+* a looser tolerance than the conversion bench's 1e-4 runs this record faster; at
+* ss_cold 1e-3 gave the same start-up time as 3e-4 to 0.01 ns
+.options reltol=1e-3
 
 .control
 set wr_vecnames

@@ -37,8 +37,8 @@ xquad_i mp mn gate0 gate180 bbip bbin vss mixer_quad
 xquad_q mp mn gate90 gate270 bbqp bbqn vss mixer_quad
 
 * baseband bleeds to vcm, about 1 megohm
-* with the lo idle the drivers rest low and all eight switches are off, so without
-* these the baseband outputs float on leakage and the operating point fails
+* with the lo idle the quad gates rest near 0.5 v and all eight switches are off,
+* so without these the baseband outputs float on leakage and the operating point fails
 xbleed_ip bbip vcm vss rhigh w=0.5u l=310u b=0
 xbleed_in bbin vcm vss rhigh w=0.5u l=310u b=0
 xbleed_qp bbqp vcm vss rhigh w=0.5u l=310u b=0

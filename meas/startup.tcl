@@ -1,7 +1,9 @@
 namespace eval startup {}
 
 # One dict per whole window of length period from start: end, min, max, mean
-# and duty (fraction of samples above threshold). Samples are taken as uniform.
+# and duty. The mean takes the samples as uniform. The duty is the time above
+# threshold over the intervals that start in the window, each crossing placed by
+# linear interpolation, so that it does not move in steps of one sample.
 proc startup::windows {times values period threshold {start {}}} {
     set count [llength $times]
     if {$count != [llength $values] || $count < 2} {
@@ -26,30 +28,46 @@ proc startup::windows {times values period threshold {start {}}} {
         set low Inf
         set high -Inf
         set sum 0.0
-        set above 0
+        set above 0.0
+        set span 0.0
         set n 0
         while {$i < $count && [lindex $times $i] < $end - $slack} {
             set x [lindex $values $i]
             set low [expr {min($low, $x)}]
             set high [expr {max($high, $x)}]
             set sum [expr {$sum + $x}]
-            if {$x > $threshold} {
-                incr above
+            if {$i + 1 < $count} {
+                set dt [expr {[lindex $times $i+1] - [lindex $times $i]}]
+                set above [expr {$above + $dt * [above_fraction $x [lindex $values $i+1] $threshold]}]
+                set span [expr {$span + $dt}]
             }
             incr n
             incr i
         }
-        if {$n == 0} {
-            error "startup: window ending at $end holds no sample"
+        if {$n == 0 || $span <= 0} {
+            error "startup: window ending at $end holds no sample interval"
         }
         lappend result [dict create end $end min $low max $high \
-            mean [expr {$sum / $n}] duty [expr {double($above) / $n}]]
+            mean [expr {$sum / $n}] duty [expr {$above / $span}]]
         set end [expr {$end + $period}]
     }
     if {[llength $result] == 0} {
         error "startup: record shorter than one period"
     }
     return $result
+}
+
+# part of a straight segment from x0 to x1 that lies above threshold
+proc startup::above_fraction {x0 x1 threshold} {
+    set high0 [expr {$x0 > $threshold}]
+    set high1 [expr {$x1 > $threshold}]
+    if {$high0 && $high1} {
+        return 1.0
+    } elseif {!$high0 && !$high1} {
+        return 0.0
+    }
+    set crossing [expr {($threshold - $x0) / ($x1 - $x0)}]
+    return [expr {$high0 ? $crossing : 1.0 - $crossing}]
 }
 
 # Earliest time after which every window is true to the end of the record;

@@ -4,17 +4,23 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # a conversion record as the deck writes it: 250 ns at 5 ps
-proc write_conversion {folder phase_q {emf 0.02} {fif 5e6} {samples 50000}} {
+# quad gates as sines about half the supply, the q pair late by skew degrees
+proc write_conversion {folder phase_q {emf 0.02} {fif 5e6} {samples 50000} {skew 0.0} {gate_swing 0.6}} {
     set pi [expr {acos(-1)}]
     set flo [expr {5.25e9 - $fif}]
     set channel [open [file join $folder conversion.txt] w]
-    puts $channel "time vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz)"
+    puts $channel "time vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz) supply gate0 gate90 gate180 gate270"
     for {set n 0} {$n <= $samples} {incr n} {
         set t [expr {$n * 5e-12}]
         set vi [expr {0.04 * cos(2 * $pi * $fif * $t)}]
         set vq [expr {0.02 * cos(2 * $pi * $fif * $t + $phase_q * $pi / 180)}]
         set vrf [expr {0.08 * cos(2 * $pi * 5.25e9 * $t)}]
-        puts $channel [format "%.6e %.6e %.6e %.6e %.6e %g 5.25e9 %.6e" $t $vi $vq $vrf 0.012 $emf $flo]
+        set gates {}
+        foreach delay [list 0.0 [expr {90.0 + $skew}] 180.0 [expr {270.0 + $skew}]] {
+            lappend gates [expr {0.6 + $gate_swing * sin(2 * $pi * $flo * $t - $delay * $pi / 180)}]
+        }
+        puts $channel [format "%.6e %.6e %.6e %.6e %.6e %g 5.25e9 %.6e 1.2 %.6e %.6e %.6e %.6e" \
+            $t $vi $vq $vrf 0.012 $emf $flo {*}$gates]
     }
     close $channel
 }
@@ -44,6 +50,27 @@ test posts-1.1 {conversion: gains against e/2, q leading i} -body {
         [figure $output lna_gain_db] [figure $output idd_ma]
 } -result {0 12.04 6.02 90.00 18.06 12.00}
 
+# amplitude ratio 0.5 at 90 deg: (1.5 / 0.5)^2
+test posts-1.7 {conversion: image rejection and gate timing} -body {
+    write_conversion $folder 90 0.02 20e6 16000 2.0
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [figure $output image_rejection_db] [figure $output gate_skew_deg] \
+        [figure $output gate_duty_min_pct] [figure $output gate_duty_max_pct]
+} -result {0 9.54 2.00 50.00 50.00}
+
+test posts-1.8 {conversion: an early q pair reads negative} -body {
+    write_conversion $folder 90 0.02 20e6 16000 -3.0
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [figure $output gate_skew_deg]
+} -result {0 -3.00}
+
+test posts-1.9 {conversion: gates that never cross keep the gains and print no timing} -body {
+    write_conversion $folder 90 0.02 20e6 16000 0.0 0.0
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [figure $output gain_i_db] [figure $output gate_skew_deg] \
+        [regexp {gate timing not printed} $output]
+} -result {0 12.04 none 1}
+
 test posts-1.2 {conversion: q lagging i reads -90} -body {
     write_conversion $folder -90
     lassign [run_post conversion.tcl $folder] status output
@@ -57,15 +84,15 @@ test posts-1.3 {conversion: a larger emf lowers the gain} -body {
 } -result {0 6.02}
 
 # 20 mhz: the rf tone is read over 262 whole periods of the 50 ns window
-test posts-1.5 {conversion: an 80 ns record at a 20 MHz if} -body {
-    write_conversion $folder 90 0.02 20e6 16000
+test posts-1.5 {conversion: a 70 ns record at a 20 MHz if} -body {
+    write_conversion $folder 90 0.02 20e6 14000
     lassign [run_post conversion.tcl $folder] status output
     list $status [figure $output gain_i_db] [figure $output gain_q_db] [figure $output iq_phase_deg] \
         [figure $output lna_gain_db]
 } -result {0 12.04 6.02 90.00 18.06}
 
 test posts-1.6 {conversion: a record that ends inside the window fails} -body {
-    write_conversion $folder 90 0.02 20e6 15000
+    write_conversion $folder 90 0.02 20e6 13000
     lindex [run_post conversion.tcl $folder] 0
 } -result 1
 

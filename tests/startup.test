@@ -35,6 +35,33 @@ test startup-1.4 {record shorter than a period} -body {
     startup::windows [lrange $times 0 50] [lrange $values 0 50] 1e-9 0.6
 } -returnCodes error -match glob -result {*shorter than one period*}
 
+# sine about 0.091 over a zero threshold, 38 samples a period as in the start-up
+# record: duty 0.5 + asin(0.091) / pi = 0.529, where counting samples reads 20/38
+# or 21/38 by the phase of the samples
+proc sine_duty {phase} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 114} {incr i} {
+        lappend times [expr {$i * 5e-12}]
+        lappend values [expr {0.091 + sin(2 * $pi * ($i / 38.0 + $phase))}]
+    }
+    return [format %.3f [dict get [lindex [startup::windows $times $values 190e-12 0.0] 1] duty]]
+}
+test startup-1.5 {duty between samples} -body {
+    list [sine_duty 0.0] [sine_duty 0.013] [sine_duty 0.5]
+} -result {0.529 0.529 0.529}
+test startup-1.6 {an inverted sine reads the other part} -body {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 114} {incr i} {
+        lappend times [expr {$i * 5e-12}]
+        lappend values [expr {-0.091 + sin(2 * $pi * $i / 38.0)}]
+    }
+    format %.3f [dict get [lindex [startup::windows $times $values 190e-12 0.0] 1] duty]
+} -result 0.471
+
 test startup-2.1 {settles after the last false window} -body {
     startup::settled {1 2 3 4 5} {0 1 0 1 1}
 } -result 3

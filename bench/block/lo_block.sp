@@ -9,7 +9,8 @@ lo buffer block bench
 .param periods=10
 * ramp=1 turns on the supply as a 100 ns ramp from 0 and moves the window past it
 .param ramp=0
-.param settle={5n + ramp*105n}
+* the coupled stages of lo_amp_core settle their bias in about 10 ns at ss_cold
+.param settle={15n + ramp*105n}
 
 vdd vdd 0 {vdd}
 vramp vdd supply pwl(0 {ramp*vdd} 100n 0)

@@ -16,6 +16,10 @@ vsn2 tonen 0 sin(0 {-emf/2} {frf+spacing})
 vemf emf_v 0 {emf}
 vspacing spacing_hz 0 {spacing}
 
+* trapezoidal integration; against gear the gain at ss_cold moved by 0.007 db and
+* the model's iip3 by 0.001 db
+.options method=trap
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -30,7 +30,9 @@ vedge lo_edge_s 0 {lo_edge}
 set wr_vecnames
 set wr_singlescale
 save emf gate flo_hz lo_emf_v lo_edge_s
-tran 1p 6n 0 2p
+* 20 ns, since the coupled stages of lo_amp_core settle their bias in about
+* 10 ns at ss_cold; the fit reads the last three periods
+tran 1p 20n 0 2p
 linearize
 wrdata lo.txt v(emf) v(gate) v(flo_hz) v(lo_emf_v) v(lo_edge_s)
 .endc

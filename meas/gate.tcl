@@ -1,0 +1,132 @@
+namespace eval gate {
+    variable spacing_tolerance 0.25
+    variable min_coherence 0.95
+}
+
+proc gate::finite {name value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        error "gate: $name is not a finite number: '$value'"
+    }
+}
+
+# {time rising} of each crossing of level, interpolated between samples
+proc gate::crossings {times values level} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "gate: need matching time and value lists of two or more"
+    }
+    finite level $level
+    foreach t $times x $values {
+        finite time $t
+        finite value $x
+    }
+
+    set result {}
+    set t0 [lindex $times 0]
+    set x0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] x1 [lrange $values 1 end] {
+        if {$t1 <= $t0} {
+            error "gate: times do not rise at $t1"
+        }
+        set above0 [expr {$x0 > $level}]
+        set above1 [expr {$x1 > $level}]
+        if {$above0 != $above1} {
+            set t [expr {$t0 + ($t1 - $t0) * ($level - $x0) / ($x1 - $x0)}]
+            lappend result [list $t $above1]
+        }
+        set t0 $t1
+        set x0 $x1
+    }
+    return $result
+}
+
+# {rise fall} of every whole pulse above level that rises at or after start and
+# falls by stop
+proc gate::pulses {times values level period start stop} {
+    variable spacing_tolerance
+    foreach name {period start stop} {
+        finite $name [set $name]
+    }
+    if {$period <= 0 || $stop <= $start} {
+        error "gate: period must be positive and the window must not be empty"
+    }
+
+    set result {}
+    set rise {}
+    foreach crossing [crossings $times $values $level] {
+        lassign $crossing t rising
+        if {$rising} {
+            set rise [expr {$t >= $start ? $t : ""}]
+        } elseif {$rise ne "" && $t <= $stop} {
+            lappend result [list $rise $t]
+            set rise {}
+        }
+    }
+    if {[llength $result] < 2} {
+        error "gate: fewer than two whole pulses cross $level between $start and $stop"
+    }
+
+    # a glitch across the level would add a short pulse, and a wrong period would drift
+    set previous {}
+    foreach pulse $result {
+        set rise [lindex $pulse 0]
+        if {$previous ne "" && abs($rise - $previous - $period) > $spacing_tolerance * $period} {
+            error "gate: pulses at $previous and $rise are not one period $period apart"
+        }
+        set previous $rise
+    }
+    return $result
+}
+
+# mean high time as a fraction of the period
+proc gate::duty {pulses period} {
+    set sum 0.0
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        set sum [expr {$sum + ($fall - $rise) / $period}]
+    }
+    return [expr {$sum / [llength $pulses]}]
+}
+
+# phase of the pulse centres in degrees of the period, [0, 360), from t = 0
+proc gate::phase {pulses period} {
+    variable min_coherence
+    set degree [expr {acos(-1) / 180.0}]
+    set x 0.0
+    set y 0.0
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        set angle [expr {360.0 * 0.5 * ($rise + $fall) / $period * $degree}]
+        set x [expr {$x + cos($angle)}]
+        set y [expr {$y + sin($angle)}]
+    }
+    if {hypot($x, $y) < $min_coherence * [llength $pulses]} {
+        error "gate: pulse centres do not repeat at the period $period"
+    }
+    return [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}]
+}
+
+proc gate::wrap {angle} {
+    set angle [expr {fmod($angle, 360.0)}]
+    if {$angle > 180.0} {
+        set angle [expr {$angle - 360.0}]
+    } elseif {$angle <= -180.0} {
+        set angle [expr {$angle + 360.0}]
+    }
+    return $angle
+}
+
+# phase of a gate pair, the mean of the first and the second shifted by half a period
+proc gate::pair {phase_first phase_second} {
+    set offset [wrap [expr {$phase_second - 180.0 - $phase_first}]]
+    if {abs($offset) > 90.0} {
+        error "gate: pair at $phase_first and $phase_second deg is not in antiphase"
+    }
+    return [wrap [expr {$phase_first + 0.5 * $offset}]]
+}
+
+# q pair minus i pair minus 90, positive for a late q pair
+proc gate::skew {phase_i phase_q} {
+    return [wrap [expr {$phase_q - $phase_i - 90.0}]]
+}
