@@ -52,9 +52,13 @@ schematics with estimated wire loads, and the coils are lumped with a Q of 10 at
    * - ``mixer_quad``
      - four 8 um switches in 2 fingers, used once for I and once for Q, drawn
    * - ``lo_amp``
-     - 150 fF coupling MIM and an inverter self-biased through 12 kohm
+     - ``lo_amp_core`` with its self-bias loop closed: a class-A input stage
+       (NMOS and PMOS each coupled through 150 fF, the NMOS self-biased through
+       12 kohm, the PMOS biased from a quarter-size replica, about 300 uA), then
+       two inverters, each coupled through a MIM and self-biased at its own
+       trip point
    * - ``lo_driver``
-     - three tapered inverters driving one gate pair of a quad
+     - one inverter (8 um NMOS, 14 um PMOS) driving one gate pair of a quad
    * - ``lna_bias``
      - diode-connected mirror (100 uA sets about 3.1 mA in each input device),
        10 kohm gate feeds, RC-filtered cascode gate and the vcm divider
@@ -90,8 +94,9 @@ Pins
 
 The baseband outputs sit at vcm, which ``lna_bias`` makes with a divider from
 vdd (about 2 kohm Thevenin), so the common mode follows the supply. The filter
-that follows must accept it. With the LO idle every switch is off and the
-outputs are held at vcm by the bleeds.
+that follows must accept it. With the LO idle each self-biased LO stage rests at
+its trip point and the quad gates near 0.5 V, under the switches' threshold above
+vcm, so every switch is off and the outputs are held at vcm by the bleeds.
 
 Operating conditions
 --------------------

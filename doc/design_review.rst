@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who took no part in it and
 worked concrete cases through it by hand. A second reading of the plan and the
 specification added two cases (R-11 and R-12), and a reading of the layout and
-model work before it started added R-13 to R-17. Each case below is covered by a
+model work before it started added R-13 to R-17. A review of the built front
+end added DR-16 to DR-22; DR-18 to DR-21 concern the modes and the drawn LO chain
+and bias, which are not built yet, and stand in ``signoff/pending``. Each case below is covered by a
 bench or a run of the project, or is listed in ``signoff/pending`` until the part
 that covers it is built.
 
@@ -184,3 +186,34 @@ that covers it is built.
      - The script stays unwritten for the reason given in R-10, stated in the
        README. The noise cross-check stays listed until it is built.
      - The README, and ``signoff/pending``.
+   * - DR-16
+     - With each LO phase 3 dB weak (0.633 V EMF) the front end stopped
+       converting at ss_cold (-71.0 dB to I, 7.10 mA): each DC-coupled inverter
+       of the LO chain had a gain near 1 at 5.25 GHz there, and the quad gates
+       stayed low.
+     - high
+     - A class-A input stage biased from a replica, then stages coupled through
+       MIMs and self-biased (design notes, LO drive margin). A row holds the
+       gain at band centre with the LO 3 dB weak at every corner.
+     - The ``lo_margin`` row: the conversion bench with at = {lo_emf = 0.633}
+       at every corner.
+   * - DR-17
+     - Drawing the LO chain would break the CPU budget, and the modes add about
+       30 CPU minutes too.
+     - high
+     - CPU targets for each step: under 115 CPU minutes for everything that CI
+       runs once the LO chain is mended, under 140 with the modes and under 170
+       with the rest drawn; each tolerance or record change checked at the
+       bench's worst corner (design notes, CPU budget of the mended chain).
+     - The README's bench table and the clean-clone CI time.
+   * - DR-22
+     - Under mismatch the I/Q phase spread to 84.3 to 94.5 deg (sigma 3.5 deg)
+       in 8 fixed-seed samples at tt, so the image rejection fell under 30 dB
+       in three of them. The quad gates' skew (sigma 2.1 deg) set it, most of
+       it from the DC-coupled driver stages.
+     - high
+     - Stages coupled through MIMs and self-biased at their own trip points,
+       with more gate area where the edges are slow (design notes, I/Q balance
+       under mismatch). A 25 % duty LO was not tried.
+     - The ``image_rejection`` row (samples = 8 at tt), computed by
+       ``iq::image_rejection_db``; ``make skew`` for the gate trace.

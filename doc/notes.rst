@@ -451,3 +451,274 @@ ss_cold, so the conversion bench and the model bench's transistor reference keep
 1e-4. A 25 MHz IF in the compression record read P1dB 0.3 dB lower at ss_cold
 and was not taken, and neither was a 40 MHz tone for the noise bench's G_c,
 which read 0.7 dB lower at ss_cold.
+
+LO drive margin
+---------------
+
+With each LO phase 3 dB below 0 dBm (``lo_emf`` = 0.633 V), the front end as
+first built stopped converting at ss_cold: ``signoff sim signoff/frontend.toml
+conversion --corner ss_cold --at frf=5.25e9 --at lo_emf=0.633`` on the extracted
+core read -71.0 dB to I and -49.4 dB to Q, with 7.10 mA of supply current. The
+chain was one self-biased inverter (``lo_amp``) and three DC-coupled inverters
+(``lo_driver``). A self-biased inverter at ss_cold sits near threshold: in an
+LO-only bench it carried 7.6 uA and had a small-signal gain of 0.60 at 5.23 GHz
+into a load of its own size (1.10 at tt). Each DC-coupled stage then passed on
+the trip-point offset of the one before it instead of regenerating it away, and
+the quad gates stayed low.
+
+The chain is now a class-A input stage and three inverters. The NMOS and the
+PMOS of the input stage are coupled through separate 150 fF MIMs; the NMOS is
+self-biased through its 12 kohm feedback resistor and the PMOS gate is biased
+from a quarter-size replica, so the pair carries about 300 uA at every corner
+and swings near the rails from a weak LO. The second and third stages are
+coupled through MIMs and self-biased, each at its own trip point (see I/Q
+balance under mismatch below), and only the gate driver is DC-coupled, so that
+the noise bench can still hold the switches through it. A stage that re-centres
+the input stage's output is essential: an LO-only bench without it still failed
+at ss_cold. The figures of the mended chain are those of the lo_margin row in
+the README's Results.
+
+The coupled stages settle their bias in about 10 ns at ss_cold after the
+operating point, where the LO source starts from one level: in an LO-only run of
+the model's LO bench the gate swung only to 0.70 V at 6 ns and fully from 15 ns.
+The model's 6 ns LO record then found no gate level for the model at ss_cold, so
+it is now 20 ns long, and the LO block bench reads its window after 15 ns.
+
+I/Q balance under mismatch
+--------------------------
+
+The conversion bench with 8 fixed-seed mismatch samples at tt and band centre,
+before and after (``make skew``, which runs ``signoff sim ... conversion
+--corner tt --at frf=5.25e9 --samples 8`` and then ``scripts/skew.tcl``; the
+gate skew is the I pair's pulse centres against the Q pair's, crossing half the
+supply, over the conversion window; extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Phase error before
+     - Gate skew before
+     - Image rejection before
+     - Phase error after
+     - Gate skew after
+     - Image rejection after
+   * - 1
+     - -2.76 deg
+     - -1.85 deg
+     - 32.4 dB
+     - 3.20 deg
+     - 2.32 deg
+     - 31.1 dB
+   * - 2
+     - 4.54 deg
+     - 2.98 deg
+     - 28.0 dB
+     - -0.53 deg
+     - 0.18 deg
+     - 46.6 dB
+   * - 3
+     - 0.37 deg
+     - 0.66 deg
+     - 49.8 dB
+     - 1.63 deg
+     - 0.88 deg
+     - 37.0 dB
+   * - 4
+     - -3.86 deg
+     - -2.28 deg
+     - 29.4 dB
+     - 1.81 deg
+     - 1.49 deg
+     - 36.1 dB
+   * - 5
+     - -1.94 deg
+     - -1.60 deg
+     - 35.4 dB
+     - -1.54 deg
+     - -1.24 deg
+     - 37.4 dB
+   * - 6
+     - -5.69 deg
+     - -3.22 deg
+     - 26.1 dB
+     - -2.12 deg
+     - -1.35 deg
+     - 34.6 dB
+   * - 7
+     - -2.34 deg
+     - -1.46 deg
+     - 33.8 dB
+     - 1.01 deg
+     - 0.65 deg
+     - 41.1 dB
+   * - 8
+     - 3.11 deg
+     - 1.42 deg
+     - 31.3 dB
+     - 0.95 deg
+     - 0.46 deg
+     - 41.6 dB
+   * - sigma
+     - 3.49 deg
+     - 2.12 deg
+     -
+     - 1.80 deg
+     - 1.25 deg
+     -
+
+The phase error follows the gate skew with a least-squares slope of 1.63 before
+and 1.41 after (residual sigma 0.57 and 0.42 deg). The rest most likely comes
+from the I and Q switches that conduct together on the shared LNA output, which
+was not traced further. The I and Q gains stay within 0.03 dB of each other in
+every sample, so the phase sets the image rejection.
+
+The skew came from the DC-coupled stages. Where a stage's input is the previous
+stage's output, the difference of their trip points under mismatch shifts each
+edge by that offset over the edge's slew rate, and the offsets add along the
+chain. A stage coupled through a MIM and self-biased sits at its own trip point,
+so only its delay mismatch remains. Attempts, in an LO-only bench of the four
+chains into both quads (16 samples at tt, gate skew sigma) and then in the front
+end (8 samples as above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - LO-only gate skew sigma
+     - Front end, least image rejection
+   * - as first built
+     - 2.08 deg
+     - 26.1 dB
+   * - class-A input, coupled second stage (3 um), DC-coupled third stage and driver (18 um PMOS)
+     - 1.84 deg
+     - not run
+   * - the same with second and third stages doubled
+     - 1.75 deg, 1.4 mA more
+     - not run
+   * - third stage coupled as well
+     - 1.41 deg
+     - 30.4 dB (second stage 4.5 um, 0.2 um long)
+   * - every stage coupled, driver included
+     - 1.61 deg: the driver's MIM slows the third stage
+     - not run
+   * - second stage 3 um, 0.26 um long; driver PMOS 18 or 14 um
+     - 1.12 deg
+     - 30.8 dB, but input P1dB -21.9 dBm at ss_cold (see below)
+   * - second stage 4.5 um, 0.2 um long; driver PMOS 14 um (built)
+     - 1.25 deg (front-end trace)
+     - 31.1 dB
+
+A third stage of 9 um read 1.10 deg in a front-end trace but swung only 0.22 to
+0.84 V with the LO 3 dB weak at ss_cold, and was not taken. The image rejection
+row holds in each of its 8 samples, but with 1.1 dB in the worst. A phase sigma
+of 1.8 deg puts 3.6 deg, where equal gains give 30 dB, at two sigma, so about one
+part in twenty would fall under 30 dB. A 25 % duty LO, which keeps the I and Q
+switches from conducting together, is the known cure; it changes the gain, the
+noise estimate's held state, the model's gate level and the leakage, and was not
+tried.
+
+The 14 um driver PMOS centres the gate duty at tt (49.8 %, crossing half the
+supply); it reads 48.8 % at ff_cold and 52.7 % at ss_cold, where the 18 um one
+read about 51 % at tt.
+
+LO chain and the input compression
+----------------------------------
+
+With a second stage of 3 um and 0.26 um, the stepped compression record read an
+input P1dB of -21.9 dBm at ss_cold, under the -21 dBm row, where the chain as
+first built read -18.6 dBm. Fixed-power runs of ``compression_point`` at ss_cold
+(``--at pin_dbm=-40,-20``) showed the gain drop at -20 dBm for each chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Gain at -40 dBm
+     - Drop at -20 dBm
+   * - as first built
+     - 17.67 dB
+     - 0.68 dB
+   * - second stage 3 um, 0.26 um; driver PMOS 14 um
+     - 18.22 dB
+     - 1.32 dB
+   * - the same, driver PMOS 12 um
+     - 18.58 dB
+     - 1.61 dB
+   * - second stage 4.5 um, 0.26 um
+     - 17.57 dB
+     - 0.83 dB
+   * - second stage 4.5 um, 0.2 um (built)
+     - 17.49 dB
+     - 0.77 dB
+   * - the built chain with a 9 um third stage
+     - 17.44 dB
+     - 0.77 dB
+
+The weak second stage gives the coupled third stage a smaller swing at ss_cold,
+so the gate edges are slower, and a switch spends more of each period with
+little overdrive, where its resistance follows the RF swing on the quad nodes.
+The built chain reads -19.02 dBm in the stepped record at ss_cold.
+
+Duty in the start-up windows
+----------------------------
+
+The start-up check counted the samples above half the supply in each LO period,
+38 samples at 5 ps, so its duty moved in steps of 2.6 %. At ss_cold, with a true
+duty of 52.7 %, single windows read 55.3 % and the record never settled. The duty
+is now the time above the threshold with each crossing interpolated, which reads
+52.5 % in the same windows; a test holds a sine with a known duty of 52.9 %
+sampled at three phases.
+
+CPU budget of the mended chain
+------------------------------
+
+The two new rows add the conversion record at four corners with the LO weak and
+in eight mismatch samples at tt. Each change below was run at the corner where
+the bench's figures are worst, against the setting before, on the extracted core
+with the built chain; CPU is user time of one run on the 8-core machine with
+other runs beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figures before and after
+     - CPU of one run, before and after
+   * - conversion
+     - trapezoidal integration instead of gear
+     - gain_i at band centre 15.019 and 15.020 dB (tt), 17.477 and 17.485 (ss_cold),
+       16.628 and 16.638 (ss_hot), 13.055 and 13.050 (ff_cold); least image
+       rejection of the 8 samples 31.075 and 31.077 dB, I/Q phase within 0.02 deg
+     - 98 and 84 s
+   * - conversion
+     - 20 ns of settling and a 70 ns record instead of 30 and 80 ns
+     - gain_i 15.020 and 15.020 (tt), 17.485 and 17.486 (ss_cold), 16.638 and
+       16.639 (ss_hot), 13.050 and 13.050 dB (ff_cold)
+     - 84 and 70 s
+   * - compression
+     - reltol 1e-3 instead of 3e-4
+     - P1dB -19.024 and -18.940 dBm, small-signal gain 17.489 and 17.475 dB (ss_cold)
+     - 530 and 385 s
+   * - noise
+     - reltol 1e-3 instead of 3e-4
+     - NF 3.980 and 3.990 dB, G_c 16.447 and 16.361 dB (ss_hot, 5.35 GHz)
+     - 73 and 55 s
+   * - startup
+     - reltol 1e-3 instead of 3e-4
+     - 253.35 and 253.35 ns, vcm 0.2664 V both (ss_cold)
+     - 277 and 189 s
+   * - model
+     - trapezoidal integration in the transistor reference
+     - transistor gain 17.291 and 17.298 dB, IIP3 -10.339 and -10.340 dBm (ss_cold)
+     - 253 and 234 s
+   * - model fault
+     - aimed at the row ``iip3_least`` (ss_cold) instead of ``iip3`` (four corners)
+     - the fault reads -18.04 dBm at ss_cold against -12
+     - four runs and one (261 s)
+
+Not taken: reltol 3e-4 and 1e-3 in the conversion bench, which moved the gain at
+ff_cold by 0.13 and 0.20 dB (13.433, 13.560 and 13.635 dB with the second stage
+at 3 um and 0.26 um), and trapezoidal integration in the start-up record at
+3e-4 (252.39 ns, 254 s), which saved less than the looser tolerance.

@@ -31,8 +31,9 @@ them by the level above.
 |---|---|
 | `lna_core` | input pair M1 (72 um in 8 fingers of 9 um) and cascodes M2 (128 um in 8 fingers of 16 um), L = 0.13 um, drawn |
 | `mixer_quad` | four 8 um switches in 2 fingers, used twice (I and Q), drawn |
-| `lo_amp` | 150 fF input coupling MIM and an inverter self-biased by a 12 kohm rhigh feedback resistor |
-| `lo_driver` | three tapered inverters that drive one gate pair of a quad |
+| `lo_amp` | wrapper of `lo_amp_core` that closes its self-bias loop |
+| `lo_amp_core` | class-A input stage (NMOS and PMOS each coupled through 150 fF, NMOS self-biased through 12 kohm, PMOS biased from a quarter-size replica, about 300 uA), then two inverters each coupled through a MIM and self-biased at its own trip point |
+| `lo_driver` | one inverter (8 um NMOS, 14 um PMOS) that drives one gate pair of a quad |
 | `lna_bias` | diode-connected mirror (100 uA sets about 3.1 mA in each input device) with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider |
 | `coil` | ideal inductor with its series loss for Q = 10 at 5.25 GHz |
 | `lna` | `lna_core`, Lg = 4.8 nH, Ls = 0.2 nH, 80 fF gate-source MIMs, Ld = 2.5 nH with 0.27 pF and 177 ohm across it, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm to vcm |
@@ -49,9 +50,9 @@ them by the level above.
 The quad nodes and the baseband outputs sit at vcm, which `lna_bias` makes with
 an rppd divider from vdd (about 2 kohm Thevenin, decoupled by a MIM). vcm is 0.30
 V at tt, 0.27 V at the slow corners (1.08 V) and 0.33 V at ff_cold (1.32 V). The
-baseband filter that follows must accept that common mode. With the LO idle the
-drivers rest low and all eight switches are off, so the bleeds hold the baseband
-outputs at vcm. No DC current flows through them, and the operating point of the
+baseband filter that follows must accept that common mode. With the LO idle each
+self-biased stage rests at its trip point and the quad gates near 0.5 V, under the
+switches' threshold above vcm, so the bleeds hold the baseband outputs at vcm. No DC current flows through them, and the operating point of the
 whole front end converges without ngspice's transient fallback, also in an
 integrator's top level.
 
@@ -208,6 +209,15 @@ runs the block benches and the match and stability benches at the supply,
 temperature and passive crossings of `bench/crossings.toml`, outside CI, and
 `doc/crossings.rst` records that run.
 
+Two targets trace a figure further, outside CI. `make skew` runs the conversion
+bench at tt and band centre in its 8 mismatch samples and prints, for each, the
+I/Q phase error, the quad gates' I/Q skew, the image rejection and the gate duty,
+with the least-squares slope of the phase error on the skew, so that a change of
+the LO chain can be traced the same way (`CONFIG=...` takes another
+configuration). `make compression-check` runs the stepped compression record and
+fixed-power 200 ns records (`compression_point`) at -40 and -22 to -17 dBm at
+ss_cold (`CHECK_CORNER`, `CHECK_POWERS`), and compares the P1dB that the two give.
+
 ## Running
 
 The project needs the `signoff` command, ngspice 45 with the OSDI models of the
@@ -233,9 +243,11 @@ draws its plots, outside CI (see the datasheet).
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. One item stands there: the switching transient with seeded noise sources
-that checks the noise estimate once at tt. Every row of the specification is met
-at every corner.
+prints. Five items stand there: the switching transient with seeded noise sources
+that checks the noise estimate once at tt, and the design-review cases DR-18 to
+DR-21, which concern the sleep and low-gain modes and the drawn LO chain and
+bias, none of them built yet. Every row of the specification, and lo_margin and
+image_rejection, is met at every corner where it is set.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
