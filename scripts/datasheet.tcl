@@ -31,6 +31,9 @@ namespace eval datasheet {
         model_agreement "Conversion gain, model against transistors"
         vcm_level "Common mode vcm at the end of start-up"
         operating_point "Operating point without the transient fallback"
+        lo_margin "Conversion gain, I, LO 3 dB weak, band centre"
+        image_rejection "Image rejection under mismatch, band centre"
+        iip3_least "Input IIP3 at ss_cold"
     }
 
     # plot -> benches whose records it draws, the first one naming the run
@@ -147,10 +150,13 @@ proc datasheet::where {text corners} {
     }
     set frf ""
     set sample ""
+    set lo_emf ""
     set rest [lrange $words 1 end]
     while {[llength $rest] > 0} {
         set rest [lassign $rest word]
         if {[regexp {^frf=(\S+)$} $word -> frf] && [wave::number $frf]} {
+            continue
+        } elseif {[regexp {^lo_emf=(\S+)$} $word -> lo_emf] && [wave::number $lo_emf]} {
             continue
         } elseif {$word eq "sample" && [string is integer -strict [lindex $rest 0]]} {
             set rest [lassign $rest sample]
@@ -158,7 +164,7 @@ proc datasheet::where {text corners} {
             error "cannot read '$text'"
         }
     }
-    return [list $corner $frf $sample]
+    return [list $corner $frf $sample $lo_emf]
 }
 
 # cells extracted and cells from their schematic, from a run's netlists folder
@@ -257,11 +263,15 @@ proc datasheet::summary {points corners} {
     set typical {}
     set seen_corners {}
     set frequencies {}
+    set drives {}
     set samples 0
     foreach point $points {
         lassign $point text value
-        lassign [where $text $corners] corner frf sample
+        lassign [where $text $corners] corner frf sample lo_emf
         lappend all $value
+        if {$lo_emf ne "" && $lo_emf ni $drives} {
+            lappend drives $lo_emf
+        }
         if {$corner ni $seen_corners} {
             lappend seen_corners $corner
         }
@@ -304,6 +314,10 @@ proc datasheet::summary {points corners} {
             lappend ghz [format %g [expr {$frf / 1e9}]]
         }
         lappend conditions "[and $ghz] GHz"
+    }
+    if {[llength $drives] > 0} {
+        set emfs [lmap emf [lsort -real $drives] {format %g $emf}]
+        lappend conditions "LO EMF [and $emfs] V"
     }
     if {$samples > 0} {
         lappend conditions "$samples mismatch samples"

@@ -52,6 +52,14 @@ test datasheet-1.3 {mismatch samples: typical is the median} -body {
     row [rows_of datasheet_values.csv] lo_leakage
 } -result {-107 -99 -94 {tt, 5 mismatch samples} {at most -50} {extracted core, run of today}}
 
+test datasheet-1.14 {an lo drive condition is read and shown} -body {
+    list [datasheet::where "ss_cold frf=5.25e9 lo_emf=0.633" {tt ss_cold}] \
+        [datasheet::summary {{"tt frf=5.25e9 lo_emf=0.633" 15.0} {"ss_cold frf=5.25e9 lo_emf=0.633" 18.0}} {tt ss_cold}]
+} -result {{ss_cold 5.25e9 {} 0.633} {15.0 15.0 18.0 {every corner, 5.25 GHz, LO EMF 0.633 V}}}
+test datasheet-1.15 {a garbled lo drive fails} -body {
+    datasheet::where "tt lo_emf=weak" {tt}
+} -returnCodes error -match glob -result {cannot read*}
+
 test datasheet-1.4 {an own row after the included rows, with both limits} -body {
     lmap row [rows_of datasheet_values.csv] {dict get $row name}
 } -result {gain_i s11 lo_leakage iip3 vcm_level}
