@@ -321,7 +321,9 @@ the 177 ohm resistors it read -19.55 dBm against -18.63 dBm from the 580 ns
 record, and took 582 s of CPU. The cause was not traced. The likeliest one is
 settling: each power step can move the quad nodes' DC level, which settles
 through Rb with a time constant of about 40 ns, longer than the shorter steps. The 580 ns record
-was kept, and its figure carries about 1 dB of that uncertainty.
+was kept. Fixed-power records at ss_cold later showed that the stepped record
+reads the 1 dB point correctly (see Stepped and fixed-power compression below);
+the 40 MHz record was the one in error.
 
 Schematic against the extracted core
 ------------------------------------
@@ -480,9 +482,10 @@ the README's Results.
 
 The coupled stages settle their bias in about 10 ns at ss_cold after the
 operating point, where the LO source starts from one level: in an LO-only run of
-the model's LO bench the gate swung only to 0.70 V at 6 ns and fully from 15 ns.
+the model's LO bench the gate swung only to 0.70 V at 6 ns, from 0.30 to 1.16 V at
+10 ns, and fully at 20 ns.
 The model's 6 ns LO record then found no gate level for the model at ss_cold, so
-it is now 20 ns long, and the LO block bench reads its window after 15 ns.
+it is now 20 ns long, and the LO block bench (outside CI, not rerun) reads its window after 20 ns.
 
 I/Q balance under mismatch
 --------------------------
@@ -722,3 +725,44 @@ Not taken: reltol 3e-4 and 1e-3 in the conversion bench, which moved the gain at
 ff_cold by 0.13 and 0.20 dB (13.433, 13.560 and 13.635 dB with the second stage
 at 3 um and 0.26 um), and trapezoidal integration in the start-up record at
 3e-4 (252.39 ns, 254 s), which saved less than the looser tolerance.
+
+Stepped and fixed-power compression
+-----------------------------------
+
+``make compression-check`` runs the stepped compression record at ss_cold and
+seven separate 200 ns records of ``compression_point`` at fixed input power, each
+read over one IF period from 150 ns, and interpolates the 1 dB point of the fixed
+runs against the -40 dBm one. Run once on the built chain (extracted core, both
+benches at reltol 1e-3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input power
+     - Gain, fixed power
+     - Drop
+   * - -40 dBm
+     - 17.47 dB
+     - 0.00 dB
+   * - -22 dBm
+     - 17.02 dB
+     - 0.45 dB
+   * - -21 dBm
+     - 16.88 dB
+     - 0.59 dB
+   * - -20 dBm
+     - 16.70 dB
+     - 0.77 dB
+   * - -19 dBm
+     - 16.48 dB
+     - 0.99 dB
+   * - -18 dBm
+     - 16.23 dB
+     - 1.24 dB
+   * - -17 dBm
+     - 15.88 dB
+     - 1.59 dB
+
+The fixed-power runs give an input P1dB of -18.96 dBm against -18.94 dBm from the
+stepped record, and the same small-signal gain to 0.01 dB, so the stepped figure
+carries a few hundredths of a dB of error, not the 1 dB once assumed.

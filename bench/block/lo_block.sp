@@ -10,7 +10,7 @@ lo buffer block bench
 * ramp=1 turns on the supply as a 100 ns ramp from 0 and moves the window past it
 .param ramp=0
 * the coupled stages of lo_amp_core settle their bias in about 10 ns at ss_cold
-.param settle={15n + ramp*105n}
+.param settle={20n + ramp*105n}
 
 vdd vdd 0 {vdd}
 vramp vdd supply pwl(0 {ramp*vdd} 100n 0)

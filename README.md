@@ -44,7 +44,7 @@ them by the level above.
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | rfp, rfn | in | RF input, 100 ohm differential, DC at 0 V outside the IP |
 | ibias | in | reference current into the bias mirror, 100 uA |
-| lo0, lo90, lo180, lo270 | in | four-phase LO, each 0 dBm from 50 ohm, 50 % duty |
+| lo0, lo90, lo180, lo270 | in | four-phase LO, each 0 dBm from 50 ohm (-5 dBm to at least +3 dBm accepted), 50 % duty |
 | bbip, bbin, bbqp, bbqn | out | I and Q baseband, each loaded by 3 pF |
 
 The quad nodes and the baseband outputs sit at vcm, which `lna_bias` makes with
@@ -80,42 +80,61 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from a whole `signoff run signoff/frontend.toml` of the
-final design on the project's machine (2026-12-24, and the `.ci/run` on a clean
-clone gave the same figures), with `lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`, `lo_driver` and
-the coils from the schematic with estimated wire loads. The typical column is the
-tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the
-three band points. The noise figure is an estimate from `.noise` with the quads
-held. Leakage is the worst of 20 fixed-seed mismatch samples at tt.
+final design on the project's machine (finished 2026-12-24 21:59 UTC at commit
+727b308, which holds every file that the run simulates), with `lna_core` and
+`mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`,
+`lo_driver` and the coils from the schematic with estimated wire loads. The
+typical column is the tt corner, the worst column the worst of tt, ss_cold, ss_hot
+and ff_cold over the three band points. The noise figure is an estimate from
+`.noise` with the quads held. Leakage is the worst of 20 fixed-seed mismatch
+samples at tt, and the image rejection the worst of 8 at tt.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
 | I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.0 deg | | |
-| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 90.0 deg | every corner within 0.01 deg |
-| Conversion gain, I | at least 5 dB | 14.4 dB | 12.3 dB | ff_cold, 5.15 GHz |
-| Conversion gain, Q | at least 5 dB | 14.4 dB | 12.3 dB | ff_cold, 5.15 GHz |
+| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 90.0 deg | every corner within 0.02 deg |
+| Conversion gain, I | at least 5 dB | 15.0 dB | 13.0 dB | ff_cold, 5.15 GHz |
+| Conversion gain, Q | at least 5 dB | 15.0 dB | 13.0 dB | ff_cold, 5.15 GHz |
 | DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
-| S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold, 5.15 GHz |
-| Input P1dB, band centre | at least -21 dBm | -12.5 dBm | -18.6 dBm | ss_cold |
-| LO leakage at the RF input | at most -50 dBm | -93.7 dBm | | tt, sample 11 |
-| Supply current, LO buffers included | at most 20 mA | 10.6 mA | | tt only, 5.35 GHz |
+| S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold |
+| Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -18.9 dBm | ss_cold |
+| LO leakage at the RF input | at most -50 dBm | -84.4 dBm | | tt, sample 3 |
+| Supply current, LO buffers included | at most 20 mA | 11.0 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
-| lo_amp loop phase margin | at least 45 deg | 72.3 deg | 71.4 deg | ff_cold |
-| Start-up from a supply ramp | at most 1000 ns | 218 ns | 265 ns | ss_cold |
+| lo_amp loop phase margin | at least 45 deg | 89.2 deg | 83.9 deg | ff_cold |
+| Start-up from a supply ramp | at most 1000 ns | 210 ns | 253 ns | ss_cold |
 | vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.27 V to 0.33 V | ss_hot, ff_cold |
-| Operating point without the transient fallback (own row) | 1 | 1 | 1 | every corner |
-| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -4.8 dBm | -9.8 dBm | ss_cold |
-| Model against transistors, conversion gain at band centre | at most 1 dB | 0.14 dB | 0.46 dB | ss_cold |
+| Operating point without a failed stepping or the transient fallback (own row) | 1 | 1 | 1 | every corner |
+| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.1 dBm | -10.3 dBm | ss_cold |
+| Model against transistors, conversion gain at band centre | at most 1 dB | 0.09 dB | 0.46 dB | ss_hot |
+| Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.1 dB | ff_cold |
+| Image rejection, band centre, 8 mismatch samples (own row, image_rejection) | at least 30 dB | 31.1 to 46.6 dB | 31.1 dB | tt, sample 1 |
+| IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.3 dBm | ss_cold |
+
+The front end accepts each LO phase from 50 ohm between -5 dBm and at least
++3 dBm (`lo_emf` 0.50 to 1.26 V). Run at band centre on the extracted core with
+`signoff sim ... conversion --at lo_emf=...`: at ss_cold, where the chain is
+slowest, 0.50 V (-5 dBm) gives 18.7 dB and an I/Q phase of 90.1 deg, 0.40 V
+(-7 dBm) still converts (17.8 dB) but the record's floor rises to -35 dB and the
+phase to 92.7 deg, and 0.32 V (-9 dBm) fails (5.1 dB to I, 1.4 dB to Q). At tt,
+ss_hot and ff_cold, 0.50 V and 1.26 V (+3 dBm) read 14.9 and 15.1 dB, 17.6 and
+16.5 dB, and 13.2 and 13.0 dB, with the I/Q phase within 0.05 deg of 90. The
+image rejection under mismatch, 31.1 to 46.6 dB, comes from an I/Q phase of 87.9
+to 93.2 deg (sigma 1.8 deg) with the I and Q gains within 0.03 dB of each other;
+it holds in each of the 8 samples, by 1.1 dB in the worst, and about one part in
+twenty would fall under 30 dB (see the design notes, I/Q balance under mismatch).
 
 The conversion bench also prints the LNA gain in place with the LO running
-(`lna_gain_db`, 16.8 dB at tt and band centre, 15.2 dB at ff_cold and 5.35 GHz),
-and the noise bench the held R_on (106 to 248 ohm), G_c, F_rf (1.8 to 2.6 dB) and
-the switch term (0.14 to 0.28). The match bench prints the tank's loaded Q with
+(`lna_gain_db`, 17.2 dB at tt and band centre, 15.7 dB at ff_cold), the quad
+gates' duty crossing half the supply (49.8 % at tt, 48.8 % at ff_cold, 52.7 % at
+ss_cold) and their I/Q skew, and the noise bench the held R_on (106 to 248 ohm),
+G_c, F_rf (1.8 to 2.6 dB) and the switch term (0.15 to 0.28). The match bench prints the tank's loaded Q with
 the quads held (`q_loaded`, 0.60 at tt and 0.89 at ss_cold).
 
 Both planted faults of the front end are caught in the same run: the swapped Q
 phases turn the I/Q phase over (function_typ), and the long tank resistors
-lower the model's IIP3 to -17.6 dBm at ss_cold (iip3).
+lower the model's IIP3 to -18.0 dBm at ss_cold (iip3_least).
 
 The drawn cells' own configurations, in the `.ci/run` on a clean clone:
 
@@ -152,32 +171,25 @@ the LO 20 MHz below it. The noise bench puts the LO 5 MHz below it and reads G_c
 from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 5.25 GHz.
 
-| Bench | What it runs | CPU per run, extracted core |
-|---|---|---|
-| op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 2 s |
-| conversion | 80 ns transient at -40 dBm and a 20 MHz IF; single-bin DFT of I, Q and the quad input over one IF period after 30 ns | 112 s (ss_cold) |
-| noise | 80 ns switching transient for G_c at reltol 3e-4, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 96 s (ss_cold) |
-| match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 2 s |
-| compression | one 460 ns record at a 20 MHz IF and reltol 3e-4, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 615 s (ss_cold) |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, DFT of both RF pins | 16 s a sample |
-| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 3 s |
-| startup | 350 ns transient at reltol 3e-4 from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 295 s (ss_cold) |
-| model | block runs, the 130 ns two-tone reference of the whole chain, and the model's runs (see Model) | 319 s, of which about 200 s the reference |
+| Bench | What it runs | Runs in CI | CPU per run, extracted core |
+|---|---|---|---|
+| op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 4 | 2 s |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, and the quad gates' duty and I/Q skew from their crossings of half the supply | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 70 s |
+| noise | 80 ns switching transient for G_c at reltol 1e-3, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 55 s (ss_hot) |
+| match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 4 | 2 s |
+| compression | one 460 ns record at a 20 MHz IF and reltol 1e-3, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 4 | 385 s (ss_cold) |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, DFT of both RF pins | 20 samples | 12 s a sample |
+| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
+| startup | 350 ns transient at reltol 1e-3 from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 189 s (ss_cold) |
+| model | block runs, the 130 ns two-tone reference of the whole chain (trapezoidal), and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
 
-The whole `.ci/run` on a clean clone with an empty HOME (tests, layouts and the
-three configurations with their planted faults) took 26 min 43 s and 30 min 25 s
-on the wall in two runs on 8 cores, and 156 and 182 CPU minutes (user and
-system), nearly all of it the `signoff run` of the front end, whose figures were
-those of the Results table to the last digit in both. The model fault took
-6 min 26 s of the first on the wall. Before the model, the whole `.ci/run` took
-189 to 198 CPU minutes. The model and its fault added about 40 CPU minutes,
-which shorter records and a looser tolerance in the compression, start-up and
-noise benches paid for (see the design notes, CPU time with the model).
+CPU_RUN_PARAGRAPH
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
 mixer_quad extracted, on this project's 8-core machine with other runs beside
-it. The conversion bench reads the gain at a 20 MHz IF to keep its record short.
+it. The tolerances and records behind them were each checked at the bench's worst
+corner (design notes, CPU budget of the mended chain). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
 At tt and 5.25 GHz on the extracted core a 250 ns record at a 5 MHz IF read
 15.72 dB against 15.63 dB at 20 MHz (both with the 240 ohm tank resistors of
 that time), so the baseband pole costs less than 0.1 dB at 20 MHz.
