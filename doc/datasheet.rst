@@ -136,9 +136,9 @@ Operating conditions
      -
      - uA
    * - LO power of each phase, from 50 ohm
-     -
+     - -5
      - 0
-     -
+     - +3
      - dBm
    * - IF
      - 0.1
@@ -150,6 +150,13 @@ Operating conditions
      - 3
      -
      - pF
+
+The LO range comes from the conversion bench at band centre on the extracted
+core: from -5 dBm to +3 dBm each phase converts within 1 dB of its 0 dBm gain at
+tt, ss_hot and ff_cold, and at ss_cold -5 dBm reads 18.7 dB against 17.5 dB. At
+ss_cold -7 dBm still converts but the I/Q phase moves to 92.7 deg, and -9 dBm
+does not convert. The lo_margin row holds the gain with each phase at -3 dBm at
+every corner.
 
 Every figure below comes from a transistor-level simulation (or the model, where
 stated) at the four sign-off corners.

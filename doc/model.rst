@@ -127,7 +127,7 @@ order:
    * - ``bench/model/switch.sp``
      - the switch sweep
    * - ``bench/model/lo.sp``
-     - 6 ns of one LO chain at 5.225 GHz
+     - 20 ns of one LO chain at 5.225 GHz, the last three periods read
    * - ``bench/model/lna.sp``
      - the held-off AC runs and 60 ns of the LNA two-tone
    * - ``bench/model/chain.sp``
@@ -184,11 +184,11 @@ datasheet's two-tone plot reads.
 Results
 -------
 
-From the ``signoff run signoff/frontend.toml`` of the final design, with
-``lna_core`` and ``mixer_quad`` extracted and the other leaves from their
-schematics (2026-12-24). The transistor columns come from the switching chain
-on transistors, the model columns from the model with that corner's fitted
-parameters.
+From the ``signoff run signoff/frontend.toml`` of the final design (finished
+2026-12-24 21:59 UTC at commit 727b308), with ``lna_core`` and ``mixer_quad``
+extracted and the other leaves from their schematics. The transistor columns come
+from the switching chain on transistors, the model columns from the model with
+that corner's fitted parameters.
 
 .. list-table::
    :header-rows: 1
@@ -203,47 +203,47 @@ parameters.
      - IIP3, model, single point
      - P1dB, model
    * - tt
-     - 14.39 dB
-     - 14.53 dB
-     - 0.14 dB
-     - -4.8 dBm
-     - +0.7 dBm
-     - -71.5 dBc
-     - -3.8 dBm
-     - -14.5 dBm
+     - 14.98 dB
+     - 14.88 dB
+     - 0.09 dB
+     - -5.1 dBm
+     - -1.5 dBm
+     - -66.9 dBc
+     - -4.1 dBm
+     - -14.7 dBm
    * - ss_cold
-     - 17.54 dB
-     - 17.08 dB
-     - 0.46 dB
-     - -9.8 dBm
-     - -9.0 dBm
-     - -51.9 dBc
-     - -9.9 dBm
-     - -19.3 dBm
+     - 17.30 dB
+     - 16.93 dB
+     - 0.36 dB
+     - -10.3 dBm
+     - -9.2 dBm
+     - -51.7 dBc
+     - -10.5 dBm
+     - -19.9 dBm
    * - ss_hot
-     - 16.33 dB
-     - 16.01 dB
-     - 0.31 dB
-     - -7.9 dBm
-     - -7.1 dBm
-     - -55.8 dBc
-     - -7.9 dBm
-     - -17.5 dBm
+     - 16.44 dB
+     - 15.98 dB
+     - 0.46 dB
+     - -8.7 dBm
+     - -8.0 dBm
+     - -53.9 dBc
+     - -8.9 dBm
+     - -18.2 dBm
    * - ff_cold
-     - 12.30 dB
-     - 12.61 dB
-     - 0.31 dB
-     - -2.0 dBm
-     - +4.3 dBm
-     - -78.7 dBc
-     - -0.9 dBm
-     - -11.6 dBm
+     - 13.04 dB
+     - 13.36 dB
+     - 0.32 dB
+     - -2.2 dBm
+     - -1.3 dBm
+     - -67.5 dBc
+     - -1.0 dBm
+     - -12.0 dBm
 
 The fitted slopes of the sweeps lie between 0.985 and 0.986 for the tone and
-2.988 and 3.016 for the product. The LNA's third-order term runs from -3.5/V^2
+2.986 and 3.021 for the product. The LNA's third-order term runs from -3.5/V^2
 (ff_cold) to -7.4/V^2 (ss_hot), 29 to 80 degrees off the real axis, and the
-switch fit misses by at most 8 % (ss_cold). The model bench took 319 s of CPU at
-tt in a ``signoff sim`` of its own, about 200 s of it the transistor reference.
+switch fit misses by at most 8 % (ss_cold). The model bench took 234 s of CPU at
+ss_cold in a ``signoff sim`` of its own, most of it the transistor reference.
 
 Limits of the model
 -------------------
@@ -267,8 +267,9 @@ The model fault
 ``tests/faults/long_tank_resistors.patch`` draws both tank resistors 11 um long
 instead of 1.1 um, 1.46 kohm in place of 177 ohm at tt. The chain still converts,
 with 4 to 6 dB more conversion gain, so the quad nodes swing further and
-the intercept falls. The model bench completes at every corner with it. In the fault run of the same
-``signoff run``, the model's IIP3 fell to -13.5 dBm (tt), -17.6 dBm (ss_cold),
--15.4 dBm (ss_hot) and -14.8 dBm (ff_cold), so the row misses at every corner,
-by 5.6 dB at ss_cold. The model still agrees with the transistors within
-0.71 dB.
+the intercept falls. The fault is aimed at the row ``iip3_least``, the iip3 row
+at ss_cold alone, where the model's IIP3 is least, so that it reruns the model
+bench once rather than at every corner. In the fault run of the same ``signoff
+run`` the model's IIP3 fell to -18.0 dBm at ss_cold, so the row misses by 6.0 dB.
+In an earlier run of the fault at every corner, with the LO chain as first
+built, it missed at all four (-13.5 to -17.6 dBm).
