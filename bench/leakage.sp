@@ -8,6 +8,10 @@ iref 0 ibias dc 100u
 vsp emfp 0 0
 vsn emfn 0 0
 
+* trapezoidal integration; against gear the worst of the 20 samples at tt moved by
+* 0.006 db and the best by 0.04 db
+.options method=trap
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -25,7 +25,7 @@ set wr_vecnames
 set wr_singlescale
 
 * switching run for the conversion gain
-tran 5p 80n 0 10p
+tran 5p 70n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 wrdata noise_gain.txt vi v(emf_v) v(ftone_hz) v(flo_hz)

@@ -29,10 +29,11 @@ main {
     set density [noise::switch_density $::env(SIGNOFF_TEMP) $ron]
     report ron_ohm $ron
 
-    # conversion gain from the switching run, one 20 mhz period after 30 ns
+    # conversion gain from the switching run, one 20 mhz period after 20 ns; from
+    # 30 ns in an 80 ns record g_c at ss_hot read 0.002 db lower
     set data [wave::read [run_file noise_gain.txt]]
     set fif [expr {[first $data v(ftone_hz)] - [first $data v(flo_hz)]}]
-    lassign [dft::bin [wave::column $data time] [wave::column $data vi] $fif 30e-9 1] amplitude
+    lassign [dft::bin [wave::column $data time] [wave::column $data vi] $fif 20e-9 1] amplitude
     set gain [expr {$amplitude / ([first $data v(emf_v)] / 2.0)}]
     report gc_db [expr {20.0 * log10($gain)}]
 

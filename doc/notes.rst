@@ -712,6 +712,18 @@ other runs beside it:
      - reltol 1e-3 instead of 3e-4
      - 253.35 and 253.35 ns, vcm 0.2664 V both (ss_cold)
      - 277 and 189 s
+   * - startup
+     - trapezoidal integration at 1e-3
+     - 253.35 and 253.35 ns, vcm 0.2664 V both (ss_cold)
+     - 189 and 175 s
+   * - noise
+     - a 70 ns switching record read from 20 ns instead of 80 ns from 30 ns
+     - NF 3.990 and 3.990 dB, G_c 16.361 and 16.363 dB (ss_hot, 5.35 GHz)
+     - 55 and 50 s
+   * - leakage
+     - trapezoidal integration instead of gear
+     - worst of 20 samples -84.441 and -84.436 dBm, best -88.005 and -87.964 dBm (tt)
+     - 11.3 and 10.2 s a sample
    * - model
      - trapezoidal integration in the transistor reference
      - transistor gain 17.291 and 17.298 dB, IIP3 -10.339 and -10.340 dBm (ss_cold)
@@ -721,10 +733,40 @@ other runs beside it:
      - the fault reads -18.04 dBm at ss_cold against -12
      - four runs and one (261 s)
 
-Not taken: reltol 3e-4 and 1e-3 in the conversion bench, which moved the gain at
-ff_cold by 0.13 and 0.20 dB (13.433, 13.560 and 13.635 dB with the second stage
-at 3 um and 0.26 um), and trapezoidal integration in the start-up record at
-3e-4 (252.39 ns, 254 s), which saved less than the looser tolerance.
+Not taken, each against the setting kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - What moved
+   * - conversion
+     - reltol 3e-4 or 1e-3
+     - gain at ff_cold by 0.13 and 0.20 dB (13.433, 13.560 and 13.635 dB, with
+       the second stage at 3 um and 0.26 um)
+   * - conversion
+     - 15 ns of settling and a 65 ns record
+     - the record's floor at ss_cold from -70 to -48 dB, gain_q by 0.02 dB
+   * - startup
+     - a 300 ns record instead of 350 ns
+     - start-up time at ss_cold 242.06 ns against 253.35 ns
+   * - startup
+     - trapezoidal integration at 3e-4
+     - 252.39 ns at ss_cold, and less saved than at 1e-3
+   * - noise
+     - trapezoidal integration at 1e-3
+     - G_c at ss_hot and 5.35 GHz by 0.11 dB
+   * - compression
+     - trapezoidal integration at 1e-3
+     - the run at ss_cold stopped with a time step too small at 401 ns
+   * - compression
+     - reltol 2e-3
+     - the run at ss_cold stopped with a time step too small at 406 ns, on the
+       -6 dBm step
+   * - model
+     - 20 ns of settling in the transistor reference instead of 30 ns
+     - the reference's IM3 at ss_hot by 0.22 dB (-53.92 and -54.14 dBc)
 
 Stepped and fixed-power compression
 -----------------------------------
