@@ -79,10 +79,11 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 
 ## Results
 
-All figures below come from a whole `signoff run signoff/frontend.toml` of the
-final design on the project's machine (finished 2026-12-24 21:59 UTC at commit
-727b308, which holds every file that the run simulates), with `lna_core` and
-`mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`,
+All figures below come from the whole `signoff run signoff/frontend.toml` inside
+the `.ci/run` on a clean clone at commit 7750304 (2026-12-24, finished 23:44 UTC).
+An earlier whole run at commit 727b308, before the noise, start-up and leakage
+records were shortened, gave the same figures to the digits shown. Both ran with
+`lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`,
 `lo_driver` and the coils from the schematic with estimated wire loads. The
 typical column is the tt corner, the worst column the worst of tt, ss_cold, ss_hot
 and ff_cold over the three band points. The noise figure is an estimate from
@@ -175,15 +176,25 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 |---|---|---|---|
 | op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 4 | 2 s |
 | conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, and the quad gates' duty and I/Q skew from their crossings of half the supply | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 70 s |
-| noise | 80 ns switching transient for G_c at reltol 1e-3, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 55 s (ss_hot) |
+| noise | 70 ns switching transient for G_c at reltol 1e-3, read from 20 ns, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 50 s (ss_hot) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 4 | 2 s |
 | compression | one 460 ns record at a 20 MHz IF and reltol 1e-3, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 4 | 385 s (ss_cold) |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, DFT of both RF pins | 20 samples | 12 s a sample |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, DFT of both RF pins | 20 samples | 10 s a sample |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
-| startup | 350 ns transient at reltol 1e-3 from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 189 s (ss_cold) |
+| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 175 s (ss_cold) |
 | model | block runs, the 130 ns two-tone reference of the whole chain (trapezoidal), and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
 
-CPU_RUN_PARAGRAPH
+The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
+and the three configurations with their planted faults) at commit 7750304 took
+17 min 27 s on the wall and 103.6 CPU minutes (6164 s user and 55 s system) on
+this project's 8-core machine, and ended with 277 passed, 0 failed and SIGNOFF
+PASS for all three configurations; nearly all of it is the `signoff run` of the
+front end. A run at the commit before, with the noise record 80 ns long and gear
+integration in the start-up and leakage records, took 116.7 CPU minutes, so the
+two measurements also show how far the CPU time of one configuration wanders
+between runs. Before the LO chain was mended the whole `.ci/run` took 156 and 182
+CPU minutes; the two new rows added about 14 CPU minutes of conversion records,
+which the changes in the design notes (CPU budget of the mended chain) paid for.
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
