@@ -733,6 +733,10 @@ other runs beside it:
      - the fault reads -18.04 dBm at ss_cold against -12
      - four runs and one (261 s)
 
+With these changes the whole ``.ci/run`` on a clean clone took 103.6 CPU
+minutes at commit 7750304; without the last three rows of the table above it had
+taken 116.7 (see the README's Testbenches).
+
 Not taken, each against the setting kept:
 
 .. list-table::
