@@ -74,8 +74,6 @@ PLOTS := gain noise s11 compression
 DRAWN := $(PLOTS:%=doc/datasheet/%.png) doc/datasheet/two_tone.png
 
 # $(1) bench, $(2) arguments of signoff sim, $(3) files kept from each run folder
-# The gain sweep holds the LO at 0 dBm and runs no mismatch samples, so that the
-# lo_margin and image_rejection rows add no runs to it.
 define sweep
 	rm -rf build/datasheet/$(1) build/datasheet/$(1).new
 	signoff sim -j $(DATASHEET_CORES) signoff/frontend.toml $(1) $(2)
@@ -98,6 +96,8 @@ datasheet-table:
 	mkdir -p build/datasheet
 	flock build/datasheet/document.lock tclsh scripts/datasheet.tcl table build/signoff/frontend/spec/values.csv doc/datasheet.rst
 
+# The gain sweep holds the LO at 0 dBm and runs no mismatch samples, so that the
+# lo_margin and image_rejection rows add no runs to it.
 build/datasheet/conversion/values.csv: $(SWEEP_INPUTS) bench/conversion.sp bench/conversion.tcl
 	$(call sweep,conversion,--corner $(GAIN_CORNERS) --at frf=$(GAIN_FREQUENCIES) --at lo_emf=0.894 --samples 0,post.log)
 

@@ -4,8 +4,7 @@ namespace eval gate {
 }
 
 proc gate::finite {name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+    if {![wave::number $value]} {
         error "gate: $name is not a finite number: '$value'"
     }
 }
@@ -107,26 +106,16 @@ proc gate::phase {pulses period} {
     return [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}]
 }
 
-proc gate::wrap {angle} {
-    set angle [expr {fmod($angle, 360.0)}]
-    if {$angle > 180.0} {
-        set angle [expr {$angle - 360.0}]
-    } elseif {$angle <= -180.0} {
-        set angle [expr {$angle + 360.0}]
-    }
-    return $angle
-}
-
 # phase of a gate pair, the mean of the first and the second shifted by half a period
 proc gate::pair {phase_first phase_second} {
-    set offset [wrap [expr {$phase_second - 180.0 - $phase_first}]]
+    set offset [iq::wrap [expr {$phase_second - 180.0 - $phase_first}]]
     if {abs($offset) > 90.0} {
         error "gate: pair at $phase_first and $phase_second deg is not in antiphase"
     }
-    return [wrap [expr {$phase_first + 0.5 * $offset}]]
+    return [iq::wrap [expr {$phase_first + 0.5 * $offset}]]
 }
 
 # q pair minus i pair minus 90, positive for a late q pair
 proc gate::skew {phase_i phase_q} {
-    return [wrap [expr {$phase_q - $phase_i - 90.0}]]
+    return [iq::wrap [expr {$phase_q - $phase_i - 90.0}]]
 }

@@ -1,19 +1,23 @@
 namespace eval iq {}
 
+# an angle in degrees brought into (-180, 180]
+proc iq::wrap {angle} {
+    set angle [expr {fmod($angle, 360.0)}]
+    if {$angle > 180.0} {
+        set angle [expr {$angle - 360.0}]
+    } elseif {$angle <= -180.0} {
+        set angle [expr {$angle + 360.0}]
+    }
+    return $angle
+}
+
 # phase of q minus phase of i, in (-180, 180]
 proc iq::phase {phase_i phase_q} {
-    set difference [expr {fmod($phase_q - $phase_i, 360.0)}]
-    if {$difference > 180.0} {
-        set difference [expr {$difference - 360.0}]
-    } elseif {$difference <= -180.0} {
-        set difference [expr {$difference + 360.0}]
-    }
-    return $difference
+    return [wrap [expr {$phase_q - $phase_i}]]
 }
 
 proc iq::finite {name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+    if {![wave::number $value]} {
         error "iq: $name is not a finite number: '$value'"
     }
 }

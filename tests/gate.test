@@ -1,6 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas wave.tcl]
+source [file join $root meas iq.tcl]
 source [file join $root meas gate.tcl]
 
 # 200 ps period from 0 to 1.2 V, 20 ps linear edges, sampled every 3 ps for 2 ns.

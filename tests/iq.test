@@ -1,6 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas wave.tcl]
 source [file join $root meas iq.tcl]
 source [file join $root meas dft.tcl]
 
