@@ -463,7 +463,7 @@ conversion --corner ss_cold --at frf=5.25e9 --at lo_emf=0.633`` on the extracted
 core read -71.0 dB to I and -49.4 dB to Q, with 7.10 mA of supply current. The
 chain was one self-biased inverter (``lo_amp``) and three DC-coupled inverters
 (``lo_driver``). A self-biased inverter at ss_cold sits near threshold: in an
-LO-only bench it carried 7.6 uA and had a small-signal gain of 0.60 at 5.23 GHz
+LO-only bench (a working deck, not kept) it carried 7.6 uA and had a small-signal gain of 0.60 at 5.23 GHz
 into a load of its own size (1.10 at tt). Each DC-coupled stage then passed on
 the trip-point offset of the one before it instead of regenerating it away, and
 the quad gates stayed low.
@@ -581,8 +581,11 @@ stage's output, the difference of their trip points under mismatch shifts each
 edge by that offset over the edge's slew rate, and the offsets add along the
 chain. A stage coupled through a MIM and self-biased sits at its own trip point,
 so only its delay mismatch remains. Attempts, in an LO-only bench of the four
-chains into both quads (16 samples at tt, gate skew sigma) and then in the front
-end (8 samples as above):
+chains into both quads (16 samples at tt, gate skew sigma; a working deck run
+with ``signoff sim`` on the schematic LO chain and the extracted quads, not kept in
+the project) and then in the front end (8 samples as above, conversion bench on
+the extracted core; "front-end trace" is the same bench with the gate crossings
+read over a 30 ns record):
 
 .. list-table::
    :header-rows: 1
