@@ -612,7 +612,7 @@ read over a 30 ns record):
      - 1.12 deg
      - 30.8 dB, but input P1dB -21.9 dBm at ss_cold (see below)
    * - second stage 4.5 um, 0.2 um long; driver PMOS 14 um (built)
-     - 1.25 deg (front-end trace)
+     - 1.25 deg (front end, ``make skew``)
      - 31.1 dB
 
 A third stage of 9 um read 1.10 deg in a front-end trace but swung only 0.22 to
