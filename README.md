@@ -189,7 +189,9 @@ and the three configurations with their planted faults) at commit 7750304 took
 17 min 27 s on the wall and 103.6 CPU minutes (6164 s user and 55 s system) on
 this project's 8-core machine, and ended with 277 passed, 0 failed and SIGNOFF
 PASS for all three configurations; nearly all of it is the `signoff run` of the
-front end. A run at the commit before, with the noise record 80 ns long and gear
+front end. A second clean-clone run at commit 7d02853, after the measurement
+procedures shared one angle wrap, took 17 min 43 s and 104.7 CPU minutes with the
+same verdicts. A run at the commit before, with the noise record 80 ns long and gear
 integration in the start-up and leakage records, took 116.7 CPU minutes, so the
 two measurements also show how far the CPU time of one configuration wanders
 between runs. Before the LO chain was mended the whole `.ci/run` took 156 and 182
