@@ -815,3 +815,12 @@ benches at reltol 1e-3):
 The fixed-power runs give an input P1dB of -18.96 dBm against -18.94 dBm from the
 stepped record, and the same small-signal gain to 0.01 dB, so the stepped figure
 carries a few hundredths of a dB of error, not the 1 dB once assumed.
+
+I/Q balance on samples not used for design
+------------------------------------------
+
+The I/Q phase error is judged on mismatch samples that no design choice used.
+The report run is ``make skew SEED=2712 SAMPLES=64`` (``signoff sim`` seeds
+27120001 to 27120064), written down here before it was run. Design choices were
+made on ``--seed 101`` (16 samples of the front end) and on LO-only working decks
+drawn with ngspice seeds 5001 to 5032 and 7001 to 7064.
