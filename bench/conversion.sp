@@ -19,6 +19,10 @@ vemf emf_v 0 {emf}
 
 .control
 save bbip bbin bbqp bbqn xfe.mp xfe.mn i(vdd) emf_v frf_hz flo_hz vdd xfe.gate0 xfe.gate90 xfe.gate180 xfe.gate270
+* stage outputs of each lo chain for the edge trace
+save xfe.xamp0.xcore.amp xfe.xamp90.xcore.amp xfe.xamp180.xcore.amp xfe.xamp270.xcore.amp
+save xfe.xamp0.xcore.mid xfe.xamp90.xcore.mid xfe.xamp180.xcore.mid xfe.xamp270.xcore.mid
+save xfe.drive0 xfe.drive90 xfe.drive180 xfe.drive270
 tran 5p 70n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
@@ -30,8 +34,20 @@ let gate0 = v(xfe.gate0)
 let gate90 = v(xfe.gate90)
 let gate180 = v(xfe.gate180)
 let gate270 = v(xfe.gate270)
+let amp0 = v(xfe.xamp0.xcore.amp)
+let amp90 = v(xfe.xamp90.xcore.amp)
+let amp180 = v(xfe.xamp180.xcore.amp)
+let amp270 = v(xfe.xamp270.xcore.amp)
+let mid0 = v(xfe.xamp0.xcore.mid)
+let mid90 = v(xfe.xamp90.xcore.mid)
+let mid180 = v(xfe.xamp180.xcore.mid)
+let mid270 = v(xfe.xamp270.xcore.mid)
+let drive0 = v(xfe.drive0)
+let drive90 = v(xfe.drive90)
+let drive180 = v(xfe.drive180)
+let drive270 = v(xfe.drive270)
 set wr_vecnames
 set wr_singlescale
-wrdata conversion.txt vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz) supply gate0 gate90 gate180 gate270
+wrdata conversion.txt vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz) supply gate0 gate90 gate180 gate270 amp0 amp90 amp180 amp270 mid0 mid90 mid180 mid270 drive0 drive90 drive180 drive270
 .endc
 .end

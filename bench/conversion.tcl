@@ -16,6 +16,41 @@ proc gate_timing {data time flo start stop} {
     report gate_skew_deg $skew
 }
 
+# Edge trace of every stage, one row per node and chain: the phase of the edge
+# that follows the chain's lo rising and of the one that follows its falling,
+# each crossing the node's mid level
+proc edge_trace {data time flo start stop path} {
+    set period [expr {1.0 / $flo}]
+    set rows [list "node chain rise_deg fall_deg"]
+    foreach {node inversions} {amp 1 mid 2 drive 3 gate 4} {
+        foreach chain {0 90 180 270} {
+            lassign [node_edges $data $time ${node}$chain $period $start $stop] rising falling
+            if {$inversions % 2} {
+                lassign [list $falling $rising] rising falling
+            }
+
+            # rounded before the wrap, so that 359.99996 prints as 0
+            lappend rows [format "%s %d %.4f %.4f" $node $chain \
+                {*}[lmap angle [list $rising $falling] {expr {fmod(round($angle * 1e4) / 1e4, 360.0)}}]]
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+}
+
+proc node_edges {data time name period start stop} {
+    set values [wave::column $data $name]
+    set window {}
+    foreach t $time x $values {
+        if {$t >= $start && $t <= $stop} {
+            lappend window $x
+        }
+    }
+    set level [expr {0.5 * ([tcl::mathfunc::min {*}$window] + [tcl::mathfunc::max {*}$window])}]
+    return [gate::edges $time $values $level $period $start $stop]
+}
+
 main {
     set data [wave::read [run_file conversion.txt]]
     set time [wave::column $data time]
@@ -57,6 +92,8 @@ main {
     # 1.5 times that angle
     if {[catch {gate_timing $data $time $flo $start [expr {$start + $window}]} message]} {
         puts "gate timing not printed: $message"
+    } elseif {[catch {edge_trace $data $time $flo $start [expr {$start + $window}] [run_file edges.txt]} message]} {
+        puts "edge trace not written: $message"
     }
 
     set current 0.0

@@ -119,3 +119,40 @@ proc gate::pair {phase_first phase_second} {
 proc gate::skew {phase_i phase_q} {
     return [iq::wrap [expr {$phase_q - $phase_i - 90.0}]]
 }
+
+# {rise fall}: phase in degrees, [0, 360) from t = 0, of the rising and of the
+# falling crossings of level between start and stop, each the mean over the
+# window's crossings of that direction
+proc gate::edges {times values level period start stop} {
+    variable min_coherence
+    foreach name {period start stop} {
+        finite $name [set $name]
+    }
+    if {$period <= 0 || $stop <= $start} {
+        error "gate: period must be positive and the window must not be empty"
+    }
+    set degree [expr {acos(-1) / 180.0}]
+    set result {}
+    foreach direction {1 0} {
+        set x 0.0
+        set y 0.0
+        set count 0
+        foreach crossing [crossings $times $values $level] {
+            lassign $crossing t rising
+            if {$rising == $direction && $t >= $start && $t <= $stop} {
+                set angle [expr {360.0 * $t / $period * $degree}]
+                set x [expr {$x + cos($angle)}]
+                set y [expr {$y + sin($angle)}]
+                incr count
+            }
+        }
+        if {$count < 2} {
+            error "gate: fewer than two [expr {$direction ? "rising" : "falling"}] crossings of $level between $start and $stop"
+        }
+        if {hypot($x, $y) < $min_coherence * $count} {
+            error "gate: [expr {$direction ? "rising" : "falling"}] crossings do not repeat at the period $period"
+        }
+        lappend result [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}]
+    }
+    return $result
+}

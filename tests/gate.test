@@ -134,4 +134,26 @@ test gate-4.9 {a missing level} -body {
     gate::crossings $times $values {}
 } -returnCodes error -match glob -result {*level is not a finite number*}
 
+# rising crossings 10 ps after each pulse starts, falling ones 10 ps before it ends
+proc edges {delay {top 60e-12}} {
+    lassign [square $delay $top] times values
+    return [lmap angle [gate::edges $times $values 0.6 200e-12 0.3e-9 2e-9] {format %.3f $angle}]
+}
+
+test gate-5.1 {rising and falling phases of a known square} -body {edges 30e-12} -result {72.000 216.000}
+test gate-5.2 {a wider pulse moves only the falling edge} -body {edges 30e-12 110e-12} -result {72.000 306.000}
+test gate-5.3 {edges past the period wrap} -body {edges 170e-12} -result {324.000 108.000}
+test gate-5.4 {a window with one falling crossing} -body {
+    lassign [square 30e-12] times values
+    gate::edges $times $values 0.6 200e-12 0.43e-9 0.65e-9
+} -returnCodes error -match glob -result {*fewer than two falling crossings*}
+test gate-5.5 {edges at the wrong period} -body {
+    lassign [square 30e-12] times values
+    gate::edges $times $values 0.6 190e-12 0.3e-9 2e-9
+} -returnCodes error -match glob -result {*rising crossings do not repeat*}
+test gate-5.6 {an empty window} -body {
+    lassign [square 30e-12] times values
+    gate::edges $times $values 0.6 200e-12 1e-9 1e-9
+} -returnCodes error -match glob -result {*window must not be empty*}
+
 cleanupTests
