@@ -1,8 +1,14 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] meas wave.tcl]
+set meas [file join [file dirname [file dirname [file normalize [info script]]]] meas]
+source [file join $meas wave.tcl]
+source [file join $meas iq.tcl]
+source [file join $meas stats.tcl]
 
 namespace eval skew {
-    variable figures {iq_phase_deg gate_skew_deg image_rejection_db gate_duty_min_pct gate_duty_max_pct}
+    variable figures {gain_i_db gain_q_db iq_phase_deg image_rejection_db gate_skew_deg}
+    variable nodes {amp mid drive gate}
+    variable header {node chain rise_deg fall_deg}
     variable min_samples 3
+    variable min_rejection_db 30.0
 }
 
 # every line of a post.log is one figure
@@ -25,7 +31,54 @@ proc skew::read_log {path} {
     return $values
 }
 
-# sample number -> figures of each RUN/spec/conversion/*sample*/post.log, in sample order
+# node -> chain -> {rise fall} from an edges.txt, every row exactly once
+proc skew::read_edges {path} {
+    variable nodes
+    variable header
+    set edges [dict create]
+    set number 0
+    set started 0
+    foreach line [split [wave::text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {!$started} {
+            if {$words ne $header} {
+                error "$path line $number is not the header '$header': $line"
+            }
+            set started 1
+            continue
+        }
+        lassign $words node chain rise fall
+        if {[llength $words] != 4 || $node ni $nodes || $chain ni $stats::chains
+                || ![phase $rise] || ![phase $fall]} {
+            error "$path line $number is not an edge row: $line"
+        }
+        if {[dict exists $edges $node $chain]} {
+            error "$path line $number gives $node $chain twice"
+        }
+        dict set edges $node $chain [list $rise $fall]
+    }
+    if {!$started} {
+        error "$path is empty"
+    }
+    foreach node $nodes {
+        foreach chain $stats::chains {
+            if {![dict exists $edges $node $chain]} {
+                error "$path has no row for $node $chain"
+            }
+        }
+    }
+    return $edges
+}
+
+proc skew::phase {word} {
+    return [expr {[wave::number $word] && $word >= 0.0 && $word < 360.0}]
+}
+
+# sample number -> {figures edges} of each RUN/spec/conversion/*sample*, in sample order
 proc skew::samples {run} {
     variable figures
     variable min_samples
@@ -38,7 +91,7 @@ proc skew::samples {run} {
         lappend numbered [list [scan $sample %d] $folder]
     }
     if {[llength $numbered] < $min_samples} {
-        error "[llength $numbered] samples in [file join $run spec conversion], the fit needs $min_samples or more"
+        error "[llength $numbered] samples in [file join $run spec conversion], the report needs $min_samples or more"
     }
 
     set result [dict create]
@@ -46,30 +99,14 @@ proc skew::samples {run} {
         lassign $entry sample folder
         set path [file join $folder post.log]
         set values [read_log $path]
-        set row {}
         foreach name $figures {
             if {![dict exists $values $name]} {
                 error "$path has no $name"
             }
-            lappend row [dict get $values $name]
         }
-        dict set result $sample $row
+        dict set result $sample [list $values [read_edges [file join $folder edges.txt]]]
     }
     return $result
-}
-
-proc skew::mean {values} {
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
-# sample standard deviation
-proc skew::sigma {values} {
-    set centre [mean $values]
-    set sum 0.0
-    foreach x $values {
-        set sum [expr {$sum + ($x - $centre) ** 2}]
-    }
-    return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
 # least squares of ys on xs: {slope intercept residual_sigma}
@@ -78,8 +115,8 @@ proc skew::fit {xs ys} {
     if {$count != [llength $ys] || $count < 3} {
         error "the fit needs three or more pairs"
     }
-    set x_mean [mean $xs]
-    set y_mean [mean $ys]
+    set x_mean [stats::mean $xs]
+    set y_mean [stats::mean $ys]
     set sxx 0.0
     set sxy 0.0
     foreach x $xs y $ys {
@@ -98,28 +135,95 @@ proc skew::fit {xs ys} {
     return [list $slope $intercept [expr {sqrt($sum / ($count - 2))}]]
 }
 
-proc skew::report {run} {
-    set samples [samples $run]
-    set format "%-8s %16s %14s %19s %13s %13s"
-    set digits {%.3f %.3f %.2f %.2f %.2f}
-    set lines [list [format $format sample phase_error_deg gate_skew_deg image_rejection_db \
-        duty_min_pct duty_max_pct]]
-    set columns {{} {} {} {} {}}
-    dict for {sample row} $samples {
-        set row [lreplace $row 0 0 [expr {[lindex $row 0] - 90.0}]]
-        set index 0
-        foreach value $row {
-            lset columns $index [concat [lindex $columns $index] $value]
-            incr index
+# {least count_under} of the image rejections
+proc skew::rejection {values} {
+    variable min_rejection_db
+    set under 0
+    foreach value $values {
+        if {$value < $min_rejection_db} {
+            incr under
         }
-        lappend lines [format $format $sample {*}[lmap digit $digits value $row {format $digit $value}]]
     }
-    set sigmas [lmap values $columns {sigma $values}]
-    lappend lines [format $format sigma {*}[lmap digit $digits value $sigmas {format $digit $value}]]
+    return [list [tcl::mathfunc::min {*}$values] $under]
+}
 
-    lassign [fit [lindex $columns 1] [lindex $columns 0]] slope intercept residual
+# {sigma_50 sigma_25 rise_sigma fall_sigma} of one node over the samples
+proc skew::stage {samples node} {
+    set fifties {}
+    set quarters {}
+    dict for {sample entry} $samples {
+        set figures [stats::quadrature [dict get [lindex $entry 1] $node]]
+        lappend fifties [dict get $figures 50]
+        lappend quarters [dict get $figures 25]
+    }
+
+    # each chain's edges against its own lo phase
+    set rise_sigmas {}
+    set fall_sigmas {}
+    foreach chain $stats::chains {
+        set rises {}
+        set falls {}
+        dict for {sample entry} $samples {
+            lassign [dict get [lindex $entry 1] $node $chain] rise fall
+            lappend rises [expr {$rise - $chain}]
+            lappend falls [expr {$fall - $chain}]
+        }
+        lappend rise_sigmas [stats::circular_sigma $rises]
+        lappend fall_sigmas [stats::circular_sigma $falls]
+    }
+    return [list [stats::sigma $fifties] [stats::sigma $quarters] \
+        [stats::rms $rise_sigmas] [stats::rms $fall_sigmas]]
+}
+
+proc skew::report {run} {
+    variable nodes
+    variable min_rejection_db
+    set samples [samples $run]
+
+    # one line a sample
+    set format "%-8s %14s %16s %19s %14s %12s %12s"
+    set lines [list [format $format sample gain_ratio_db phase_error_deg image_rejection_db \
+        gate_skew_deg gate_25_deg gate_50_deg]]
+    set ratios {}
+    set errors {}
+    set rejections {}
+    set skews {}
+    dict for {sample entry} $samples {
+        lassign $entry values edges
+        set ratio [expr {[dict get $values gain_q_db] - [dict get $values gain_i_db]}]
+        set phase_error [expr {[dict get $values iq_phase_deg] - 90.0}]
+        set rejection [dict get $values image_rejection_db]
+        set skew [dict get $values gate_skew_deg]
+        set gate [stats::quadrature [dict get $edges gate]]
+        lappend ratios $ratio
+        lappend errors $phase_error
+        lappend rejections $rejection
+        lappend skews $skew
+        lappend lines [format $format $sample [format %.3f $ratio] [format %.3f $phase_error] \
+            [format %.2f $rejection] [format %.3f $skew] [format %.3f [dict get $gate 25]] \
+            [format %.3f [dict get $gate 50]]]
+    }
+
+    # spread over the samples
+    set phase [stats::summary $errors]
+    lassign [rejection $rejections] least under
+    lappend lines "" \
+        [format "phase error over %d samples: mean %.3f deg, sigma %.3f deg, rms %.3f deg, 95 %% upper bound of the rms %.3f deg" \
+            [dict get $phase count] [dict get $phase mean] [dict get $phase sigma] \
+            [dict get $phase rms] [dict get $phase bound]] \
+        [format "gain ratio: mean %.3f dB, sigma %.3f dB" [stats::mean $ratios] [stats::sigma $ratios]] \
+        [format "image rejection: least %.2f dB, %d samples under %g dB" $least $under $min_rejection_db]
+
+    lassign [fit $skews $errors] slope intercept residual
     lappend lines "" [format "slope of the phase error on the gate skew: %.3f deg/deg" $slope] \
         [format "residual sigma: %.3f deg" $residual]
+
+    # sigmas over the samples, stage by stage
+    set format "%-8s %13s %13s %15s %15s"
+    lappend lines "" [format $format node sigma_50_deg sigma_25_deg rise_sigma_deg fall_sigma_deg]
+    foreach node $nodes {
+        lappend lines [format $format $node {*}[lmap value [stage $samples $node] {format %.3f $value}]]
+    }
     return [join $lines \n]
 }
 
