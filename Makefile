@@ -6,7 +6,7 @@ CELLS := lna_core mixer_quad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test deps measure signoff blocks crossings layout pictures datasheet datasheet-table lock clean skew compression-check
+.PHONY: all test deps measure signoff blocks crossings layout pictures datasheet datasheet-table lock clean skew lo-drive compression-check
 
 all: deps layout
 	signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
@@ -128,13 +128,33 @@ doc/datasheet/%.png: scripts/datasheet.tcl scripts/plot/%.gp scripts/plot/style.
 	gnuplot -e "folder = 'build/datasheet/plot'; output = '$@'" scripts/plot/$*.gp
 	flock build/datasheet/document.lock tclsh scripts/datasheet.tcl caption doc/datasheet.rst $* build/datasheet
 
-# i/q phase error against the quad gate skew over fixed-seed mismatch samples, outside CI
+# i/q phase error against the LO chain's edges over mismatch samples, outside CI
+# An empty SEED runs the row's own fixed samples. lo_emf = 0.894 keeps the runs of
+# the 3 dB weak lo_margin row out.
 CONFIG ?= signoff/frontend.toml
+SEED ?=
+SAMPLES ?= 8
+SKEW_CORES ?= 6
 SKEW_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.conversion
 
+# signoff sim fails when a sample misses the image rejection row, so its status is
+# left to the report, which fails on a sample without its figures; pipefail, so
+# that a failed report fails make through tee
 skew: deps layout
-	signoff sim $(CONFIG) conversion --corner tt --at frf=5.25e9 --samples 8
-	tclsh scripts/skew.tcl $(SKEW_RUN)
+	-signoff sim $(CONFIG) conversion --corner tt --at frf=5.25e9 --at lo_emf=0.894 \
+		--samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) -j $(SKEW_CORES)
+	set -o pipefail; tclsh scripts/skew.tcl $(SKEW_RUN) | tee build/skew.txt
+
+# each LO phase at -6 and +3 dBm, then at 45 % duty, at every corner, outside CI
+# signoff sim fails when a row misses at these drives, so its status is left to the
+# report, which fails on a run without a post.log.
+LO_DRIVE_CORES ?= 6
+LO_DRIVE_SIM = signoff sim $(CONFIG) conversion --corner tt,ss_cold,ss_hot,ff_cold --at frf=5.25e9
+
+lo-drive: deps layout
+	-$(LO_DRIVE_SIM) --at lo_emf=0.448,1.263 --samples 0 -j $(LO_DRIVE_CORES) --out build/lo_drive/level
+	-$(LO_DRIVE_SIM) --at lo_duty=0.45 --at lo_emf=0.894 --samples 0 -j $(LO_DRIVE_CORES) --out build/lo_drive/duty
+	set -o pipefail; tclsh scripts/lo_drive.tcl build/lo_drive/level build/lo_drive/duty | tee build/lo_drive.txt
 
 # fixed-power compression runs against the stepped record at one corner, outside CI
 # The lowest power is the small-signal reference, and the others must bracket the
