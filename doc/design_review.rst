@@ -6,7 +6,9 @@ worked concrete cases through it by hand. A second reading of the plan and the
 specification added two cases (R-11 and R-12), and a reading of the layout and
 model work before it started added R-13 to R-17. A review of the built front
 end added DR-16 to DR-22; DR-18 to DR-21 concern the modes and the drawn LO chain
-and bias, which are not built yet, and stand in ``signoff/pending``. Each case below is covered by a
+and bias, which are not built yet, and stand in ``signoff/pending``. A review of
+the I/Q balance on mismatch samples that no design choice used added DR-23 to
+DR-29. Each case below is covered by a
 bench or a run of the project, or is listed in ``signoff/pending`` until the part
 that covers it is built.
 
@@ -214,6 +216,67 @@ that covers it is built.
      - high
      - Stages coupled through MIMs and self-biased at their own trip points,
        with more gate area where the edges are slow (design notes, I/Q balance
-       under mismatch). A 25 % duty LO was not tried.
+       under mismatch). The 25 % duty LO was tried later (DR-23 to DR-26).
      - The ``image_rejection`` row (samples = 8 at tt), computed by
        ``iq::image_rejection_db``; ``make skew`` for the gate trace.
+   * - DR-23
+     - The I/Q balance held only on the samples that the chain was tuned on:
+       80 new samples at tt read an image rejection from 25.3 dB up, 16 of
+       them under 30 dB, and an RMS phase error of 2.4 to 2.8 deg.
+     - high
+     - The phase error is judged on a seed written down before its run and used
+       for no choice (design notes, I/Q balance on samples not used for
+       design). The bound of at most 1.2 deg is out of reach after three
+       recorded attempts and stands in ``signoff/pending`` with its best
+       figure. The CI row keeps its 8 fixed samples as a guard.
+     - ``make skew SEED=2712 SAMPLES=64``: RMS 2.86 deg, bound 3.36 deg,
+       11 samples under 30 dB; the ``image_rejection`` row at tt.
+   * - DR-24
+     - A 25 % duty chain could not pass the start-up figure, whose ready
+       condition asked every driver output for 45 to 55 % duty.
+     - high
+     - The locked start-up row now reads the duty on each 50 % phase of the
+       chain. The chain kept its 50 % gates, so those are the gates themselves
+       and the start-up check reads them as before.
+     - The ``startup`` row at every corner.
+   * - DR-25
+     - At 25 % duty the I/Q error comes from the chains' pulse-width errors and
+       the gate inputs' trip offsets, which a trace of pulse centres does not
+       measure.
+     - high
+     - The conversion bench writes the rising and falling crossings of every
+       stage of the four chains and of the quad gates (``edges.txt``), and
+       ``make skew`` prints the 50 % figure and the 25 % figure of each stage and
+       each stage's rise and fall sigma.
+     - ``tests/stats.test`` and ``tests/skew.test`` (known-answer edges of both
+       figures, broken and missing traces); the report run.
+   * - DR-26
+     - A 25 % quad shunts the tank more lightly and would lower the input P1dB at
+       ss_cold to about -21.1 dBm.
+     - high
+     - The 25 % LO was tried and not taken: two-input gates do not form a
+       quarter-period pulse at the slow corners, and series switches did not
+       cancel the chains' delays. The tank and the quads are unchanged.
+     - The ``ip1db`` row at every corner and ``iip3_least``.
+   * - DR-27
+     - Gate area alone cannot reach the target inside the supply row.
+     - medium
+     - Priced as longer channels, because the kit's L offset of 2 nm per
+       instance sets most of the skew and does not shrink with area: a third off
+       the gate skew for 0.8 mA, but the gates at ss_hot then fall under the
+       start-up figure's 90 % swing. Not taken.
+     - The ``supply_current`` row; the design notes' tables.
+   * - DR-28
+     - 32 samples cannot judge 1.2 deg: the 95 % interval of a sample sigma from
+       31 degrees of freedom is 0.75 to 1.25 times the true value.
+     - medium
+     - The target is the one-sided 95 % upper bound of the RMS about 90 deg from
+       n samples, with n degrees of freedom; the report run takes 64 samples.
+     - ``stats::rms_bound`` and its tests against textbook chi-square
+       quantiles (an RMS of 0.95 deg from 32 samples bounds at 1.20 deg).
+   * - DR-29
+     - At 25 % duty the held noise estimate would undercount the switch term.
+     - low
+     - The chain kept its 50 % gates, so each baseband output still conducts for
+       the whole period and the estimate's arithmetic is unchanged.
+     - The noise rows at every corner.

@@ -617,12 +617,11 @@ read over a 30 ns record):
 
 A third stage of 9 um read 1.10 deg in a front-end trace but swung only 0.22 to
 0.84 V with the LO 3 dB weak at ss_cold, and was not taken. The image rejection
-row holds in each of its 8 samples, but with 1.1 dB in the worst. A phase sigma
-of 1.8 deg puts 3.6 deg, where equal gains give 30 dB, at two sigma, so about one
-part in twenty would fall under 30 dB. A 25 % duty LO, which keeps the I and Q
-switches from conducting together, is the known cure; it changes the gain, the
-noise estimate's held state, the model's gate level and the leakage, and was not
-tried.
+row holds in each of its 8 samples, but with 1.1 dB in the worst. The chain was
+chosen on those 8 samples, whose phase sigma of 1.8 deg suggested that about one
+part in twenty would fall under 30 dB. On samples that no choice used the sigma
+is 2.8 deg and about one in six falls under 30 dB (I/Q balance on samples not
+used for design, below, where the 25 % duty LO is tried as well).
 
 The 14 um driver PMOS centres the gate duty at tt (49.8 %, crossing half the
 supply); it reads 48.8 % at ff_cold and 52.7 % at ss_cold, where the 18 um one
@@ -816,6 +815,52 @@ The fixed-power runs give an input P1dB of -18.96 dBm against -18.94 dBm from th
 stepped record, and the same small-signal gain to 0.01 dB, so the stepped figure
 carries a few hundredths of a dB of error, not the 1 dB once assumed.
 
+LO leakage after the chain was mended
+-------------------------------------
+
+When the LO chain got its class-A input stage, the worst of the 20 mismatch
+samples of the leakage bench rose from -93.8 to -84.4 dBm, and the bench read
+-86.1 dBm without mismatch. The bench was reading a start-up transient, not
+steady leakage. At the operating point the fixture held lo0 and lo90 at their
+low level (-0.447 V) and lo180 and lo270 at their high level, so the first edge
+stepped every input coupling cap by a whole swing. The PMOS gate of the input
+stage recovers only through its 7 um rhigh from the replica, with a time
+constant of about 4.3 ns, and the bench's window (4 to 7.8 ns) fell inside that
+recovery. At 4 ns the gates of the 0 and 90 chains ran at 44.6 % duty and those
+of the 180 and 270 chains at 50.1 %, so their fundamentals no longer cancelled
+at the quad nodes. The leaked power was common mode at the RF pins (the
+differential part read -169.9 dBm). Runs on copies of the deck at tt, with the
+20-period window started later:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window start
+     - LO power at the RF input
+   * - 2 ns
+     - -83.9 dBm
+   * - 4 ns (the bench)
+     - -86.1 dBm
+   * - 8 ns
+     - -93.8 dBm
+   * - 16 ns
+     - -110.4 dBm
+   * - 24 ns
+     - -122.7 dBm
+   * - 36 ns
+     - -126.9 dBm
+
+The fixture now starts each LO trapezoid from its mean, halfway up a rising
+edge, so the operating point holds the LO ports at their mean and the coupling
+caps start at their bias. ``signoff sim signoff/frontend.toml leakage --corner
+tt`` on the extracted core then reads -128.6 dBm without mismatch and -124.8 to
+-96.3 dBm over the 20 samples (worst sample 18), so mismatch sets the leakage
+again. Shortening the 7 um rhigh to 1.75 um, tried on a copy, only shortened
+the transient (-117.5 dBm without mismatch) and was not taken. The other benches
+at tt and 5.25 GHz moved little with the new fixture: conversion gain 15.020 to
+15.011 dB, the least image rejection of the row's 8 samples 31.08 to 31.07 dB,
+start-up 209.6 ns, model agreement 0.078 dB.
+
 I/Q balance on samples not used for design
 ------------------------------------------
 
@@ -824,3 +869,183 @@ The report run is ``make skew SEED=2712 SAMPLES=64`` (``signoff sim`` seeds
 27120001 to 27120064), written down here before it was run. Design choices were
 made on ``--seed 101`` (16 samples of the front end) and on LO-only working decks
 drawn with ngspice seeds 5001 to 5032 and 7001 to 7064.
+
+The report run on the built chain (``make skew SEED=2712 SAMPLES=64``, extracted
+core, tt, 5.25 GHz), with the I/Q phase error taken about 90 deg:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - samples
+     - 64
+   * - mean phase error
+     - -0.66 deg
+   * - sigma
+     - 2.81 deg
+   * - RMS about 90 deg
+     - 2.86 deg
+   * - one-sided 95 % upper bound of the RMS
+     - 3.36 deg (target 1.2 deg)
+   * - least image rejection
+     - 23.8 dB, 11 samples under 30 dB
+   * - I/Q gain ratio
+     - sigma 0.018 dB
+   * - slope of the phase error on the gate skew
+     - 1.60, residual sigma 0.33 deg
+
+The same report gives the I/Q figures of each stage, each the sigma over the
+64 samples, in degrees. The 50 % figure is the skew of the pulse centres,
+(d90 + d270 - d0 - d180)/2, and the 25 % figure is (w0 + w180 - w90 - w270)/2
+from the half pulse-width errors, the error that a 25 % LO made from two adjacent
+phases at that node would carry. Rise and fall are the sigmas of each edge's phase,
+over the four chains:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - 50 % figure
+     - 25 % figure
+     - Rise
+     - Fall
+   * - input stage (amp)
+     - 0.57
+     - 0.36
+     - 0.57
+     - 0.89
+   * - second stage (mid)
+     - 0.93
+     - 0.30
+     - 0.97
+     - 1.24
+   * - third stage (drive)
+     - 1.31
+     - 0.27
+     - 1.29
+     - 1.47
+   * - quad gates
+     - 1.74
+     - 0.58
+     - 1.70
+     - 1.81
+
+The tuning run on ``--seed 101`` (16 samples) read a sigma of 2.65 deg, an RMS
+of 2.57 deg and 2 samples under 30 dB (24.5 dB). The earlier estimate of about
+one part in twenty under 30 dB, taken from the row's own 8 samples, was wrong:
+13 of these 80 samples fall under 30 dB, about one in six. The row's 8 samples
+(31.1 to 46.9 dB with the present fixture) are a guard against a change that
+spreads the phase, not a measure of the yield.
+
+A bound of 1.2 deg needs an RMS of at most 0.95 deg from 64 samples, so with the
+slope of 1.60 and the residual of 0.33 deg the gate skew sigma would have to fall
+to about 0.55 deg, a third of the built chain's. Three kinds of change were
+tried on the tuning seeds and in LO-only working decks (four chains into both
+quads, not kept in the project), and none reaches it within the supply row, the
+LO drive margin and the CI budget.
+
+A 25 % duty LO from two-input gates in each ``lo_driver`` removes the chains'
+delays from the I/Q error, but the gates cannot form a quarter-period pulse at
+the slow corners. A chain of inverters (2/4 um at its start) with a fan-out of four switches
+in 26 ps at tt and 40 ps at ss_cold (1.08 V, -20 C), with edges of 34 and
+43 ps, while a quarter period at 5.35 GHz lasts 46.7 ps. LO-only runs, the LO
+at 0 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate of the two phases
+     - LO current at tt
+     - Quad gate swing, tt
+     - Quad gate swing, ss_cold
+   * - NOR of the drives, series PMOS of 28 um
+     - about 1 mA more than built (front end 12.0 mA against 11.0 mA)
+     - 0.87 V at 24.5 % duty (front end)
+     - not run
+   * - NAND of the drives of the opposite chains and an inverter, 9/18 um last lo_amp stage
+     - 6.1 mA
+     - 1.15 V at 32 % duty
+     - under 0.03 V
+   * - NAND and inverter after a 50 % inverter on each chain
+     - 6.7 mA
+     - 1.03 V at 27 % duty
+     - 0.19 V
+   * - transmission gate from a 50 % square, with both pulse edges taken from rising edges
+     - 9.3 mA
+     - 1.13 V at 28 % duty
+     - 0.64 V
+   * - the same with every stage after lo_amp half again as large
+     - 12.6 mA
+     - 1.19 V at 29 % duty
+     - 0.36 V
+
+At tt the NOR gate's pulses also left the Q outputs settling through a slow
+mode of about 14 ns after the tone started, because the half-swing gates kept
+the switches' resistance high.
+
+A 25 % conduction from two series switches in each quad branch, one gated by
+its own 50 % phase and one by the phase a quarter period ahead, keeps the 50 %
+chain and converts at every drive, but its windows overlap at the soft gate
+edges. On ``--seed 101`` (16 samples, every block from its schematic, the
+driver doubled to 16/28 um) it read 19.4 dB of gain at tt and a phase error
+sigma of 2.09 deg, against 2.65 deg for the built chain, and the error followed
+the gate skew with a slope of -1.14. Chains 90 and 270 delayed together by 3 fF
+on their drive nodes (a gate skew of 1.58 deg with the complementary pairs
+still aligned) moved the I/Q phase by -1.50 deg with the own switch at the RF
+node and by -0.75 deg with it at the baseband, where the window model predicts
+no change. It was not taken: it doubles the quad's devices and its gate load
+for a quarter off the sigma.
+
+The 50 % chain sized against the mismatch that dominates. The kit draws the
+L and W offsets of a device once per instance, 2 nm of L whatever its width,
+and that term sets most of the skew: in 32 LO-only samples the gate skew sigma
+fell from 1.32 to 0.70 deg with it set to zero. Longer channels in the later
+stages take it down, at the cost of the drive margin at ss_hot. Gate skew sigma
+over the same 64 LO-only samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Gate skew sigma
+     - LO current at tt
+     - Gates at ss_hot, LO 3 dB weak
+   * - built
+     - 1.60 deg
+     - 4.75 mA
+     - -0.04 to 1.09 V, 51.5 % duty
+   * - third stage 8/16 um at 0.2 um, driver 11/19 um at 0.18 um
+     - 1.18 deg
+     - 5.45 mA
+     - 0.05 to 0.89 V, 45.9 %
+   * - the same with the input stage at 0.18 um
+     - 1.03 deg
+     - 5.53 mA
+     - 0.05 to 0.91 V, 45.8 %
+   * - the same with the second and third stages a quarter wider
+     - 1.05 deg
+     - 6.09 mA
+     - 0.03 to 0.93 V, 45.5 %
+   * - every stage at 0.26 to 0.3 um
+     - 0.83 deg
+     - 5.76 mA
+     - not run
+
+Even with the LO at 0 dBm the longer channels leave the gates at ss_hot under
+the 90 % swing of the start-up figure (0.02 to 0.98 V at 1.08 V for the first
+of them). Writing every device of the chain finger by finger, so that each
+finger draws its own L offset as it will once the chain is drawn and extracted,
+read a gate skew sigma of 0.87 deg and a phase error sigma of 1.40 deg (RMS
+1.49 deg) on ``--seed 101``, still above the target, with about twice the
+transistor instances of the front end and so near twice the CPU time of every
+transient bench.
+
+Smaller switches lower the slope, because the RF node then loads the I and Q
+capacitors less: with a deliberate gate skew of 2.65 deg (no mismatch,
+schematic) the I/Q phase moved by 3.8 deg with the 8 um switches, about 3.1 deg
+with 4 um and 4.6 deg with 16 um. 4 um switches would read about 600 ohm at
+ss_cold, outside the quad's own on-resistance row.
+
+The chain is therefore left as built, and the bound stands in
+``signoff/pending`` with its best figure, 3.36 deg on the report seed.
