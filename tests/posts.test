@@ -96,6 +96,62 @@ test posts-1.6 {conversion: a record that ends inside the window fails} -body {
     lindex [run_post conversion.tcl $folder] 0
 } -result 1
 
+# the record with every lo stage: each node a sine about 0.6 V, the input stage
+# and the third stage inverted, chain 90's third stage 2 deg later than the rest
+proc write_stages {folder} {
+    set pi [expr {acos(-1)}]
+    set fif 20e6
+    set flo [expr {5.25e9 - $fif}]
+    set columns {time vi vq vrf idd v(emf_v) v(frf_hz) v(flo_hz) supply}
+    foreach node {gate amp mid drive} {
+        foreach chain {0 90 180 270} {
+            lappend columns $node$chain
+        }
+    }
+    set channel [open [file join $folder conversion.txt] w]
+    puts $channel [join $columns]
+    for {set n 0} {$n <= 14000} {incr n} {
+        set t [expr {$n * 5e-12}]
+        set row [list [format %.6e $t] [expr {0.04 * cos(2 * $pi * $fif * $t)}] \
+            [expr {0.04 * cos(2 * $pi * $fif * $t + $pi / 2)}] [expr {0.08 * cos(2 * $pi * 5.25e9 * $t)}] \
+            0.012 0.02 5.25e9 $flo 1.2]
+        foreach {node delay sign} {gate 0 1 amp 40 -1 mid 100 1 drive 160 -1} {
+            foreach chain {0 90 180 270} {
+                set extra [expr {$node eq "drive" && $chain == 90 ? 2.0 : 0.0}]
+                set angle [expr {2 * $pi * $flo * $t - ($chain + $delay + $extra) * $pi / 180}]
+                lappend row [format %.6e [expr {0.6 + $sign * 0.5 * sin($angle)}]]
+            }
+        }
+        puts $channel [join $row]
+    }
+    close $channel
+}
+
+proc edge_row {folder node chain} {
+    foreach line [split [string trim [tcltest::viewFile edges.txt $folder]] \n] {
+        lassign $line name number rise fall
+        if {$name eq $node && $number eq $chain} {
+            return [list [format %.2f $rise] [format %.2f $fall]]
+        }
+    }
+    return none
+}
+
+test posts-1.10 {conversion: edge trace of every stage, inverted stages and one late chain} -body {
+    file delete [file join $folder edges.txt]
+    write_stages $folder
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [edge_row $folder amp 270] [edge_row $folder mid 180] [edge_row $folder drive 90] \
+        [edge_row $folder drive 0] [edge_row $folder gate 90]
+} -result {0 {310.00 130.00} {280.00 100.00} {252.00 72.00} {160.00 340.00} {90.00 270.00}}
+
+test posts-1.11 {conversion: a record without the stages writes no trace} -body {
+    file delete [file join $folder edges.txt]
+    write_conversion $folder 90 0.02 20e6 14000
+    lassign [run_post conversion.tcl $folder] status output
+    list $status [file exists [file join $folder edges.txt]] [regexp {edge trace not written} $output]
+} -result {0 0 1}
+
 test posts-1.4 {conversion: a missing record fails} -body {
     file delete [file join $folder conversion.txt]
     lindex [run_post conversion.tcl $folder] 0
