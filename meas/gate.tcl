@@ -44,12 +44,7 @@ proc gate::crossings {times values level} {
 # falls by stop
 proc gate::pulses {times values level period start stop} {
     variable spacing_tolerance
-    foreach name {period start stop} {
-        finite $name [set $name]
-    }
-    if {$period <= 0 || $stop <= $start} {
-        error "gate: period must be positive and the window must not be empty"
-    }
+    window $period $start $stop
 
     set result {}
     set rise {}
@@ -90,20 +85,34 @@ proc gate::duty {pulses period} {
 
 # phase of the pulse centres in degrees of the period, [0, 360), from t = 0
 proc gate::phase {pulses period} {
+    return [mean_phase [lmap pulse $pulses {expr {0.5 * [tcl::mathop::+ {*}$pulse]}}] $period "pulse centres"]
+}
+
+# circular mean of times as phases of the period, in degrees [0, 360); times that
+# spread round the period, as a glitch or a wrong period makes them, fail
+proc gate::mean_phase {times period what} {
     variable min_coherence
     set degree [expr {acos(-1) / 180.0}]
     set x 0.0
     set y 0.0
-    foreach pulse $pulses {
-        lassign $pulse rise fall
-        set angle [expr {360.0 * 0.5 * ($rise + $fall) / $period * $degree}]
+    foreach t $times {
+        set angle [expr {360.0 * $t / $period * $degree}]
         set x [expr {$x + cos($angle)}]
         set y [expr {$y + sin($angle)}]
     }
-    if {hypot($x, $y) < $min_coherence * [llength $pulses]} {
-        error "gate: pulse centres do not repeat at the period $period"
+    if {hypot($x, $y) < $min_coherence * [llength $times]} {
+        error "gate: $what do not repeat at the period $period"
     }
     return [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}]
+}
+
+proc gate::window {period start stop} {
+    foreach name {period start stop} {
+        finite $name [set $name]
+    }
+    if {$period <= 0 || $stop <= $start} {
+        error "gate: period must be positive and the window must not be empty"
+    }
 }
 
 # phase of a gate pair, the mean of the first and the second shifted by half a period
@@ -124,35 +133,20 @@ proc gate::skew {phase_i phase_q} {
 # falling crossings of level between start and stop, each the mean over the
 # window's crossings of that direction
 proc gate::edges {times values level period start stop} {
-    variable min_coherence
-    foreach name {period start stop} {
-        finite $name [set $name]
-    }
-    if {$period <= 0 || $stop <= $start} {
-        error "gate: period must be positive and the window must not be empty"
-    }
-    set degree [expr {acos(-1) / 180.0}]
+    window $period $start $stop
     set result {}
-    foreach direction {1 0} {
-        set x 0.0
-        set y 0.0
-        set count 0
+    foreach direction {1 0} name {rising falling} {
+        set found {}
         foreach crossing [crossings $times $values $level] {
             lassign $crossing t rising
             if {$rising == $direction && $t >= $start && $t <= $stop} {
-                set angle [expr {360.0 * $t / $period * $degree}]
-                set x [expr {$x + cos($angle)}]
-                set y [expr {$y + sin($angle)}]
-                incr count
+                lappend found $t
             }
         }
-        if {$count < 2} {
-            error "gate: fewer than two [expr {$direction ? "rising" : "falling"}] crossings of $level between $start and $stop"
+        if {[llength $found] < 2} {
+            error "gate: fewer than two $name crossings of $level between $start and $stop"
         }
-        if {hypot($x, $y) < $min_coherence * $count} {
-            error "gate: [expr {$direction ? "rising" : "falling"}] crossings do not repeat at the period $period"
-        }
-        lappend result [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}]
+        lappend result [mean_phase $found $period "$name crossings"]
     }
     return $result
 }

@@ -86,3 +86,30 @@ proc wave::column {data name} {
     }
     return [dict get $data $name]
 }
+
+# name -> value of the "name = value" lines of a post.log. Strict, every other
+# line but a blank one fails; else other lines are notes and are passed over.
+proc wave::figures {path {strict 0}} {
+    set values [dict create]
+    set number 0
+    foreach line [split [text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            if {$strict} {
+                error "$path line $number is not a figure: $line"
+            }
+            continue
+        }
+        if {![number $value]} {
+            error "$path line $number is not a figure: $line"
+        }
+        if {[dict exists $values $name]} {
+            error "$path line $number gives $name twice"
+        }
+        dict set values $name $value
+    }
+    return $values
+}

@@ -9,26 +9,6 @@ namespace eval lo_drive {
     variable max_phase_deg 100.0
 }
 
-# figure lines of a post.log; notes between them are passed over
-proc lo_drive::read_log {path} {
-    set values [dict create]
-    set number 0
-    foreach line [split [wave::text $path] \n] {
-        incr number
-        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            continue
-        }
-        if {![wave::number $value]} {
-            error "$path line $number is not a figure: $line"
-        }
-        if {[dict exists $values $name]} {
-            error "$path line $number gives $name twice"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 # {corner settings} from a run folder named CORNER_frf_VALUE_NAME_VALUE...
 proc lo_drive::folder {path} {
     variable corners
@@ -89,7 +69,7 @@ proc lo_drive::runs {sets} {
         foreach folder $folders {
             lassign [folder $folder] corner settings
             set path [file join $folder post.log]
-            set values [read_log $path]
+            set values [wave::figures $path]
             foreach name {gain_i_db gain_q_db} {
                 if {![dict exists $values $name]} {
                     error "$path has no $name"

@@ -11,26 +11,6 @@ namespace eval skew {
     variable min_rejection_db 30.0
 }
 
-# every line of a post.log is one figure
-proc skew::read_log {path} {
-    set values [dict create]
-    set number 0
-    foreach line [split [wave::text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![wave::number $value]} {
-            error "$path line $number is not a figure: $line"
-        }
-        if {[dict exists $values $name]} {
-            error "$path gives $name twice"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 # node -> chain -> {rise fall} from an edges.txt, every row exactly once
 proc skew::read_edges {path} {
     variable nodes
@@ -98,7 +78,7 @@ proc skew::samples {run} {
     foreach entry [lsort -integer -index 0 $numbered] {
         lassign $entry sample folder
         set path [file join $folder post.log]
-        set values [read_log $path]
+        set values [wave::figures $path 1]
         foreach name $figures {
             if {![dict exists $values $name]} {
                 error "$path has no $name"

@@ -141,14 +141,14 @@ test lo_drive-5.6 {no folder set} -body {
 
 # post.log read alone
 test lo_drive-6.1 {notes between the figures} -body {
-    set values [lo_drive::read_log [case lo_drive_floor/spec/conversion/ss_cold_frf_5250000000.0_lo_emf_0.448/post.log]]
+    set values [wave::figures [case lo_drive_floor/spec/conversion/ss_cold_frf_5250000000.0_lo_emf_0.448/post.log]]
     list [dict size $values] [dict get $values gain_i_db] [dict exists $values iq_phase_deg]
 } -result {8 7.2 0}
 test lo_drive-6.2 {a figure that is not finite} -body {
-    lo_drive::read_log [case lo_drive_nan.log]
+    wave::figures [case lo_drive_nan.log]
 } -returnCodes error -match glob -result {*lo_drive_nan.log line 2 is not a figure: gain_q_db = nan}
 test lo_drive-6.3 {a figure twice} -body {
-    lo_drive::read_log [case lo_drive_twice.log]
+    wave::figures [case lo_drive_twice.log]
 } -returnCodes error -match glob -result {*lo_drive_twice.log line 3 gives gain_i_db twice}
 
 cleanupTests
