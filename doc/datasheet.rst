@@ -136,10 +136,15 @@ Operating conditions
      -
      - uA
    * - LO power of each phase, from 50 ohm
-     - -5
+     - -6
      - 0
      - +3
      - dBm
+   * - LO duty of lo0 and lo90 (lo180 and lo270 the complement)
+     - 45
+     - 50
+     -
+     - %
    * - IF
      - 0.1
      -
@@ -151,12 +156,13 @@ Operating conditions
      -
      - pF
 
-The LO range comes from the conversion bench at band centre on the extracted
-core: from -5 dBm to +3 dBm each phase converts within 1 dB of its 0 dBm gain at
-tt, ss_hot and ff_cold, and at ss_cold -5 dBm reads 18.7 dB against 17.5 dB. At
-ss_cold -7 dBm still converts but the I/Q phase moves to 92.7 deg, and -9 dBm
-does not convert. The lo_margin row holds the gain with each phase at -3 dBm at
-every corner.
+The LO range comes from ``make lo-drive``, which runs the conversion bench at
+band centre at the four corners on the extracted core (circuits and benches of
+commit ec5e4e5): with each phase at -6 dBm or +3 dBm, or with lo0 and lo90 at
+45 % duty, every run converts with 13.0 to 18.8 dB to I and Q and an I/Q phase
+within 0.06 deg of 90. At ss_cold, where the chain is slowest, an earlier run
+found that -7 dBm still converts with the I/Q phase at 92.7 deg, and -9 dBm does
+not. The lo_margin row holds the gain with each phase at -3 dBm at every corner.
 
 Every figure below comes from a transistor-level simulation (or the model, where
 stated) at the four sign-off corners.
@@ -390,6 +396,40 @@ the tt mismatch samples.
      - model, run of 2026-12-24 23:37 UTC
 
 .. end of the generated table
+
+The image rejection row above judges 8 fixed samples, on which the LO chain was
+chosen. The I/Q balance over mismatch is characterised on 64 samples of a seed
+written down before its run and used for no design choice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 10 10 16
+
+   * - Parameter
+     - Conditions
+     - Target
+     - Value
+     - Source
+   * - RMS I/Q phase error about 90 deg
+     - tt, 5.25 GHz, 64 samples of seed 2712
+     -
+     - 2.86 deg
+     - extracted core, ``make skew SEED=2712 SAMPLES=64`` at commit d4c976e
+   * - One-sided 95 % upper bound of that RMS
+     - the same
+     - at most 1.2 deg
+     - 3.36 deg
+     - the same; out of reach, listed in ``signoff/pending``
+   * - Image rejection at three times the bound, equal gains
+     - 10.1 deg
+     - at least 30 dB
+     - 21.1 dB
+     - computed from the bound
+   * - Least image rejection of the 64 samples
+     - tt, 5.25 GHz
+     -
+     - 23.8 dB, 11 samples under 30 dB
+     - the same run
 
 Noise figure
 ------------

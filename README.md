@@ -113,18 +113,40 @@ samples at tt, and the image rejection the worst of 8 at tt.
 | Image rejection, band centre, 8 mismatch samples (own row, image_rejection) | at least 30 dB | 31.1 to 46.6 dB | 31.1 dB | tt, sample 1 |
 | IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.3 dBm | ss_cold |
 
-The front end accepts each LO phase from 50 ohm between -5 dBm and at least
-+3 dBm (`lo_emf` 0.50 to 1.26 V). Run at band centre on the extracted core with
-`signoff sim ... conversion --at lo_emf=...`: at ss_cold, where the chain is
-slowest, 0.50 V (-5 dBm) gives 18.7 dB and an I/Q phase of 90.1 deg, 0.40 V
-(-7 dBm) still converts (17.8 dB) but the record's floor rises to -35 dB and the
-phase to 92.7 deg, and 0.32 V (-9 dBm) fails (5.1 dB to I, 1.4 dB to Q). At tt,
-ss_hot and ff_cold, 0.50 V and 1.26 V (+3 dBm) read 14.9 and 15.1 dB, 17.6 and
-16.5 dB, and 13.2 and 13.0 dB, with the I/Q phase within 0.05 deg of 90. The
-image rejection under mismatch, 31.1 to 46.6 dB, comes from an I/Q phase of 87.9
-to 93.2 deg (sigma 1.8 deg) with the I and Q gains within 0.03 dB of each other;
-it holds in each of the 8 samples, by 1.1 dB in the worst, and about one part in
-twenty would fall under 30 dB (see the design notes, I/Q balance under mismatch).
+The front end accepts each LO phase from 50 ohm between -6 dBm and +3 dBm
+(`lo_emf` 0.448 to 1.263 V), and an LO whose lo0 and lo90 run at 45 % duty
+(lo180 and lo270, their inverted copies, then run at 55 %). `make lo-drive` runs
+the conversion bench at band centre at the four corners for each of these, on
+the extracted core with the circuits and benches of commit ec5e4e5, and every
+run converts with both gains above 5 dB and the I/Q phase within 80 to 100 deg:
+
+| LO of each phase | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| -6 dBm, 50 % duty | 14.9 dB, 90.03 deg | 18.8 dB, 89.99 deg | 17.7 dB, 89.95 deg | 13.2 dB, 89.97 deg |
+| 0 dBm, lo0 and lo90 at 45 % | 15.0 dB, 90.06 deg | 17.5 dB, 90.01 deg | 16.6 dB, 90.00 deg | 13.1 dB, 89.96 deg |
+| +3 dBm, 50 % duty | 15.1 dB, 90.00 deg | 17.4 dB, 90.00 deg | 16.5 dB, 89.99 deg | 13.0 dB, 89.98 deg |
+
+The gain is that of I; Q reads within 0.02 dB of it. An earlier run of the same
+bench found the limit at ss_cold, where the chain is slowest: 0.40 V (-7 dBm)
+still converts (17.8 dB) with the record's floor at -35 dB and the I/Q phase at
+92.7 deg, and 0.32 V (-9 dBm) fails (5.1 dB to I, 1.4 dB to Q).
+
+The image rejection row holds in its 8 fixed samples (31.1 to 46.9 dB), but the
+LO chain was chosen on those samples, and they measure it more than they
+measure the design. On 64 samples of a seed written down before its run and
+used for no design choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt,
+5.25 GHz, with the circuits and benches of commit d4c976e), the I/Q phase error
+about 90 deg reads an RMS of 2.86 deg (mean -0.66 deg, sigma 2.81 deg), whose
+one-sided 95 % upper bound is 3.36 deg. The image rejection runs from 23.8 dB
+up, and 11 of the 64 samples fall under 30 dB, about one in six rather than the
+one in twenty once estimated from the row's own samples. The I and Q gains stay
+within 0.05 dB of each other, so the phase sets the image rejection: at three
+times the bound (10.1 deg) equal gains give 21.1 dB. The plan's target, a bound
+of at most 1.2 deg (30 dB at three times it), is out of reach after three
+recorded attempts (a 25 % duty LO from gates, 25 % conduction from series
+switches, and a 50 % chain sized against the kit's L mismatch) and stands in
+`signoff/pending` with this figure (design notes, I/Q balance on samples not
+used for design).
 
 The conversion bench also prints the LNA gain in place with the LO running
 (`lna_gain_db`, 17.2 dB at tt and band centre, 15.7 dB at ff_cold), the quad
@@ -175,7 +197,7 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | Bench | What it runs | Runs in CI | CPU per run, extracted core |
 |---|---|---|---|
 | op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 4 | 2 s |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, and the quad gates' duty and I/Q skew from their crossings of half the supply | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 70 s |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 70 s |
 | noise | 70 ns switching transient for G_c at reltol 1e-3, read from 20 ns, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 50 s (ss_hot) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 4 | 2 s |
 | compression | one 460 ns record at a 20 MHz IF and reltol 1e-3, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 4 | 385 s (ss_cold) |
@@ -234,12 +256,17 @@ runs the block benches and the match and stability benches at the supply,
 temperature and passive crossings of `bench/crossings.toml`, outside CI, and
 `doc/crossings.rst` records that run.
 
-Two targets trace a figure further, outside CI. `make skew` runs the conversion
-bench at tt and band centre in its 8 mismatch samples and prints, for each, the
-I/Q phase error, the quad gates' I/Q skew, the image rejection and the gate duty,
-with the least-squares slope of the phase error on the skew, so that a change of
-the LO chain can be traced the same way (`CONFIG=...` takes another
-configuration). `make compression-check` runs the stepped compression record and
+Three targets trace a figure further, outside CI. `make skew SEED=S SAMPLES=N`
+runs the conversion bench at tt and band centre in N mismatch samples of seed S
+(the row's own 8 without SEED) and prints, for each sample, the I/Q gain ratio,
+the phase error, the image rejection and the gate skew, then n, the mean, the
+sigma, the RMS about 90 deg and its one-sided 95 % upper bound, the least-squares
+slope of the phase error on the gate skew, and for each LO stage the 50 % figure
+(the I/Q skew of the pulse centres) and the 25 % figure (the I/Q error of a
+25 % LO made from two adjacent phases at that stage) with its rise and fall
+sigma, from the crossings that the conversion bench writes (`CONFIG=...` takes
+another configuration). `make lo-drive` runs the LO drive range above.
+`make compression-check` runs the stepped compression record and
 fixed-power 200 ns records (`compression_point`) at -40 and -22 to -17 dBm at
 ss_cold (`CHECK_CORNER`, `CHECK_POWERS`), and compares the P1dB that the two give.
 
@@ -268,11 +295,14 @@ draws its plots, outside CI (see the datasheet).
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. Five items stand there: the switching transient with seeded noise sources
-that checks the noise estimate once at tt, and the design-review cases DR-18 to
+prints. Six items stand there: the switching transient with seeded noise sources
+that checks the noise estimate once at tt; the design-review cases DR-18 to
 DR-21, which concern the sleep and low-gain modes and the drawn LO chain and
-bias, none of them built yet. Every row of the specification, and lo_margin and
-image_rejection, is met at every corner where it is set.
+bias, none of them built yet; and the upper bound of the RMS I/Q phase error on
+samples not used for design, 3.36 deg against a target of 1.2 deg, which is a
+figure of the plan recorded by `make skew` rather than a row, and is out of
+reach after three recorded attempts. Every row of the specification, and
+lo_margin and image_rejection, is met at every corner where it is set.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
