@@ -8,7 +8,7 @@ main {
     set period [expr {1.0 / $flo}]
     set supply [lindex [wave::column $data v(vdd)] end]
 
-    # drivers: 90 % swing at 45 to 55 % duty, each lo period
+    # quad gates, the chain's 50 % phases: 90 % swing at 45 to 55 % duty, each lo period
     set gates {}
     foreach gate {gate0 gate90 gate180 gate270} {
         lappend gates [startup::windows $time [wave::column $data v(xfe.$gate)] $period [expr {$supply / 2.0}] 0.0]
