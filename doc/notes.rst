@@ -829,8 +829,8 @@ constant of about 4.3 ns, and the bench's window (4 to 7.8 ns) fell inside that
 recovery. At 4 ns the gates of the 0 and 90 chains ran at 44.6 % duty and those
 of the 180 and 270 chains at 50.1 %, so their fundamentals no longer cancelled
 at the quad nodes. The leaked power was common mode at the RF pins (the
-differential part read -169.9 dBm). Runs on copies of the deck at tt, with the
-20-period window started later:
+differential part read -169.9 dBm). Runs on copies of the deck at tt with the
+old fixture (working decks, not kept), the 20-period window started later:
 
 .. list-table::
    :header-rows: 1
@@ -871,7 +871,8 @@ made on ``--seed 101`` (16 samples of the front end) and on LO-only working deck
 drawn with ngspice seeds 5001 to 5032 and 7001 to 7064.
 
 The report run on the built chain (``make skew SEED=2712 SAMPLES=64``, extracted
-core, tt, 5.25 GHz), with the I/Q phase error taken about 90 deg:
+core, tt, 5.25 GHz, with the circuits and benches of commit d4c976e), with the
+I/Q phase error taken about 90 deg:
 
 .. list-table::
    :header-rows: 1
