@@ -9,23 +9,24 @@
 .param lo_emf=0.894
 
 * four-phase lo, each from 50 ohm
-* Each trapezoid starts from its mean halfway up a rising edge. Started from its
-* low level, the coupling caps of the lo stages took a half-swing step and settled
-* through their bias resistors for several ns, and the unequal gate duty of that
-* time leaked the lo to the rf input.
 * lo180 and lo270 are inverted copies of lo0 and lo90 rather than delayed ones, so
 * that their edges fall on the same computed breakpoints. Delayed copies put two
 * breakpoints about 1e-22 s apart after some 5000 periods, and ngspice stopped there.
+* A repeated pwl did the same within 70 ns.
 .param lo_duty=0.5
-.param lo_high={lo_duty*tlo}
-vlo0 lo0_emf 0 pwl(0 0 {lo_edge/2} {lo_emf/2} {lo_high-lo_edge/2} {lo_emf/2} {lo_high+lo_edge/2} {-lo_emf/2}
-+ {tlo-lo_edge/2} {-lo_emf/2} {tlo} 0) r=0
-vlo90 lo90_emf 0 pwl(0 0 {lo_edge/2} {lo_emf/2} {lo_high-lo_edge/2} {lo_emf/2} {lo_high+lo_edge/2} {-lo_emf/2}
-+ {tlo-lo_edge/2} {-lo_emf/2} {tlo} 0) r=0 td={tlo/4}
-vlo180 lo180_emf 0 pwl(0 0 {lo_edge/2} {-lo_emf/2} {lo_high-lo_edge/2} {-lo_emf/2} {lo_high+lo_edge/2} {lo_emf/2}
-+ {tlo-lo_edge/2} {lo_emf/2} {tlo} 0) r=0
-vlo270 lo270_emf 0 pwl(0 0 {lo_edge/2} {-lo_emf/2} {lo_high-lo_edge/2} {-lo_emf/2} {lo_high+lo_edge/2} {lo_emf/2}
-+ {tlo-lo_edge/2} {lo_emf/2} {tlo} 0) r=0 td={tlo/4}
+vlo0 lo0_pulse 0 pulse({-lo_emf/2} {lo_emf/2} 0 {lo_edge} {lo_edge} {lo_duty*tlo-lo_edge} {tlo})
+vlo90 lo90_pulse 0 pulse({-lo_emf/2} {lo_emf/2} {tlo/4} {lo_edge} {lo_edge} {lo_duty*tlo-lo_edge} {tlo})
+vlo180 lo180_pulse 0 pulse({lo_emf/2} {-lo_emf/2} 0 {lo_edge} {lo_edge} {lo_duty*tlo-lo_edge} {tlo})
+vlo270 lo270_pulse 0 pulse({lo_emf/2} {-lo_emf/2} {tlo/4} {lo_edge} {lo_edge} {lo_duty*tlo-lo_edge} {tlo})
+
+* Each lo port rests at its mean until the first edge, which then swings from the
+* mean. From the pulse's own first level, the lo stages' coupling caps took a
+* whole-swing step and settled through their bias resistors for several ns, and
+* the unequal gate duty of that time leaked the lo to the rf input.
+vstart0 lo0_emf lo0_pulse pwl(0 {lo_emf/2} {lo_edge} 0)
+vstart90 lo90_emf lo90_pulse pwl(0 {lo_emf/2} {tlo/4} {lo_emf/2} {tlo/4+lo_edge} 0)
+vstart180 lo180_emf lo180_pulse pwl(0 {-lo_emf/2} {lo_edge} 0)
+vstart270 lo270_emf lo270_pulse pwl(0 {-lo_emf/2} {tlo/4} {-lo_emf/2} {tlo/4+lo_edge} 0)
 rlo0 lo0_emf lo0 50
 rlo90 lo90_emf lo90 50
 rlo180 lo180_emf lo180 50
