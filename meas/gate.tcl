@@ -134,10 +134,11 @@ proc gate::skew {phase_i phase_q} {
 # window's crossings of that direction
 proc gate::edges {times values level period start stop} {
     window $period $start $stop
+    set all [crossings $times $values $level]
     set result {}
     foreach direction {1 0} name {rising falling} {
         set found {}
-        foreach crossing [crossings $times $values $level] {
+        foreach crossing $all {
             lassign $crossing t rising
             if {$rising == $direction && $t >= $start && $t <= $stop} {
                 lappend found $t
