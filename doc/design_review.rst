@@ -229,7 +229,7 @@ that covers it is built.
        design). The bound of at most 1.2 deg is out of reach after three
        recorded attempts and stands in ``signoff/pending`` with its best
        figure. The CI row keeps its 8 fixed samples as a guard.
-     - ``make skew SEED=2712 SAMPLES=64``: RMS 2.86 deg, bound 3.36 deg,
+     - ``make skew SEED=2712 SAMPLES=64``: RMS 2.85 deg, bound 3.34 deg,
        11 samples under 30 dB; the ``image_rejection`` row at tt.
    * - DR-24
      - A 25 % duty chain could not pass the start-up figure, whose ready

@@ -850,16 +850,25 @@ old fixture (working decks, not kept), the 20-period window started later:
    * - 36 ns
      - -126.9 dBm
 
-The fixture now starts each LO trapezoid from its mean, halfway up a rising
-edge, so the operating point holds the LO ports at their mean and the coupling
-caps start at their bias. ``signoff sim signoff/frontend.toml leakage --corner
-tt`` on the extracted core then reads -128.6 dBm without mismatch and -124.8 to
--96.3 dBm over the 20 samples (worst sample 18), so mismatch sets the leakage
-again. Shortening the 7 um rhigh to 1.75 um, tried on a copy, only shortened
-the transient (-117.5 dBm without mismatch) and was not taken. The other benches
-at tt and 5.25 GHz moved little with the new fixture: conversion gain 15.020 to
-15.011 dB, the least image rejection of the row's 8 samples 31.08 to 31.07 dB,
-start-up 209.6 ns, model agreement 0.078 dB.
+Each LO port of the fixture now rests at its mean until its first edge, through
+a series source that cancels the pulse's first level and ramps to zero over
+that edge, so the coupling caps start at their bias. ``signoff sim
+signoff/frontend.toml leakage --corner tt`` on the extracted core then reads
+-131.1 dBm without mismatch and -124.3 to -96.2 dBm over the 20 samples (worst
+sample 18), so mismatch sets the leakage again. In the whole ``signoff run`` of
+commit 407a4bb the other figures stayed as they were at commit 7750304 to the
+digits of the README's table (conversion gain 15.02 dB at tt and 5.25 GHz, the
+image rejection row's 8 samples 31.10 to 46.63 dB, start-up 209.8 ns at tt).
+Shortening the 7 um rhigh to
+1.75 um, tried on a copy, only shortened the transient (-117.5 dBm without
+mismatch) and was not taken.
+
+A first version of the fix wrote each LO source as a repeated pwl that started
+halfway up an edge. Its breakpoints drifted apart from the other sources' as in
+the delayed copies above, and in a whole ``signoff run`` four conversion runs at
+5.15 GHz stopped at 19.0 ns and eight noise runs at 16.7 or 65.8 ns with a time
+step too small. That whole run took 137 CPU minutes, against 114.8 with the pulses. The pulses
+were restored with the series ramp beside them.
 
 I/Q balance on samples not used for design
 ------------------------------------------
@@ -871,7 +880,7 @@ made on ``--seed 101`` (16 samples of the front end) and on LO-only working deck
 drawn with ngspice seeds 5001 to 5032 and 7001 to 7064.
 
 The report run on the built chain (``make skew SEED=2712 SAMPLES=64``, extracted
-core, tt, 5.25 GHz, with the circuits and benches of commit d4c976e), with the
+core, tt, 5.25 GHz, with the circuits and benches of commit 407a4bb), with the
 I/Q phase error taken about 90 deg:
 
 .. list-table::
@@ -882,13 +891,13 @@ I/Q phase error taken about 90 deg:
    * - samples
      - 64
    * - mean phase error
-     - -0.66 deg
+     - -0.67 deg
    * - sigma
-     - 2.81 deg
+     - 2.80 deg
    * - RMS about 90 deg
-     - 2.86 deg
+     - 2.85 deg
    * - one-sided 95 % upper bound of the RMS
-     - 3.36 deg (target 1.2 deg)
+     - 3.34 deg (target 1.2 deg)
    * - least image rejection
      - 23.8 dB, 11 samples under 30 dB
    * - I/Q gain ratio
@@ -896,6 +905,8 @@ I/Q phase error taken about 90 deg:
    * - slope of the phase error on the gate skew
      - 1.60, residual sigma 0.33 deg
 
+A first run on the same seed, with the fixture of commit d4c976e whose LO
+sources were a repeated pwl, read an RMS of 2.86 deg and a bound of 3.36 deg.
 The same report gives the I/Q figures of each stage, each the sigma over the
 64 samples, in degrees. The 50 % figure is the skew of the pulse centres,
 (d90 + d270 - d0 - d180)/2, and the 25 % figure is (w0 + w180 - w90 - w270)/2
@@ -914,7 +925,7 @@ over the four chains:
    * - input stage (amp)
      - 0.57
      - 0.36
-     - 0.57
+     - 0.56
      - 0.89
    * - second stage (mid)
      - 0.93
@@ -929,7 +940,7 @@ over the four chains:
    * - quad gates
      - 1.74
      - 0.58
-     - 1.70
+     - 1.69
      - 1.81
 
 The tuning run on ``--seed 101`` (16 samples) read a sigma of 2.65 deg, an RMS
@@ -1049,4 +1060,4 @@ with 4 um and 4.6 deg with 16 um. 4 um switches would read about 600 ohm at
 ss_cold, outside the quad's own on-resistance row.
 
 The chain is therefore left as built, and the bound stands in
-``signoff/pending`` with its best figure, 3.36 deg on the report seed.
+``signoff/pending`` with its best figure, 3.34 deg on the report seed.

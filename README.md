@@ -80,15 +80,16 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit 7750304 (2026-12-24, finished 23:44 UTC).
-An earlier whole run at commit 727b308, before the noise, start-up and leakage
-records were shortened, gave the same figures to the digits shown. Both ran with
-`lna_core` and `mixer_quad` simulated from their extracted layouts and `lna_bias`, `lo_amp`,
-`lo_driver` and the coils from the schematic with estimated wire loads. The
-typical column is the tt corner, the worst column the worst of tt, ss_cold, ss_hot
-and ff_cold over the three band points. The noise figure is an estimate from
-`.noise` with the quads held. Leakage is the worst of 20 fixed-seed mismatch
-samples at tt, and the image rejection the worst of 8 at tt.
+the `.ci/run` on a clean clone at commit 407a4bb (2026-12-25, finished 06:06
+UTC), with `lna_core` and `mixer_quad` simulated from their extracted layouts
+and `lna_bias`, `lo_amp`, `lo_driver` and the coils from the schematic with
+estimated wire loads. Against the run at commit 7750304 only the LO leakage
+moved (from -84.4 dBm, see the design notes, LO leakage after the chain was
+mended); every other figure is the same to the digits shown. The typical column
+is the tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold
+over the three band points. The noise figure is an estimate from `.noise` with
+the quads held. Leakage is the worst of 20 fixed-seed mismatch samples at tt,
+and the image rejection the worst of 8 at tt.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
@@ -100,7 +101,7 @@ samples at tt, and the image rejection the worst of 8 at tt.
 | DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold |
 | Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -18.9 dBm | ss_cold |
-| LO leakage at the RF input | at most -50 dBm | -84.4 dBm | | tt, sample 3 |
+| LO leakage at the RF input | at most -50 dBm | -96.2 dBm | | tt, sample 18 |
 | Supply current, LO buffers included | at most 20 mA | 11.0 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
 | lo_amp loop phase margin | at least 45 deg | 89.2 deg | 83.9 deg | ff_cold |
@@ -117,14 +118,14 @@ The front end accepts each LO phase from 50 ohm between -6 dBm and +3 dBm
 (`lo_emf` 0.448 to 1.263 V), and an LO whose lo0 and lo90 run at 45 % duty
 (lo180 and lo270, their inverted copies, then run at 55 %). `make lo-drive` runs
 the conversion bench at band centre at the four corners for each of these, on
-the extracted core with the circuits and benches of commit ec5e4e5, and every
+the extracted core with the circuits and benches of commit 407a4bb, and every
 run converts with both gains above 5 dB and the I/Q phase within 80 to 100 deg:
 
 | LO of each phase | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| -6 dBm, 50 % duty | 14.9 dB, 90.03 deg | 18.8 dB, 89.99 deg | 17.7 dB, 89.95 deg | 13.2 dB, 89.97 deg |
-| 0 dBm, lo0 and lo90 at 45 % | 15.0 dB, 90.06 deg | 17.5 dB, 90.01 deg | 16.6 dB, 90.00 deg | 13.1 dB, 89.96 deg |
-| +3 dBm, 50 % duty | 15.1 dB, 90.00 deg | 17.4 dB, 90.00 deg | 16.5 dB, 89.99 deg | 13.0 dB, 89.98 deg |
+| -6 dBm, 50 % duty | 14.9 dB, 89.98 deg | 18.8 dB, 90.11 deg | 17.7 dB, 90.04 deg | 13.2 dB, 90.00 deg |
+| 0 dBm, lo0 and lo90 at 45 % | 15.0 dB, 90.09 deg | 17.5 dB, 89.94 deg | 16.6 dB, 89.96 deg | 13.1 dB, 89.97 deg |
+| +3 dBm, 50 % duty | 15.1 dB, 90.00 deg | 17.4 dB, 90.00 deg | 16.5 dB, 90.00 deg | 13.0 dB, 90.00 deg |
 
 The gain is that of I; Q reads within 0.02 dB of it. An earlier run of the same
 bench found the limit at ss_cold, where the chain is slowest: 0.40 V (-7 dBm)
@@ -135,13 +136,13 @@ The image rejection row holds in its 8 fixed samples (31.1 to 46.9 dB), but the
 LO chain was chosen on those samples, and they measure it more than they
 measure the design. On 64 samples of a seed written down before its run and
 used for no design choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt,
-5.25 GHz, with the circuits and benches of commit d4c976e), the I/Q phase error
-about 90 deg reads an RMS of 2.86 deg (mean -0.66 deg, sigma 2.81 deg), whose
-one-sided 95 % upper bound is 3.36 deg. The image rejection runs from 23.8 dB
+5.25 GHz, with the circuits and benches of commit 407a4bb), the I/Q phase error
+about 90 deg reads an RMS of 2.85 deg (mean -0.67 deg, sigma 2.80 deg), whose
+one-sided 95 % upper bound is 3.34 deg. The image rejection runs from 23.8 dB
 up, and 11 of the 64 samples fall under 30 dB, about one in six rather than the
 one in twenty once estimated from the row's own samples. The I and Q gains stay
 within 0.05 dB of each other, so the phase sets the image rejection: at three
-times the bound (10.1 deg) equal gains give 21.1 dB. The plan's target, a bound
+times the bound (10.0 deg) equal gains give 21.1 dB. The plan's target, a bound
 of at most 1.2 deg (30 dB at three times it), is out of reach after three
 recorded attempts (a 25 % duty LO from gates, 25 % conduction from series
 switches, and a 50 % chain sized against the kit's L mismatch) and stands in
@@ -186,7 +187,7 @@ draws the tank resistors ten times too long, and the iip3 row must miss.
 
 The benches in `bench/` are plain ngspice decks. Each includes `bench/fixture.spice`,
 which holds the front end, the four LO sources (0.894 V peak-to-peak trapezoids with
-20 ps edges behind 50 ohm), the two 50 ohm RF source resistors held at 290 K and
+20 ps edges behind 50 ohm, each resting at its mean until its first edge), the two 50 ohm RF source resistors held at 290 K and
 the 3 pF `cap_cmim` loads. A Tcl script beside each deck reads what the deck wrote
 with the procedures in `meas/` and prints the figures. A band point is an RF tone
 at 5.15, 5.25 or 5.35 GHz. The conversion, compression and start-up benches put
@@ -197,7 +198,7 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | Bench | What it runs | Runs in CI | CPU per run, extracted core |
 |---|---|---|---|
 | op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 4 | 2 s |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 70 s |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 87 s |
 | noise | 70 ns switching transient for G_c at reltol 1e-3, read from 20 ns, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 50 s (ss_hot) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 4 | 2 s |
 | compression | one 460 ns record at a 20 MHz IF and reltol 1e-3, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 4 | 385 s (ss_cold) |
@@ -207,23 +208,27 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | model | block runs, the 130 ns two-tone reference of the whole chain (trapezoidal), and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
-and the three configurations with their planted faults) at commit 7750304 took
-17 min 27 s on the wall and 103.6 CPU minutes (6164 s user and 55 s system) on
-this project's 8-core machine, and ended with 277 passed, 0 failed and SIGNOFF
-PASS for all three configurations; nearly all of it is the `signoff run` of the
-front end. A second clean-clone run at commit 7d02853, after the measurement
-procedures shared one angle wrap, took 17 min 43 s and 104.7 CPU minutes with the
-same verdicts. A run at the commit before, with the noise record 80 ns long and gear
-integration in the start-up and leakage records, took 116.7 CPU minutes, so the
-two measurements also show how far the CPU time of one configuration wanders
-between runs. Before the LO chain was mended the whole `.ci/run` took 156 and 182
-CPU minutes; the two new rows added about 14 CPU minutes of conversion records,
-which the changes in the design notes (CPU budget of the mended chain) paid for.
+and the three configurations with their planted faults) at commit 407a4bb took
+19 min 56 s on the wall and 114.8 CPU minutes (6820 s user and 66 s system) on
+this project's 8-core machine, with nothing else running, and ended with 350
+passed, 0 failed and SIGNOFF PASS for all three configurations; nearly all of it
+is the `signoff run` of the front end. The budget for everything that CI runs is
+120 CPU minutes. The same design before the edge trace and the fixture's LO
+start measured 103.6 and 104.7 CPU minutes in the project's two clean-clone runs
+and 115.0 in a run pinned to six cores with other runs beside it, so one figure
+wanders by about 10 %, and this run lies at the top of that spread. The edge
+trace costs about 5 s of each of the 25 conversion runs: on the idle machine one
+conversion run at tt took 87 s against 82 s at commit 8b62dcf. A first whole run
+with the LO sources written as a repeated pwl took 137 CPU minutes and failed 12
+runs on a time step too small (design notes, LO leakage after the chain was
+mended). Before the LO chain was mended the whole `.ci/run` took 156 and 182 CPU
+minutes.
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
 mixer_quad extracted, on this project's 8-core machine with other runs beside
-it. The tolerances and records behind them were each checked at the bench's worst
+it; the conversion bench's was measured again at commit 407a4bb with nothing
+else running. The tolerances and records behind them were each checked at the bench's worst
 corner (design notes, CPU budget of the mended chain). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
 At tt and 5.25 GHz on the extracted core a 250 ns record at a 5 MHz IF read
 15.72 dB against 15.63 dB at 20 MHz (both with the 240 ohm tank resistors of
@@ -299,7 +304,7 @@ prints. Six items stand there: the switching transient with seeded noise sources
 that checks the noise estimate once at tt; the design-review cases DR-18 to
 DR-21, which concern the sleep and low-gain modes and the drawn LO chain and
 bias, none of them built yet; and the upper bound of the RMS I/Q phase error on
-samples not used for design, 3.36 deg against a target of 1.2 deg, which is a
+samples not used for design, 3.34 deg against a target of 1.2 deg, which is a
 figure of the plan recorded by `make skew` rather than a row, and is out of
 reach after three recorded attempts. Every row of the specification, and
 lo_margin and image_rejection, is met at every corner where it is set.
