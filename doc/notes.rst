@@ -947,21 +947,21 @@ The tuning run on ``--seed 101`` (16 samples) read a sigma of 2.65 deg, an RMS
 of 2.57 deg and 2 samples under 30 dB (24.5 dB). The earlier estimate of about
 one part in twenty under 30 dB, taken from the row's own 8 samples, was wrong:
 13 of these 80 samples fall under 30 dB, about one in six. The row's 8 samples
-(31.1 to 46.9 dB with the present fixture) are a guard against a change that
+(31.1 to 46.6 dB with the present fixture) are a guard against a change that
 spreads the phase, not a measure of the yield.
 
-A bound of 1.2 deg needs an RMS of at most 0.95 deg from 64 samples, so with the
+A bound of 1.2 deg needs an RMS of at most 1.02 deg from 64 samples, so with the
 slope of 1.60 and the residual of 0.33 deg the gate skew sigma would have to fall
-to about 0.55 deg, a third of the built chain's. Three kinds of change were
+to about 0.6 deg, a third of the built chain's. Three kinds of change were
 tried on the tuning seeds and in LO-only working decks (four chains into both
 quads, not kept in the project), and none reaches it within the supply row, the
 LO drive margin and the CI budget.
 
 A 25 % duty LO from two-input gates in each ``lo_driver`` removes the chains'
 delays from the I/Q error, but the gates cannot form a quarter-period pulse at
-the slow corners. A chain of inverters (2/4 um at its start) with a fan-out of four switches
-in 26 ps at tt and 40 ps at ss_cold (1.08 V, -20 C), with edges of 34 and
-43 ps, while a quarter period at 5.35 GHz lasts 46.7 ps. LO-only runs, the LO
+the slow corners. A chain of inverters (2/4 um at its start) with a fan-out of
+four switches in 26 ps at tt and 40 ps at ss_cold (1.08 V, -20 C), with edges of
+34 and 43 ps, while a quarter period at 5.35 GHz lasts 46.7 ps. LO-only runs, the LO
 at 0 dBm:
 
 .. list-table::
@@ -1050,8 +1050,8 @@ of them). Writing every device of the chain finger by finger, so that each
 finger draws its own L offset as it will once the chain is drawn and extracted,
 read a gate skew sigma of 0.87 deg and a phase error sigma of 1.40 deg (RMS
 1.49 deg) on ``--seed 101``, still above the target, with about twice the
-transistor instances of the front end and so near twice the CPU time of every
-transient bench.
+transistor instances of the front end. Its conversion run without mismatch took
+138 s on the wall against 87 s for the built chain, both beside other runs.
 
 Smaller switches lower the slope, because the RF node then loads the I and Q
 capacitors less: with a deliberate gate skew of 2.65 deg (no mismatch,

@@ -132,7 +132,7 @@ bench found the limit at ss_cold, where the chain is slowest: 0.40 V (-7 dBm)
 still converts (17.8 dB) with the record's floor at -35 dB and the I/Q phase at
 92.7 deg, and 0.32 V (-9 dBm) fails (5.1 dB to I, 1.4 dB to Q).
 
-The image rejection row holds in its 8 fixed samples (31.1 to 46.9 dB), but the
+The image rejection row holds in its 8 fixed samples (31.1 to 46.6 dB), but the
 LO chain was chosen on those samples, and they measure it more than they
 measure the design. On 64 samples of a seed written down before its run and
 used for no design choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt,
