@@ -23,6 +23,8 @@ vsettle settle_s 0 {settle}
 
 * a looser tolerance than the conversion bench's 1e-4 runs this record faster;
 * against 3e-4 p1db moved by 0.08 db at ss_cold
+* No klu: the model bench runs this deck on the model too, and there klu stopped
+* on a time step too small within 50 ps.
 .options reltol=1e-3
 
 .control

@@ -15,7 +15,8 @@ vemf emf_v 0 {emf}
 * trapezoidal integration runs the record about a seventh faster than gear; at
 * band centre the gains moved by at most 0.01 db at the four corners and the
 * image rejection of the eight samples by at most 0.5 db
-.options method=trap
+* klu takes another quarter off; the gains moved by under 0.001 db at tt and ff_cold
+.options method=trap klu
 
 .control
 save bbip bbin bbqp bbqn xfe.mp xfe.mn i(vdd) emf_v frf_hz flo_hz vdd xfe.gate0 xfe.gate90 xfe.gate180 xfe.gate270

@@ -9,8 +9,8 @@ vsp emfp 0 0
 vsn emfn 0 0
 
 * trapezoidal integration; against gear the worst of the 20 samples at tt moved by
-* 0.006 db and the best by 0.04 db
-.options method=trap
+* 0.006 db and the best by 0.04 db, and klu left them as they were
+.options method=trap klu
 
 .control
 set wr_vecnames

@@ -10,10 +10,10 @@ iref 0 ibias pwl(0 0 100n 100u)
 vsp emfp 0 sin(0 {emf/2} {frf})
 vsn emfn 0 sin(0 {-emf/2} {frf})
 
-* a looser tolerance than the conversion bench's 1e-4 and trapezoidal integration
-* run this record faster; at ss_cold both gave the same start-up time as 3e-4 with
-* gear to 0.01 ns
-.options reltol=1e-3 method=trap
+* a looser tolerance than the conversion bench's 1e-4, trapezoidal integration and
+* klu run this record faster; at ss_cold they gave the same start-up time as 3e-4
+* with gear to 0.01 ns
+.options reltol=1e-3 method=trap klu
 
 .control
 set wr_vecnames

@@ -1061,3 +1061,40 @@ ss_cold, outside the quad's own on-resistance row.
 
 The chain is therefore left as built, and the bound stands in
 ``signoff/pending`` with its best figure, 3.34 deg on the report seed.
+
+KLU in the transient benches
+----------------------------
+
+Two clean-clone ``.ci/run`` runs of commits 407a4bb and 7707b2e took 114.8 and
+121.9 CPU minutes, against a budget of 120, with the same design and nothing else
+running. ngspice's KLU solver in place of its default Sparse 1.3 takes a fifth to
+a quarter off each transient bench, with the figures unchanged. Each was run at
+the bench's worst corner against the whole run of 407a4bb (CPU is the run's time
+on the 8-core machine with a few other runs beside it, one thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures with Sparse and with KLU
+     - CPU of one run, Sparse and KLU
+   * - conversion
+     - gain_i 15.0206 and 15.0206 dB (tt), 13.018 and 13.0175 dB (ff_cold,
+       5.15 GHz); I/Q phase 90.016 and 90.017 deg (ss_cold)
+     - 87 and 64 s (tt)
+   * - startup
+     - 253.35 and 253.35 ns, vcm 0.2663 and 0.2664 V (ss_cold)
+     - 212 and 175 s
+   * - leakage
+     - worst of 20 samples -96.22 and -96.22 dBm (tt)
+     - 11 and 8 s a sample
+   * - model, transistor reference
+     - agreement 0.3640 and 0.3640 dB, IIP3 -10.338 and -10.338 dBm (ss_cold)
+     - 166 and 128 s
+   * - compression
+     - P1dB -18.935 and -18.932 dBm (ss_cold)
+     - 385 and 315 s
+
+The compression deck stays on Sparse, because the model bench runs the same deck
+on the model, and there KLU stopped on a time step too small after 48 ps. The
+noise bench stays on Sparse too, since KLU breaks ``.noise``.

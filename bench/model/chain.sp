@@ -17,8 +17,8 @@ vemf emf_v 0 {emf}
 vspacing spacing_hz 0 {spacing}
 
 * trapezoidal integration; against gear the gain at ss_cold moved by 0.007 db and
-* the model's iip3 by 0.001 db
-.options method=trap
+* the model's iip3 by 0.001 db, and klu moved neither
+.options method=trap klu
 
 .control
 set wr_vecnames

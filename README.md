@@ -142,7 +142,7 @@ one-sided 95 % upper bound is 3.34 deg. The image rejection runs from 23.8 dB
 up, and 11 of the 64 samples fall under 30 dB, about one in six rather than the
 one in twenty once estimated from the row's own samples. The I and Q gains stay
 within 0.05 dB of each other, so the phase sets the image rejection: at three
-times the bound (10.0 deg) equal gains give 21.1 dB. The plan's target, a bound
+times the bound (10.0 deg) equal gains give 21.1 dB. The design target, a bound
 of at most 1.2 deg (30 dB at three times it), is out of reach after three
 recorded attempts (a 25 % duty LO from gates, 25 % conduction from series
 switches, and a 50 % chain sized against the kit's L mismatch) and stands in
@@ -304,9 +304,9 @@ prints. Six items stand there: the switching transient with seeded noise sources
 that checks the noise estimate once at tt; the design-review cases DR-18 to
 DR-21, which concern the sleep and low-gain modes and the drawn LO chain and
 bias, none of them built yet; and the upper bound of the RMS I/Q phase error on
-samples not used for design, 3.34 deg against a target of 1.2 deg, which is a
-figure of the plan recorded by `make skew` rather than a row, and is out of
-reach after three recorded attempts. Every row of the specification, and
+samples not used for design (3.34 deg against 1.2 deg), a design target that
+`make skew` records rather than a row, out of reach after three recorded
+attempts. Every row of the specification, and
 lo_margin and image_rejection, is met at every corner where it is set.
 
 The specification asks for a script of the project's own that measures two kit
