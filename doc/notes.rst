@@ -1093,7 +1093,7 @@ on the 8-core machine with a few other runs beside it, one thread each):
      - 166 and 128 s
    * - compression
      - P1dB -18.935 and -18.932 dBm (ss_cold)
-     - 385 and 315 s
+     - 385 s (the earlier measurement in the README) and 315 s
 
 The compression deck stays on Sparse, because the model bench runs the same deck
 on the model, and there KLU stopped on a time step too small after 48 ps. The
