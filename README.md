@@ -80,7 +80,7 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit 407a4bb (2026-12-25, finished 06:06
+the `.ci/run` on a clean clone at commit 2c63865 (2026-12-25, finished 07:24
 UTC), with `lna_core` and `mixer_quad` simulated from their extracted layouts
 and `lna_bias`, `lo_amp`, `lo_driver` and the coils from the schematic with
 estimated wire loads. Against the run at commit 7750304 only the LO leakage
@@ -198,37 +198,39 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | Bench | What it runs | Runs in CI | CPU per run, extracted core |
 |---|---|---|---|
 | op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 4 | 2 s |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 87 s |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 64 s |
 | noise | 70 ns switching transient for G_c at reltol 1e-3, read from 20 ns, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 50 s (ss_hot) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 4 | 2 s |
 | compression | one 460 ns record at a 20 MHz IF and reltol 1e-3, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 4 | 385 s (ss_cold) |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, DFT of both RF pins | 20 samples | 10 s a sample |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 8 s a sample |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
-| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 175 s (ss_cold) |
-| model | block runs, the 130 ns two-tone reference of the whole chain (trapezoidal), and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
+| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 175 s (ss_cold) |
+| model | block runs, the 130 ns two-tone reference of the whole chain (trapezoidal, KLU, 128 s at ss_cold), and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
-and the three configurations with their planted faults) at commit 407a4bb took
-19 min 56 s on the wall and 114.8 CPU minutes (6820 s user and 66 s system) on
+and the three configurations with their planted faults) at commit 2c63865 took
+17 min 34 s on the wall and 100.3 CPU minutes (5951 s user and 66 s system) on
 this project's 8-core machine, with nothing else running, and ended with 350
 passed, 0 failed and SIGNOFF PASS for all three configurations; nearly all of it
 is the `signoff run` of the front end. The budget for everything that CI runs is
-120 CPU minutes. The same design before the edge trace and the fixture's LO
-start measured 103.6 and 104.7 CPU minutes in the project's two clean-clone runs
-and 115.0 in a run pinned to six cores with other runs beside it, so one figure
-wanders by about 10 %, and this run lies at the top of that spread. The edge
-trace costs about 5 s of each of the 25 conversion runs: on the idle machine one
-conversion run at tt took 87 s against 82 s at commit 8b62dcf. A first whole run
-with the LO sources written as a repeated pwl took 137 CPU minutes and failed 12
-runs on a time step too small (design notes, LO leakage after the chain was
-mended). Before the LO chain was mended the whole `.ci/run` took 156 and 182 CPU
-minutes.
+120 CPU minutes. Two clean-clone runs of the same design just before, with every
+deck on ngspice's default Sparse solver, took 114.8 CPU minutes (407a4bb) and
+121.9 (7707b2e), so one figure wanders by about 6 % between runs; KLU in the
+conversion, start-up, leakage and model reference decks took the rest of the
+difference off (design notes, KLU in the transient benches). The same design
+before the edge trace and the fixture's LO start measured 103.6 and 104.7 CPU
+minutes in the project's two earlier clean-clone runs. The edge trace costs
+about 5 s of each of the 25 conversion runs on Sparse (87 s against 82 s at
+commit 8b62dcf on the idle machine). A first whole run with the LO sources
+written as a repeated pwl took 137 CPU minutes and failed 12 runs on a time step
+too small (design notes, LO leakage after the chain was mended). Before the LO
+chain was mended the whole `.ci/run` took 156 and 182 CPU minutes.
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
 mixer_quad extracted, on this project's 8-core machine with other runs beside
-it; the conversion bench's was measured again at commit 407a4bb with nothing
-else running. The tolerances and records behind them were each checked at the bench's worst
+it; the conversion, start-up and leakage benches' were measured again with KLU
+at commit 5212551, the conversion bench's with nothing else running. The tolerances and records behind them were each checked at the bench's worst
 corner (design notes, CPU budget of the mended chain). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
 At tt and 5.25 GHz on the extracted core a 250 ns record at a 5 MHz IF read
 15.72 dB against 15.63 dB at 20 MHz (both with the 240 ohm tank resistors of
