@@ -92,18 +92,11 @@ proc gate::phase {pulses period} {
 # spread round the period, as a glitch or a wrong period makes them, fail
 proc gate::mean_phase {times period what} {
     variable min_coherence
-    set degree [expr {acos(-1) / 180.0}]
-    set x 0.0
-    set y 0.0
-    foreach t $times {
-        set angle [expr {360.0 * $t / $period * $degree}]
-        set x [expr {$x + cos($angle)}]
-        set y [expr {$y + sin($angle)}]
-    }
-    if {hypot($x, $y) < $min_coherence * [llength $times]} {
+    lassign [iq::circular [lmap t $times {expr {360.0 * $t / $period}}]] mean length
+    if {$length < $min_coherence} {
         error "gate: $what do not repeat at the period $period"
     }
-    return [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}]
+    return $mean
 }
 
 proc gate::window {period start stop} {

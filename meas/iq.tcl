@@ -11,6 +11,20 @@ proc iq::wrap {angle} {
     return $angle
 }
 
+# {mean length}: mean direction of angles in degrees, [0, 360), and the length of
+# their mean unit vector, 1 when they all agree and near 0 when they spread round
+proc iq::circular {angles} {
+    set degree [expr {acos(-1) / 180.0}]
+    set x 0.0
+    set y 0.0
+    foreach angle $angles {
+        set x [expr {$x + cos($angle * $degree)}]
+        set y [expr {$y + sin($angle * $degree)}]
+    }
+    return [list [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}] \
+        [expr {hypot($x, $y) / max(1, [llength $angles])}]]
+}
+
 # phase of q minus phase of i, in (-180, 180]
 proc iq::phase {phase_i phase_q} {
     return [wrap [expr {$phase_q - $phase_i}]]

@@ -156,17 +156,11 @@ proc stats::chi2_quantile {p dof} {
 # mean direction of angles in degrees, in [0, 360)
 proc stats::circular_mean {angles} {
     check $angles
-    set degree [expr {acos(-1) / 180.0}]
-    set x 0.0
-    set y 0.0
-    foreach angle $angles {
-        set x [expr {$x + cos($angle * $degree)}]
-        set y [expr {$y + sin($angle * $degree)}]
-    }
-    if {hypot($x, $y) < 1e-9 * [llength $angles]} {
+    lassign [iq::circular $angles] mean length
+    if {$length < 1e-9} {
         error "stats: angles spread evenly round the circle have no mean"
     }
-    return [expr {fmod(atan2($y, $x) / $degree + 360.0, 360.0)}]
+    return $mean
 }
 
 # sample sigma of each angle's wrapped deviation from the circular mean
