@@ -214,8 +214,10 @@ this project's 8-core machine, with nothing else running, and ended with 350
 passed, 0 failed and SIGNOFF PASS for all three configurations; nearly all of it
 is the `signoff run` of the front end. A second clean-clone run at commit
 9319b1e, which changed only the README and the datasheet, took 16 min 45 s and
-99.2 CPU minutes with the same verdicts. The budget for everything that CI runs
-is 120 CPU minutes, and the larger of the two runs uses 100.3 of it. Two
+99.2 CPU minutes with the same verdicts, and a third at commit 945c536, after
+the gate and statistics procedures shared one circular mean, took 16 min 22 s
+and 96.6 CPU minutes with the same verdicts. The budget for everything that CI runs
+is 120 CPU minutes, and the largest of the three runs uses 100.3 of it. Two
 clean-clone runs of the same design just before, with every
 deck on ngspice's default Sparse solver, took 114.8 CPU minutes (407a4bb) and
 121.9 (7707b2e), so one figure wanders by about 6 % between runs; KLU in the
