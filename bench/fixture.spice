@@ -38,8 +38,16 @@ rlo270 lo270_emf lo270 50
 rsp emfp rfp {rsource} temp=-10.15
 rsn emfn rfn {rsource} temp=-10.15
 
+* mode pins, static cmos levels: receive and high gain unless a bench says otherwise
+* A bench that wakes the front end sets asleep=1 and wake to the time at which en rises.
+.param asleep=0
+.param wake=1
+.param gain_low=0
+ven en 0 pwl(0 {(1-asleep)*vdd} {wake} {(1-asleep)*vdd} {wake+100p} {vdd})
+vgain gain_low 0 {gain_low*vdd}
+
 * device under test and its baseband loads
-xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn frontend
+xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low frontend
 xload_ip bbip 0 cap_cmim w=44.72u l=44.72u
 xload_in bbin 0 cap_cmim w=44.72u l=44.72u
 xload_qp bbqp 0 cap_cmim w=44.72u l=44.72u

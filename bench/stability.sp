@@ -18,17 +18,17 @@ iport2n 0 xfe.mn dc 0 ac 0
 * copy v takes tian's series voltage and copy i his shunt current, each input
 * terminated by 50 ohm and loaded by a driver and one side of a quad
 rterm_v loop_in_v 0 50
-xloop_v loop_in_v gate_v feedback_v drive_v vdd 0 lo_amp_core
+xloop_v loop_in_v gate_v feedback_v drive_v vdd vdd 0 lo_amp_core
 xloop_v_wires loop_in_v drive_v vdd 0 lo_amp_wires
 vprobe_v gate_v feedback_v dc 0 ac 0
-xloopdriver_v drive_v loopgate_v vdd 0 lo_driver
+xloopdriver_v drive_v loopgate_v vdd vdd 0 lo_driver
 xloopdriver_v_wires drive_v loopgate_v vdd 0 lo_driver_wires
 rterm_i loop_in_i 0 50
-xloop_i loop_in_i gate_i feedback_i drive_i vdd 0 lo_amp_core
+xloop_i loop_in_i gate_i feedback_i drive_i vdd vdd 0 lo_amp_core
 xloop_i_wires loop_in_i drive_i vdd 0 lo_amp_wires
 vprobe_i gate_i feedback_i dc 0 ac 0
 iprobe_i 0 gate_i dc 0 ac 0
-xloopdriver_i drive_i loopgate_i vdd 0 lo_driver
+xloopdriver_i drive_i loopgate_i vdd vdd 0 lo_driver
 xloopdriver_i_wires drive_i loopgate_i vdd 0 lo_driver_wires
 vloop_vcm loop_vcm 0 0.3
 xloopquad loop_inp loop_inn loopgate_v loopgate_i loop_outp loop_outn 0 mixer_quad

@@ -7,29 +7,29 @@
 .include lo_driver_wires.spice
 .include mixer_quad.spice
 
-.subckt frontend vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn
+.subckt frontend vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low
 
 * bias and lna
-xbias ibias biasp biasn vcas vcm vdd vss lna_bias
+xbias ibias biasp biasn vcas vcm en vdd vss lna_bias
 xbias_wires ibias biasp biasn vcas vcm vdd vss lna_bias_wires
-xlna rfp rfn biasp biasn vcas mp mn vcm vdd vss lna
+xlna rfp rfn biasp biasn vcas mp mn vcm gain_low vdd vss lna
 
 * lo buffers
-xamp0 lo0 drive0 vdd vss lo_amp
+xamp0 lo0 drive0 en vdd vss lo_amp
 xamp0_wires lo0 drive0 vdd vss lo_amp_wires
-xdriver0 drive0 gate0 vdd vss lo_driver
+xdriver0 drive0 gate0 en vdd vss lo_driver
 xdriver0_wires drive0 gate0 vdd vss lo_driver_wires
-xamp90 lo90 drive90 vdd vss lo_amp
+xamp90 lo90 drive90 en vdd vss lo_amp
 xamp90_wires lo90 drive90 vdd vss lo_amp_wires
-xdriver90 drive90 gate90 vdd vss lo_driver
+xdriver90 drive90 gate90 en vdd vss lo_driver
 xdriver90_wires drive90 gate90 vdd vss lo_driver_wires
-xamp180 lo180 drive180 vdd vss lo_amp
+xamp180 lo180 drive180 en vdd vss lo_amp
 xamp180_wires lo180 drive180 vdd vss lo_amp_wires
-xdriver180 drive180 gate180 vdd vss lo_driver
+xdriver180 drive180 gate180 en vdd vss lo_driver
 xdriver180_wires drive180 gate180 vdd vss lo_driver_wires
-xamp270 lo270 drive270 vdd vss lo_amp
+xamp270 lo270 drive270 en vdd vss lo_amp
 xamp270_wires lo270 drive270 vdd vss lo_amp_wires
-xdriver270 drive270 gate270 vdd vss lo_driver
+xdriver270 drive270 gate270 en vdd vss lo_driver
 xdriver270_wires drive270 gate270 vdd vss lo_driver_wires
 
 * quads

@@ -1,7 +1,9 @@
 .include coil.spice
 .include lna_core.spice
+.include gain_step.spice
+.include gain_step_wires.spice
 
-.subckt lna rfp rfn biasp biasn vcas mp mn vcm vdd vss
+.subckt lna rfp rfn biasp biasn vcas mp mn vcm gain_low vdd vss
 * input dc blocks, 3 pf
 XCinp rfp biasp cap_cmim w=45u l=45u
 XCinn rfn biasn cap_cmim w=45u l=45u
@@ -32,6 +34,10 @@ XCexn dn vdd cap_cmim w=13.3u l=13.3u
 * from following r_on over the corners. its noise at the output is about 1 % of the source's.
 XRdp dp vdd vss rppd w=2u l=1.1u b=0
 XRdn dn vdd vss rppd w=2u l=1.1u b=0
+
+* low-gain shunt
+Xstep dp dn gain_low vdd vss gain_step
+Xstep_wires dp dn gain_low vdd vss gain_step_wires
 
 * coupling to the quads, 1.9 pf
 XCcp dp mp cap_cmim w=36u l=36u

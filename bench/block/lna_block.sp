@@ -25,8 +25,8 @@ Cqn mn 0 50f
 iop 0 mp dc 0 ac 0
 ion 0 mn dc 0 ac 0
 
-xlna rfp rfn biasp biasn vcas mp mn vcm vdd 0 lna
-xbias ibias biasp biasn vcas vcm vdd 0 lna_bias
+xlna rfp rfn biasp biasn vcas mp mn vcm 0 vdd 0 lna
+xbias ibias biasp biasn vcas vcm vdd vdd 0 lna_bias
 xbiaswires ibias biasp biasn vcas vcm vdd 0 lna_bias_wires
 
 .control

@@ -17,8 +17,8 @@ Rln mn vcm 181
 Cqp mp 0 50f
 Cqn mn 0 50f
 
-xlna rfp rfn biasp biasn vcas mp mn vcm vdd 0 lna
-xbias ibias biasp biasn vcas vcm vdd 0 lna_bias
+xlna rfp rfn biasp biasn vcas mp mn vcm 0 vdd 0 lna
+xbias ibias biasp biasn vcas vcm vdd vdd 0 lna_bias
 xbiaswires ibias biasp biasn vcas vcm vdd 0 lna_bias_wires
 
 .control

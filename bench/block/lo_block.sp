@@ -24,15 +24,15 @@ rsource_n emf_n lo_n 50
 
 * measured buffer, its supply current through vsense
 vsense supply supply_p 0
-xamp_p lo_p drive_p supply_p 0 lo_amp
+xamp_p lo_p drive_p supply_p supply_p 0 lo_amp
 xamp_p_wires lo_p drive_p supply_p 0 lo_amp_wires
-xdriver_p drive_p gate_p supply_p 0 lo_driver
+xdriver_p drive_p gate_p supply_p supply_p 0 lo_driver
 xdriver_p_wires drive_p gate_p supply_p 0 lo_driver_wires
 
 * antiphase buffer on lon
-xamp_n lo_n drive_n supply 0 lo_amp
+xamp_n lo_n drive_n supply supply 0 lo_amp
 xamp_n_wires lo_n drive_n supply 0 lo_amp_wires
-xdriver_n drive_n gate_n supply 0 lo_driver
+xdriver_n drive_n gate_n supply supply 0 lo_driver
 xdriver_n_wires drive_n gate_n supply 0 lo_driver_wires
 
 * quad load, signal nodes held near vcm
@@ -51,18 +51,18 @@ xcoutn outn 0 cap_cmim w=44.7u l=44.7u
 * a series voltage and copy i a shunt current, and Tian's formula combines the two ac
 * runs into the exact loop gain while the dc operating point stays as it is.
 rterm_v lo_v 0 50
-xloop_v lo_v gate_v feedback_v drive_v supply 0 lo_amp_core
+xloop_v lo_v gate_v feedback_v drive_v supply supply 0 lo_amp_core
 vprobe_v gate_v feedback_v dc 0 ac 1
 xloop_v_wires lo_v drive_v supply 0 lo_amp_wires
-xloopdriver_v drive_v loopgate_v supply 0 lo_driver
+xloopdriver_v drive_v loopgate_v supply supply 0 lo_driver
 xloopdriver_v_wires drive_v loopgate_v supply 0 lo_driver_wires
 
 rterm_i lo_i 0 50
-xloop_i lo_i gate_i feedback_i drive_i supply 0 lo_amp_core
+xloop_i lo_i gate_i feedback_i drive_i supply supply 0 lo_amp_core
 vprobe_i gate_i feedback_i dc 0 ac 0
 iprobe_i 0 gate_i dc 0 ac 1
 xloop_i_wires lo_i drive_i supply 0 lo_amp_wires
-xloopdriver_i drive_i loopgate_i supply 0 lo_driver
+xloopdriver_i drive_i loopgate_i supply supply 0 lo_driver
 xloopdriver_i_wires drive_i loopgate_i supply 0 lo_driver_wires
 
 xloopquad loopinp loopinn loopgate_v loopgate_i loopoutp loopoutn 0 mixer_quad

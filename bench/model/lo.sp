@@ -13,9 +13,9 @@ lo drive of one quad gate pair
 vdd vdd 0 {vdd}
 vlo emf 0 pulse({-lo_emf/2} {lo_emf/2} 0 {lo_edge} {lo_edge} {tlo/2-lo_edge} {tlo})
 rlo emf lo 50
-xamp lo drive vdd 0 lo_amp
+xamp lo drive vdd vdd 0 lo_amp
 xamp_wires lo drive vdd 0 lo_amp_wires
-xdriver drive gate vdd 0 lo_driver
+xdriver drive gate vdd vdd 0 lo_driver
 xdriver_wires drive gate vdd 0 lo_driver_wires
 
 * two switch gates of a quad at its node voltage
