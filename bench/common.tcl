@@ -21,6 +21,23 @@ proc first {data name} {
     return [lindex [wave::column $data $name] 0]
 }
 
+# I and Q at the if over one if period after 20 ns of settling, and the floor,
+# the median of the if harmonics 2 to 12 of I; against 30 ns of settling the
+# gains moved by at most 0.001 db at the four corners
+proc baseband_tones {data} {
+    set time [wave::column $data time]
+    set fif [expr {[first $data v(frf_hz)] - [first $data v(flo_hz)]}]
+    set start 20e-9
+    lassign [dft::bin $time [wave::column $data vi] $fif $start 1] amplitude_i phase_i
+    lassign [dft::bin $time [wave::column $data vq] $fif $start 1] amplitude_q phase_q
+    set others {}
+    foreach k {2 3 4 5 6 7 8 9 10 11 12} {
+        lappend others [lindex [dft::bin $time [wave::column $data vi] [expr {$k * $fif}] $start $k] 0]
+    }
+    return [dict create start $start window [expr {1.0 / $fif}] floor [lindex [lsort -real $others] 5] \
+        amplitude_i $amplitude_i phase_i $phase_i amplitude_q $amplitude_q phase_q $phase_q]
+}
+
 # one name = value line each, as ngspice prints them
 proc read_values {path} {
     set values [dict create]

@@ -59,22 +59,11 @@ main {
     set emf [first $data v(emf_v)]
     set fif [expr {$frf - $flo}]
 
-    # one if period after 20 ns of settling, the rf tone over its whole periods inside
-    # it; against 30 ns the gains moved by at most 0.001 db at the four corners
-    set start 20e-9
-    set window [expr {1.0 / $fif}]
+    # the rf tone over its whole periods inside the same window
+    set tones [baseband_tones $data]
+    dict with tones {}
     set rf_periods [expr {int(floor($frf * $window + 1e-6))}]
-
-    lassign [dft::bin $time [wave::column $data vi] $fif $start 1] amplitude_i phase_i
-    lassign [dft::bin $time [wave::column $data vq] $fif $start 1] amplitude_q phase_q
     lassign [dft::bin $time [wave::column $data vrf] $frf $start $rf_periods] amplitude_rf
-
-    # floor: median of the if harmonics 2 to 12
-    set others {}
-    foreach k {2 3 4 5 6 7 8 9 10 11 12} {
-        lappend others [lindex [dft::bin $time [wave::column $data vi] [expr {$k * $fif}] $start $k] 0]
-    }
-    set floor [lindex [lsort -real $others] 5]
 
     report gain_i_db [rf::gain_db $amplitude_i $emf]
     report gain_q_db [rf::gain_db $amplitude_q $emf]

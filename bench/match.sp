@@ -18,6 +18,7 @@ alter rhold90 = 50
 alter rhold180 = 50
 alter rhold270 = 50
 op
+print v(vdd) v(gain_low) > match_mode.txt
 ac lin 21 5.15e9 5.35e9
 let zin = (v(rfp) - v(rfn)) / (-i(vsp))
 wrdata match.txt zin

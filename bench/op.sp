@@ -1,5 +1,7 @@
-operating point of the whole front end with the lo idle
+operating point of the whole front end with the lo idle, in receive and in sleep
 .include fixture.spice
+.include reference.spice
+.param reference_current=0
 
 vdd vdd 0 {vdd}
 iref 0 ibias dc 100u
@@ -23,5 +25,17 @@ echo "drive_v = $&v(xfe.drive0)"
 echo "gate_v = $&v(xfe.gate0)"
 echo "bb_offset_mv = $&bb_offset"
 echo "vds_m1_v = $&vds"
+
+* sleep, fed by the pmos mirror, since the reference has no path in sleep
+alterparam asleep=1
+alterparam reference_current=100u
+reset
+alter iref dc=0
+op
+let sleep_current = 1e6*(-i(vdd) + i(vreference))
+let sleep_gate = v(xfe.gate0)
+echo "sleep_ua = $&sleep_current"
+echo "sleep_gate_v = $&sleep_gate"
+echo "sleep_vcm_v = $&v(xfe.vcm)"
 .endc
 .end

@@ -3,8 +3,10 @@ source [file join [file dirname [info script]] common.tcl]
 # ngspice notes each failed stepping and the transient fallback in the run log
 main {
     set log [wave::text [run_file run.log]]
-    if {![regexp {idd_ma = } $log]} {
-        error "run.log holds no operating point"
+    foreach figure {idd_ma sleep_ua} {
+        if {![regexp "$figure = " $log]} {
+            error "run.log holds no operating point with $figure"
+        }
     }
     set direct 1
     foreach note {{gmin stepping failed} {source stepping failed} {Transient op started}} {

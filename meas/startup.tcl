@@ -87,3 +87,67 @@ proc startup::settled {ends flags {begin 0.0}} {
     }
     return $time
 }
+
+# Receiver ready: the first time after which, in every lo period to the end of
+# the record, each quad gate swings 90 % of the supply at 45 to 55 % duty, the
+# quad nodes sit within 20 mV of vcm (read at the end) and the i tone lies
+# within 1 dB of its last if period. Reads a record as the start-up and wake
+# decks write it, with wave and dft loaded; returns ready and vcm.
+proc startup::ready {data} {
+    set time [wave::column $data time]
+    set flo [lindex [wave::column $data v(flo_hz)] 0]
+    set fif [expr {[lindex [wave::column $data v(frf_hz)] 0] - $flo}]
+    set period [expr {1.0 / $flo}]
+    set supply [lindex [wave::column $data v(vdd)] end]
+
+    set gates {}
+    foreach gate {gate0 gate90 gate180 gate270} {
+        lappend gates [windows $time [wave::column $data v(xfe.$gate)] $period [expr {$supply / 2.0}] 0.0]
+    }
+
+    set vcm [dict get [lindex [windows $time [wave::column $data v(xfe.vcm)] $period 0.0 0.0] end] mean]
+    set quads {}
+    foreach node {mp mn} {
+        lappend quads [windows $time [wave::column $data v(xfe.$node)] $period $vcm 0.0]
+    }
+
+    set amplitudes {}
+    set count [expr {int(floor([lindex $time end] * $fif * (1 + 1e-9)))}]
+    if {$count < 1} {
+        error "startup: record shorter than one if period"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        lappend amplitudes [lindex [dft::bin $time [wave::column $data vi] $fif [expr {$k / $fif}] 1] 0]
+    }
+    set settled [lindex $amplitudes end]
+
+    set ends {}
+    set flags {}
+    set index 0
+    foreach window [lindex $gates 0] {
+        set end [dict get $window end]
+        set ok 1
+        foreach gate $gates {
+            set one [lindex $gate $index]
+            set swing [expr {[dict get $one max] - [dict get $one min]}]
+            set duty [dict get $one duty]
+            if {$swing < 0.9 * $supply || $duty < 0.45 || $duty > 0.55} {
+                set ok 0
+            }
+        }
+        foreach node $quads {
+            if {abs([dict get [lindex $node $index] mean] - $vcm) > 0.02} {
+                set ok 0
+            }
+        }
+        set k [expr {min($count - 1, int(floor($end * $fif)))}]
+        set amplitude [lindex $amplitudes $k]
+        if {$amplitude <= 0 || abs(20.0 * log10($amplitude / $settled)) > 1.0} {
+            set ok 0
+        }
+        lappend ends $end
+        lappend flags $ok
+        incr index
+    }
+    return [dict create ready [settled $ends $flags] vcm $vcm]
+}

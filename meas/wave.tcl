@@ -113,3 +113,62 @@ proc wave::figures {path {strict 0}} {
     }
     return $values
 }
+
+# Time average of a piecewise-linear record over start to stop, which must lie
+# inside the record
+proc wave::mean {times values start stop} {
+    lassign [window $times $values $start $stop] times values
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] x0 [lrange $values 0 end-1] x1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($t1 - $t0) * ($x0 + $x1)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# largest value over start to stop, the ends interpolated
+proc wave::peak {times values start stop} {
+    lassign [window $times $values $start $stop] times values
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# the samples inside start to stop, with a point interpolated at each end
+proc wave::window {times values start stop} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "wave: need matching time and value lists of two or more"
+    }
+    if {!($stop > $start)} {
+        error "wave: window $start to $stop is empty"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "wave: window $start to $stop lies outside the record"
+    }
+    set inside_times [list $start]
+    set inside_values [list [at $times $values $start]]
+    foreach t $times x $values {
+        if {$t > $start && $t < $stop} {
+            lappend inside_times $t
+            lappend inside_values $x
+        }
+    }
+    lappend inside_times $stop
+    lappend inside_values [at $times $values $stop]
+    return [list $inside_times $inside_values]
+}
+
+# value at time t by linear interpolation
+proc wave::at {times values t} {
+    set previous_t [lindex $times 0]
+    set previous_x [lindex $values 0]
+    foreach time $times x $values {
+        if {$time >= $t} {
+            if {$time == $previous_t} {
+                return $x
+            }
+            return [expr {$previous_x + ($x - $previous_x) * ($t - $previous_t) / ($time - $previous_t)}]
+        }
+        set previous_t $time
+        set previous_x $x
+    }
+    error "wave: time $t lies after the record"
+}

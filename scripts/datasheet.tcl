@@ -34,6 +34,14 @@ namespace eval datasheet {
         lo_margin "Conversion gain, I, LO 3 dB weak, band centre"
         image_rejection "Image rejection under mismatch, band centre"
         iip3_least "Input IIP3 at ss_cold"
+        sleep_current "Supply current in sleep, reference included"
+        sleep_current_hot "Supply current in sleep at 85 C"
+        sleep_hold "Highest quad gate in sleep"
+        wake_time "Wake from sleep"
+        gain_step "Gain step, high minus low gain, band centre"
+        function_low_gain "I/Q phase in low gain, band centre"
+        s11_low_gain "Input reflection S11 in low gain"
+        ip1db_low_gain "Input 1 dB compression point in low gain"
     }
 
     # plot -> benches whose records it draws, the first one naming the run
@@ -141,7 +149,9 @@ proc datasheet::values {path} {
     return $values
 }
 
-# {corner frf sample} of a where text such as "tt frf=5250000000.0" or "tt sample 3"
+# {corner frf sample lo_emf modes} of a where text such as "tt frf=5250000000.0",
+# "tt sample 3" or "ff_cold temp=85.0"; modes holds the other settings as words
+# of the conditions column
 proc datasheet::where {text corners} {
     set words [regexp -all -inline {\S+} $text]
     set corner [lindex $words 0]
@@ -151,6 +161,7 @@ proc datasheet::where {text corners} {
     set frf ""
     set sample ""
     set lo_emf ""
+    set modes {}
     set rest [lrange $words 1 end]
     while {[llength $rest] > 0} {
         set rest [lassign $rest word]
@@ -158,13 +169,17 @@ proc datasheet::where {text corners} {
             continue
         } elseif {[regexp {^lo_emf=(\S+)$} $word -> lo_emf] && [wave::number $lo_emf]} {
             continue
+        } elseif {[regexp {^temp=(\S+)$} $word -> temp] && [wave::number $temp]} {
+            lappend modes "[format %g $temp] C"
+        } elseif {[regexp {^gain_low=(\S+)$} $word -> level] && [wave::number $level]} {
+            lappend modes [expr {$level > 0.5 ? "low gain" : "high gain"}]
         } elseif {$word eq "sample" && [string is integer -strict [lindex $rest 0]]} {
             set rest [lassign $rest sample]
         } else {
             error "cannot read '$text'"
         }
     }
-    return [list $corner $frf $sample $lo_emf]
+    return [list $corner $frf $sample $lo_emf $modes]
 }
 
 # cells extracted and cells from their schematic, from a run's netlists folder
@@ -264,10 +279,16 @@ proc datasheet::summary {points corners} {
     set seen_corners {}
     set frequencies {}
     set drives {}
+    set modes {}
     set samples 0
     foreach point $points {
         lassign $point text value
-        lassign [where $text $corners] corner frf sample lo_emf
+        lassign [where $text $corners] corner frf sample lo_emf point_modes
+        foreach mode $point_modes {
+            if {$mode ni $modes} {
+                lappend modes $mode
+            }
+        }
         lappend all $value
         if {$lo_emf ne "" && $lo_emf ni $drives} {
             lappend drives $lo_emf
@@ -319,6 +340,7 @@ proc datasheet::summary {points corners} {
         set emfs [lmap emf [lsort -real $drives] {format %g $emf}]
         lappend conditions "LO EMF [and $emfs] V"
     }
+    lappend conditions {*}$modes
     if {$samples > 0} {
         lappend conditions "$samples mismatch samples"
     }

@@ -55,7 +55,14 @@ test datasheet-1.3 {mismatch samples: typical is the median} -body {
 test datasheet-1.14 {an lo drive condition is read and shown} -body {
     list [datasheet::where "ss_cold frf=5.25e9 lo_emf=0.633" {tt ss_cold}] \
         [datasheet::summary {{"tt frf=5.25e9 lo_emf=0.633" 15.0} {"ss_cold frf=5.25e9 lo_emf=0.633" 18.0}} {tt ss_cold}]
-} -result {{ss_cold 5.25e9 {} 0.633} {15.0 15.0 18.0 {every corner, 5.25 GHz, LO EMF 0.633 V}}}
+} -result {{ss_cold 5.25e9 {} 0.633 {}} {15.0 15.0 18.0 {every corner, 5.25 GHz, LO EMF 0.633 V}}}
+test datasheet-1.16 {a temperature and a gain mode are read and shown} -body {
+    list [datasheet::where "ff_cold temp=85.0" {tt ff_cold}] \
+        [datasheet::summary {{"ss_cold gain_low=1.0" -12.0} {"tt gain_low=1.0" -14.0}} {tt ss_cold}]
+} -result {{ff_cold {} {} {} {{85 C}}} {-14.0 -14.0 -12.0 {every corner, low gain}}}
+test datasheet-1.17 {a garbled temperature fails} -body {
+    datasheet::where "ff_cold temp=hot" {ff_cold}
+} -returnCodes error -match glob -result {cannot read*}
 test datasheet-1.15 {a garbled lo drive fails} -body {
     datasheet::where "tt lo_emf=weak" {tt}
 } -returnCodes error -match glob -result {cannot read*}

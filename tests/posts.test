@@ -157,13 +157,20 @@ test posts-1.4 {conversion: a missing record fails} -body {
     lindex [run_post conversion.tcl $folder] 0
 } -result 1
 
-# run logs as ngspice writes them, with and without its fallbacks
-proc write_log {folder notes} {
+# run logs as ngspice writes them, with and without its fallbacks; the notes
+# come before the receive operating point, the sleep notes before the sleep one
+proc write_log {folder notes {sleep_notes {}} {sleep 1}} {
     set channel [open [file join $folder run.log] w]
     foreach note $notes {
         puts $channel $note
     }
     puts $channel "idd_ma = 7.0251"
+    foreach note $sleep_notes {
+        puts $channel $note
+    }
+    if {$sleep} {
+        puts $channel "sleep_ua = 0.0207"
+    }
     close $channel
 }
 
@@ -190,6 +197,17 @@ test posts-2.5 {op: gmin stepping that completes reads 1} -body {
     lassign [run_post op.tcl $folder] status output
     list $status [figure $output op_direct]
 } -result {0 1.00}
+
+test posts-2.6 {op: the transient fallback in sleep reads 0} -body {
+    write_log $folder {} {"Warning: source stepping failed" "Note: Transient op started"}
+    lassign [run_post op.tcl $folder] status output
+    list $status [figure $output op_direct]
+} -result {0 0.00}
+
+test posts-2.7 {op: a log without the sleep operating point fails} -body {
+    write_log $folder {} {} 0
+    lindex [run_post op.tcl $folder] 0
+} -result 1
 
 test posts-2.4 {op: a log with no operating point fails} -body {
     set channel [open [file join $folder run.log] w]
