@@ -29,10 +29,26 @@ proc simulate {deck outputs} {
     }
 }
 
-proc transistors {name outputs {overrides {}}} {
-    set deck [deck::write [run_file $name.sp] [file join $::root bench model $name.sp] \
+proc transistors {name outputs {overrides {}} {target ""}} {
+    if {$target eq ""} {
+        set target $name
+    }
+    set deck [deck::write [run_file $target.sp] [file join $::root bench model $name.sp] \
         [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] $overrides]
     simulate $deck $outputs
+}
+
+# A deck run once more under another name, with its records renamed to match.
+# Run it ahead of the deck's own run, whose records have the same names.
+proc variant {target name outputs overrides} {
+    transistors $name $outputs $overrides $target
+    set renamed {}
+    foreach output $outputs {
+        set path [run_file $target[string range $output [string length $name] end]]
+        file rename -force [run_file $output] $path
+        lappend renamed $path
+    }
+    return $renamed
 }
 
 # the model in place of frontend, driven by the benches' own fixture
@@ -41,7 +57,7 @@ proc model_run {name body parameters outputs {overrides {}}} {
     dict for {key value} $parameters {
         append card [format " %s=%.6g" $key $value]
     }
-    set ports "vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn"
+    set ports "vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low"
     set prologue [list .control "pre_osdi [run_file frontend.osdi]" .endc $card \
         ".subckt frontend $ports" "nmodel $ports frontend_model" ".ends frontend"]
     set deck [deck::write [run_file $name.sp] $body [setting SIGNOFF_HEADER] "" $overrides \
@@ -70,11 +86,14 @@ proc two_tone {path} {
 
 main {
     set temp [setting SIGNOFF_TEMP]
+    set typical [expr {[setting SIGNOFF_CORNER] eq "tt"}]
     cd [setting SIGNOFF_DIR]
 
-    # block runs on transistors
+    # block runs on transistors, the held-off lna also in low gain
     transistors switch {switch.txt}
     transistors lo {lo.txt}
+    set held [variant lna_low lna {lna_op.txt lna_source.txt lna_tank.txt lna_quad.txt lna_bias.txt} \
+        {gain_low 1 tones 0}]
     transistors lna {lna_op.txt lna_source.txt lna_tank.txt lna_quad.txt lna_bias.txt lna_tones.txt}
 
     set op [read_values [run_file lna_op.txt]]
@@ -86,6 +105,8 @@ main {
     set lna [model::lna [wave::read [run_file lna_source.txt]] [wave::read [run_file lna_tank.txt]] \
         [wave::read [run_file lna_quad.txt]] [wave::read [run_file lna_bias.txt]] 5.25e9]
     set cubic [model::cubic [wave::read [run_file lna_tones.txt]] $lna 10e-9]
+    set low [model::lna {*}[lmap path [lrange $held 1 end] {wave::read $path}] 5.25e9]
+    set rt_low [model::tank_low [dict get $lna values] [dict get $low values]]
     set switch [model::switch [wave::read [run_file switch.txt]] $supply $vcm $temp]
     set lo_data [wave::read [run_file lo.txt]]
     set lo [model::lo $lo_data]
@@ -94,6 +115,7 @@ main {
 
     set parameters [dict get $lna values]
     dict set parameters a3 [dict get $cubic a3]
+    dict set parameters rt_low $rt_low
     dict set parameters vcm $vcm
     foreach name {beta vt0 n m} {
         dict set parameters $name [dict get $switch $name]
@@ -110,6 +132,7 @@ main {
     report lna_a3_per_v2 [dict get $cubic a3]
     report lna_a3_angle_deg [dict get $cubic angle_deg]
     report tank_r_ohm [dict get $parameters rt]
+    report tank_r_low_ohm $rt_low
     report tank_l_nh [expr {1e9 * [dict get $parameters lt]}]
     report tank_c_ff [expr {1e15 * [dict get $parameters ct]}]
     report coupling_pf [expr {1e12 * [dict get $parameters cc]}]
@@ -125,7 +148,15 @@ main {
     }
     close $channel
 
-    # transistor reference, the whole chain switching
+    # transistor references, the whole chain switching, and at tt one tone at band
+    # centre in low gain over one period of its 20 mhz difference
+    # The low-gain chain settles faster than the reference. Against 30 ns of settling,
+    # 10 ns moved its gain at tt by 0.001 dB.
+    set single {frf 5.25e9 fif 20e6 spacing 20e6 upper 0 settle 10n gain_low 1}
+    if {$typical} {
+        set path [variant chain_low chain {chain.txt} $single]
+        set low_reference [model::tone_gain [wave::read $path]]
+    }
     transistors chain {chain.txt}
     set reference [two_tone [run_file chain.txt]]
 
@@ -136,6 +167,9 @@ main {
     }
     set tones [file join $root bench model tones.sp]
     set model [two_tone [model_run model_chain $tones $parameters {tones.txt}]]
+    if {$typical} {
+        set low_model [model::tone_gain [wave::read [model_run model_low $tones $parameters {tones.txt} $single]]]
+    }
 
     # the model's own compression point, then tones 5 and 6 mhz above the lo
     # from 10 to 30 db below it
@@ -171,4 +205,9 @@ main {
     report slope_im3 [dict get $intercept slope3]
     report iip3_dbm [dict get $intercept iip3]
     report gain_error_db [expr {abs([dict get $model gain] - [dict get $reference gain])}]
+    if {$typical} {
+        report gain_low_transistor_db $low_reference
+        report gain_low_model_db $low_model
+        report gain_low_error_db [expr {abs($low_model - $low_reference)}]
+    }
 }

@@ -6,9 +6,31 @@ Model of the front end
 each corner from short block runs on transistors, simulates it in the benches'
 own fixture (the real LO sources behind 50 ohm, the 50 ohm source resistors and
 the 3 pF ``cap_cmim`` loads) and compares it with a two-tone run of the whole
-chain on transistors. The model is continuous in time. Its LO drive is a smooth
-function of the LO port voltage, so it needs none of the event operators that
-OpenVAF does not support.
+chain on transistors, and at tt also with a one-tone run in low gain. The model
+is continuous in time. Its LO drive and its mode pins are smooth functions of
+the port voltages, so it needs none of the event operators that OpenVAF does not
+support.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Port
+     - Function
+   * - vdd, vss
+     - supply
+   * - rfp, rfn
+     - RF input
+   * - ibias
+     - reference current input
+   * - lo0, lo90, lo180, lo270
+     - four-phase LO
+   * - bbip, bbin, bbqp, bbqn
+     - I and Q baseband outputs
+   * - en
+     - high to receive, low to sleep
+   * - gain_low
+     - high for low gain
 
 Equations
 ---------
@@ -24,25 +46,35 @@ or vdd.
      - Equation
    * - Input match
      - a series ``rin``, ``lin``, ``cin`` from each RF port to vss
+   * - Mode pins
+     - awake = (1 + tanh((V(en) - V(vdd) / 2) / 2 vstep)) / 2, and low the same
+       of V(gain_low), each 0 or 1 at a static level
    * - LNA
-     - i = gm (v + a3 v^3) into dp and out of dn, with v = V(rfp) - V(rfn)
+     - i = awake gm (v + a3 v^3) into dp and out of dn, with v = V(rfp) - V(rfn)
    * - Tank
      - ``rt``, ``lt`` and ``ct`` in parallel from each of dp and dn to vdd
+   * - Low-gain shunt
+     - low (1 / rt_low - 1 / rt) / 2 from dp to dn, which brings the tank's
+       resistance on each side to ``rt_low`` for a differential signal
    * - Coupling and quad bias
      - ``cc`` from the tank node to the quad node, ``rb`` from the quad node to
-       ``vcm``, and ``cq`` from the quad node to vss
+       awake ``vcm``, and ``cq`` from the quad node to vss
    * - LO drive
-     - each gate follows vlow + (vhigh - vlow)(1 + tanh((V(lo) - vth) / 2 vstep)) / 2
+     - each gate follows awake [vlow + (vhigh - vlow)(1 + tanh((V(lo) - vth) / 2 vstep)) / 2]
        through one time constant ``tau``, and each LO port is ``rlo`` to vss
    * - Switches
      - EKV channel, I = 2 n beta (m Ut)^2 [F(vp - V(b)) - F(vp - V(a))] from a
        to b, F(x) = ln^2(1 + exp(x / 2 m Ut)), vp = (V(g) - vt0) / n, for the
        eight switches of the I and Q quads
    * - Outputs and reference
-     - ``rbleed`` from each baseband output to vcm, ``rref`` from ibias to vss
+     - ``rbleed`` from each baseband output to awake ``vcm``, ``rref`` from ibias
+       to vss
 
-The model holds no noise and no supply current. The baseband loads are the
-fixture's, not the model's.
+In sleep the LNA has no transconductance and every gate is held at vss, so all
+eight switches are off. The bias level falls to vss with the open divider. The
+shunt sits across the tank as the PMOS of ``gain_step`` does, so it loads the
+differential signal alone. The model holds no noise, no supply current and no
+wake-up time. The baseband loads are the fixture's, not the model's.
 
 Parameters
 ----------
@@ -65,6 +97,10 @@ Parameters
    * - rt, lt, ct
      - the tank's admittance from that Y matrix, its real part at 5.25 GHz and
        a least-squares fit of its imaginary part within 250 MHz
+   * - rt_low
+     - the AC runs once more with ``gain_low`` at vdd (``gain_low=1 tones=0``,
+       which leaves out the two tones), the tank's resistance fitted as for
+       ``rt``
    * - cc, cq, rb
      - the coupling and quad-node admittances of the same Y matrix, and the
        quad-node impedance at 1 MHz for ``rb``
@@ -80,6 +116,9 @@ Parameters
        the fixture's LO source (``bench/model/lo.sp``)
    * - vcm, rref
      - the operating point of the held-off run
+
+The bench fails unless ``rt_low`` lies below ``rt`` and the LNA's fitted
+transconductance moves by at most 5 % between the two gain modes.
 
 The LNA's tank current at each tone is the quad voltage over the transfer from
 a tank test current to the quad voltage at that frequency, so the quads' and
@@ -129,13 +168,21 @@ order:
    * - ``bench/model/lo.sp``
      - 20 ns of one LO chain at 5.225 GHz, the last three periods read
    * - ``bench/model/lna.sp``
+     - the held-off AC runs in low gain
+   * - ``bench/model/lna.sp``
      - the held-off AC runs and 60 ns of the LNA two-tone
+   * - ``bench/model/chain.sp``
+     - at tt only, the low-gain reference: the whole chain switching in low
+       gain, one tone at 5.25 GHz and -35 dBm, 20 MHz above the LO, 10 ns of
+       settling and one 50 ns period of the difference
    * - ``bench/model/chain.sp``
      - the transistor reference: the whole chain switching, tones 20 and 30 MHz
        above a 5.225 GHz LO at -35 dBm each, 30 ns of settling and one 100 ns
        period of the tone spacing
    * - ``bench/model/tones.sp``
      - the model at the reference's stimulus, for its gain
+   * - ``bench/model/tones.sp``
+     - at tt only, the model at the low-gain reference's stimulus
    * - ``bench/compression.sp``
      - the model in the compression bench's stepped record, for its P1dB
    * - ``bench/model/tones.sp``
@@ -148,9 +195,12 @@ two-tone sweep of the model runs at reltol 1e-3, which moved its products at
 -80 dBc by 0.1 dB against 1e-4 and halves its time.
 
 Conversion gain is the mean of the two tones' I gains against e/2 over one whole
-period of the spacing. The intercept fits lines to the lower tone and the lower
-product against input power, fails unless their slopes are 1 and 3 within 0.15
-and 0.3, and then meets the two lines refitted with slopes of exactly 1 and 3.
+period of the spacing. In low gain it is the one tone's I gain against e/2 over
+the last period of its difference frequency. The low-gain chain settles faster
+than the reference, and against 30 ns of settling its gain at tt moved by
+0.001 dB. The intercept fits lines to the lower tone and the lower product
+against input power, fails unless their slopes are 1 and 3 within 0.15 and 0.3,
+and then meets the two lines refitted with slopes of exactly 1 and 3.
 The bench exits non-zero when a simulation reports an error or leaves no
 output, or when a fit fails.
 
@@ -174,6 +224,9 @@ output, or when a fit fails.
      - the model's single-point intercept at the same stimulus
    * - ``model_ip1db_dbm``, ``slope_fundamental``, ``slope_im3``
      - the model's P1dB and the fitted slopes of its sweep
+   * - ``gain_low_transistor_db``, ``gain_low_model_db``, ``gain_low_error_db``
+     - at tt only, the low-gain conversion gains on transistors and of the
+       model, and their difference
    * - ``lna_*``, ``tank_*``, ``switch_*``, ``lo_*``, ``model_gate_high_v``
      - fitted parameters and the fits' checks
 
@@ -245,6 +298,81 @@ The fitted slopes of the sweeps lie between 0.985 and 0.986 for the tone and
 switch fit misses by at most 8 % (ss_cold). The model bench took 234 s of CPU at
 ss_cold in a ``signoff sim`` of its own, most of it the transistor reference.
 
+With the mode pins
+~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/frontend.toml model --corner tt`` at the uncommitted
+tree on top of commit acacd98, with ``lna_core`` and ``mixer_quad`` extracted and
+the LO chain, the bias and ``gain_step`` from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Tank resistance, high gain (``tank_r_ohm``)
+     - 145.1 ohm
+     -
+   * - Tank resistance, low gain (``tank_r_low_ohm``)
+     - 15.6 ohm
+     -
+   * - Conversion gain, high gain, two tones
+     - 15.00 dB
+     - 14.89 dB
+   * - Conversion gain, low gain, one tone at 5.25 GHz
+     - -0.65 dB
+     - -0.70 dB
+   * - Gain error, high and low gain
+     -
+     - 0.11 and 0.04 dB
+   * - IIP3 (row iip3)
+     -
+     - -5.3 dBm
+
+The two gains are taken at different stimuli, so their difference of 15.7 dB is
+only a rough figure for the gain step. Against the high-gain fit, the low-gain
+fit moved the LNA's transconductance by -2.1 % (41.7 against 42.5 mS) and the
+tank capacitance by +2.5 % (401 against 392 fF) at tt, and by -2.9 % and +2.8 %
+at ff_cold. The model keeps the high-gain values in both modes.
+
+The bench took 412 s of CPU at tt in a later run of the same tree, which printed
+the same figures, and the bench of commit acacd98 took 250 s in a run beside it.
+The low-gain runs took about 80 s of the difference, nearly all of it the
+low-gain chain. The chain reference, with the mode circuits in place, took most
+of the rest (188 s against 128 s of wall time).
+
+The same tree at the other corners, each in a ``signoff sim`` of its own, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rt_low
+     - Gain, transistors
+     - Gain, model
+     - Gain error (row)
+     - IIP3, model (row)
+   * - ss_cold
+     - 19.8 ohm
+     - 17.28 dB
+     - 16.93 dB
+     - 0.35 dB
+     - -10.4 dBm
+   * - ss_hot
+     - 21.5 ohm
+     - 16.39 dB
+     - 15.97 dB
+     - 0.42 dB
+     - -9.0 dBm
+   * - ff_cold
+     - 11.0 ohm
+     - 13.24 dB
+     - 13.52 dB
+     - 0.28 dB
+     - -2.6 dBm
+
 Limits of the model
 -------------------
 
@@ -272,4 +400,7 @@ at ss_cold alone, where the model's IIP3 is least, so that it reruns the model
 bench once rather than at every corner. In the fault run of the same ``signoff
 run`` the model's IIP3 fell to -18.0 dBm at ss_cold, so the row misses by 6.0 dB.
 In an earlier run of the fault at every corner, with the LO chain as first
-built, it missed at all four (-13.5 to -17.6 dBm).
+built, it missed at all four (-13.5 to -17.6 dBm). A ``signoff sim`` of the
+model bench at ss_cold, on a copy of the tree of the results with the mode pins
+with the fault applied, gave an IIP3 of -16.9 dBm, and the low-gain tank still
+fitted (``rt`` 541 ohm, ``rt_low`` 21.8 ohm).

@@ -17,6 +17,9 @@ namespace eval model {
     variable reach 0.3
     variable switch_error 0.2
     variable slope_tolerance {0.15 0.3}
+
+    # change of the lna's transconductance allowed between the gain modes
+    variable mode_tolerance 0.05
 }
 
 # a complex column of a wrdata file, NAME.re and NAME.im
@@ -160,6 +163,22 @@ proc model::lna {source tank quad bias frf} {
         }
     }
     return [dict create values $values frequencies $frequencies gains $gains transfer $z21]
+}
+
+# Tank resistance in low gain, from the held-off fits of both gain modes. The
+# shunt leaves the lna as it is and can only lower the tank's resistance.
+proc model::tank_low {high low} {
+    variable mode_tolerance
+    set rt [dict get $high rt]
+    set rt_low [dict get $low rt]
+    if {![wave::number $rt_low] || $rt_low <= 0 || $rt_low >= $rt} {
+        error "model: low-gain tank resistance $rt_low ohm against $rt ohm in high gain"
+    }
+    set change [expr {[dict get $low gm] / [dict get $high gm] - 1.0}]
+    if {abs($change) > $mode_tolerance} {
+        error [format "model: the lna's transconductance moves by %.1f %% in low gain" [expr {100.0 * $change}]]
+    }
+    return $rt_low
 }
 
 proc model::mean {values} {
@@ -625,6 +644,25 @@ proc model::products {time values fif spacing start} {
     }
     lassign $levels lower upper im3_lower im3_upper
     return [dict create fundamental $lower upper $upper im3 $im3_lower im3_upper $im3_upper]
+}
+
+# Conversion gain in dB against e/2 of one tone at the difference of the
+# record's rf and lo, over the last whole period of that difference
+proc model::tone_gain {data} {
+    set time [wave::column $data time]
+    set emf [lindex [wave::column $data v(emf_v)] 0]
+    set fif [expr {[lindex [wave::column $data v(frf_hz)] 0] - [lindex [wave::column $data v(flo_hz)] 0]}]
+    if {$fif <= 0} {
+        error "model: the tone lies $fif Hz from the lo, not above it"
+    }
+    if {!($emf > 0)} {
+        error "model: source emf $emf V"
+    }
+    lassign [dft::bin $time [wave::column $data vi] $fif [expr {[lindex $time end] - 1.0 / $fif}] 1] amplitude
+    if {$amplitude <= 0} {
+        error "model: no signal at $fif Hz"
+    }
+    return [expr {20.0 * log10(2.0 * $amplitude / $emf)}]
 }
 
 # Input intercept from fundamental and third-order output levels against input

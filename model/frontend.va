@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn);
-    inout vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn;
-    electrical vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn;
+module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn, en, gain_low);
+    inout vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn, en, gain_low;
+    electrical vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn, en, gain_low;
     electrical xp, xn, yp, yn, dp, dn, mp, mn, g0, g90, g180, g270;
     branch (xp, yp) input_p;
     branch (xn, yn) input_n;
@@ -21,6 +21,7 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
 
     // tank on each side to vdd, coupling, quad node and its bias
     parameter real rt = 200 from (0:inf);
+    parameter real rt_low = 20 from (0:inf);
     parameter real lt = 1n from (0:inf);
     parameter real ct = 1p from (0:inf);
     parameter real cc = 4p from (0:inf);
@@ -45,7 +46,7 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
     parameter real rlo = 10k from (0:inf);
     parameter real rref = 5k from (0:inf);
 
-    real vin, ilna, ut, charge;
+    real vin, ilna, ut, charge, awake, low, bias;
     real vp0, vp90, vp180, vp270;
 
     analog function real channel;
@@ -72,6 +73,11 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
         ut = m * $vt;
         charge = 2 * n * beta * ut * ut;
 
+        // mode pins, static levels against half the supply
+        awake = gate(V(en, vss), 1, 0, V(vdd, vss) / 2, vstep);
+        low = gate(V(gain_low, vss), 1, 0, V(vdd, vss) / 2, vstep);
+        bias = awake * vcm;
+
         // input match
         I(rfp, xp) <+ V(rfp, xp) / rin;
         V(input_p) <+ lin * ddt(I(input_p));
@@ -82,7 +88,7 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
 
         // lna into the tank
         vin = V(rfp, rfn);
-        ilna = gm * (vin + a3 * vin * vin * vin);
+        ilna = awake * gm * (vin + a3 * vin * vin * vin);
         I(vss, dp) <+ ilna;
         I(vss, dn) <+ -ilna;
 
@@ -92,21 +98,25 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
         I(dp, vdd) <+ V(dp, vdd) / rt + ct * ddt(V(dp, vdd));
         I(dn, vdd) <+ V(dn, vdd) / rt + ct * ddt(V(dn, vdd));
 
+        // low-gain shunt across the tank, which brings each side to rt_low
+        I(dp, dn) <+ low * V(dp, dn) * (1 / rt_low - 1 / rt) / 2;
+
         // coupling and quad nodes
         I(dp, mp) <+ cc * ddt(V(dp, mp));
         I(dn, mn) <+ cc * ddt(V(dn, mn));
-        I(mp, vss) <+ (V(mp, vss) - vcm) / rb + cq * ddt(V(mp, vss));
-        I(mn, vss) <+ (V(mn, vss) - vcm) / rb + cq * ddt(V(mn, vss));
+        I(mp, vss) <+ (V(mp, vss) - bias) / rb + cq * ddt(V(mp, vss));
+        I(mn, vss) <+ (V(mn, vss) - bias) / rb + cq * ddt(V(mn, vss));
 
-        // lo drive, each gate follows its port with one time constant
+        // lo drive, each gate follows its port with one time constant and is held
+        // at vss in sleep
         I(lo0, vss) <+ V(lo0, vss) / rlo;
         I(lo90, vss) <+ V(lo90, vss) / rlo;
         I(lo180, vss) <+ V(lo180, vss) / rlo;
         I(lo270, vss) <+ V(lo270, vss) / rlo;
-        I(g0, vss) <+ V(g0, vss) - gate(V(lo0, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g0, vss));
-        I(g90, vss) <+ V(g90, vss) - gate(V(lo90, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g90, vss));
-        I(g180, vss) <+ V(g180, vss) - gate(V(lo180, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g180, vss));
-        I(g270, vss) <+ V(g270, vss) - gate(V(lo270, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g270, vss));
+        I(g0, vss) <+ V(g0, vss) - awake * gate(V(lo0, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g0, vss));
+        I(g90, vss) <+ V(g90, vss) - awake * gate(V(lo90, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g90, vss));
+        I(g180, vss) <+ V(g180, vss) - awake * gate(V(lo180, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g180, vss));
+        I(g270, vss) <+ V(g270, vss) - awake * gate(V(lo270, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g270, vss));
 
         // quads, channel current from each end's inversion
         vp0 = (V(g0, vss) - vt0) / n;
@@ -123,10 +133,10 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
         I(mn, bbqp) <+ charge * (channel(vp270 - V(bbqp, vss), ut) - channel(vp270 - V(mn, vss), ut));
 
         // baseband bleeds and the reference input
-        I(bbip, vss) <+ (V(bbip, vss) - vcm) / rbleed;
-        I(bbin, vss) <+ (V(bbin, vss) - vcm) / rbleed;
-        I(bbqp, vss) <+ (V(bbqp, vss) - vcm) / rbleed;
-        I(bbqn, vss) <+ (V(bbqn, vss) - vcm) / rbleed;
+        I(bbip, vss) <+ (V(bbip, vss) - bias) / rbleed;
+        I(bbin, vss) <+ (V(bbin, vss) - bias) / rbleed;
+        I(bbqp, vss) <+ (V(bbqp, vss) - bias) / rbleed;
+        I(bbqn, vss) <+ (V(bbqn, vss) - bias) / rbleed;
         I(ibias, vss) <+ V(ibias, vss) / rref;
     end
 endmodule

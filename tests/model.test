@@ -208,6 +208,20 @@ test model-4.2 {twice the transconductance reads twice} -body {
 test model-4.3 {a band point off the sweep fails} -body {
     model::lna {*}[lna_tables $network] 5.2555e9
 } -returnCodes error -match glob -result {*no point*}
+test model-4.4 {the low-gain tank comes back} -body {
+    set high [dict get [model::lna {*}[lna_tables $network] 5.25e9] values]
+    set low [dict get [model::lna {*}[lna_tables [dict replace $network rt 18.0]] 5.25e9] values]
+    near [model::tank_low $high $low] 18.0 0.02
+} -result ok
+test model-4.5 {swapped gain modes fail} -body {
+    model::tank_low {rt 18.0 gm 0.045} {rt 150.0 gm 0.045}
+} -returnCodes error -match glob -result {*low-gain tank resistance*}
+test model-4.6 {an lna that moves with the gain mode fails} -body {
+    model::tank_low {rt 150.0 gm 0.045} {rt 18.0 gm 0.0405}
+} -returnCodes error -match glob -result {*transconductance moves by -10.0 %*}
+test model-4.7 {a low-gain resistance that is not a number fails} -body {
+    model::tank_low {rt 150.0 gm 0.045} {rt nan gm 0.045}
+} -returnCodes error -match glob -result {*low-gain tank resistance nan*}
 
 # two tones at the port and their quad voltage through a flat transfer
 proc tone_table {a3 transfer gain} {
@@ -298,5 +312,32 @@ test model-6.1 {stepped compression record} -body {
     lassign [compression::record $data] powers gains
     list [lmap p $powers {format %.2f $p}] [lmap g $gains {format %.2f $g}]
 } -result {{-39.03 -33.01} {10.00 9.00}}
+
+# the I output of one tone fif above the lo, with a stronger tone at 2 fif
+proc tone_record {amplitude emf frf flo {columns "time vi vq v(emf_v) v(frf_hz) v(flo_hz)"}} {
+    set fif [expr {$frf - $flo}]
+    set rows {}
+    for {set k 0} {$k <= 8000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set values [dict create time $t vq 0 v(emf_v) $emf v(frf_hz) $frf v(flo_hz) $flo \
+            vi [expr {$amplitude * cos(2 * $::pi * $fif * $t + 0.7) + 0.3 * cos(4 * $::pi * $fif * $t)}]]
+        lappend rows [lmap column $columns {dict get $values $column}]
+    }
+    return [wave::read [write_table tone.txt $columns $rows]]
+}
+
+test model-7.1 {one tone's gain against e/2} -body {
+    # 50 mV out of 20 mV emf, 10 mV at the port, is 14 dB
+    near [model::tone_gain [tone_record 0.05 0.02 5.25e9 5.23e9]] [expr {20 * log10(5.0)}] 0.01
+} -result ok
+test model-7.2 {a tone below the lo fails} -body {
+    model::tone_gain [tone_record 0.05 0.02 5.23e9 5.25e9]
+} -returnCodes error -match glob -result {*not above it*}
+test model-7.3 {a record shorter than one period fails} -body {
+    model::tone_gain [tone_record 0.05 0.02 5.25e9 5.2499e9]
+} -returnCodes error -match glob -result {*runs past the record*}
+test model-7.4 {a record without its output fails} -body {
+    model::tone_gain [tone_record 0.05 0.02 5.25e9 5.23e9 "time v(emf_v) v(frf_hz) v(flo_hz)"]
+} -returnCodes error -match glob -result {*vi*}
 
 cleanupTests

@@ -6,15 +6,18 @@ whole chain on transistors, two tones 20 and 30 mhz above the lo
 .param fif=20e6
 .param spacing=10e6
 .param pin_dbm=-35
+.param upper=1
+.param settle=30n
 .param emf={sqrt(800e-3*10**(pin_dbm/10))}
 vdd vdd 0 {vdd}
 iref 0 ibias dc 100u
 vsp1 emfp tonep sin(0 {emf/2} {frf})
-vsp2 tonep 0 sin(0 {emf/2} {frf+spacing})
+vsp2 tonep 0 sin(0 {upper*emf/2} {frf+spacing})
 vsn1 emfn tonen sin(0 {-emf/2} {frf})
-vsn2 tonen 0 sin(0 {-emf/2} {frf+spacing})
+vsn2 tonen 0 sin(0 {-upper*emf/2} {frf+spacing})
 vemf emf_v 0 {emf}
 vspacing spacing_hz 0 {spacing}
+vsettle settle_s 0 {settle}
 
 * trapezoidal integration; against gear the gain at ss_cold moved by 0.007 db and
 * the model's iip3 by 0.001 db, and klu moved neither
@@ -23,10 +26,12 @@ vspacing spacing_hz 0 {spacing}
 .control
 set wr_vecnames
 set wr_singlescale
+op
+let stop = v(settle_s) + 1 / v(spacing_hz)
 save bbip bbin bbqp bbqn emf_v frf_hz flo_hz spacing_hz
 
-* 30 ns to settle, then one 100 ns period of the 10 mhz beat
-tran 5p 130n 0 10p
+* 30 ns to settle, then one period of the spacing, 100 ns at 10 mhz
+tran 5p $&stop 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 let vq = v(bbqp) - v(bbqn)

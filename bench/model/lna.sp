@@ -5,8 +5,12 @@ lna with both quads held off through their drivers
 .param spacing=20e6
 .param pin_dbm=-25
 .param emf={sqrt(800e-3*10**(pin_dbm/10))}
+.param gain_low=0
+.param tones=1
 vdd vdd 0 {vdd}
 iref 0 ibias dc 100u
+ven en 0 {vdd}
+vgain gain_low 0 {gain_low*vdd}
 
 * two tones spacing apart about frf, each at pin_dbm, and the ac drive
 vsp1 emfp tonep dc 0 ac 0.5 sin(0 {emf/2} {frf-spacing/2})
@@ -16,7 +20,7 @@ vsn2 tonen 0 sin(0 {-emf/2} {frf+spacing/2})
 rsp emfp rfp 50
 rsn emfn rfn 50
 
-xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn frontend
+xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low frontend
 xload_ip bbip 0 cap_cmim w=44.72u l=44.72u
 xload_in bbin 0 cap_cmim w=44.72u l=44.72u
 xload_qp bbqp 0 cap_cmim w=44.72u l=44.72u
@@ -41,6 +45,7 @@ iquad_n 0 xfe.mn dc 0 ac 0 180
 vspacing spacing_hz 0 {spacing}
 vfrf frf_hz 0 {frf}
 vemf emf_v 0 {emf}
+vtones tones_run 0 {tones}
 
 .control
 set wr_vecnames
@@ -51,6 +56,8 @@ let supply = v(vdd)
 let reference = v(ibias)
 let gates = vecmax(abs(v(xfe.gate0)) + abs(v(xfe.gate90)) + abs(v(xfe.gate180)) + abs(v(xfe.gate270)))
 print vcm supply reference gates > lna_op.txt
+let run = v(tones_run)
+set tones = $&run
 
 * source drive, then each test current alone
 ac lin 101 4.75e9 5.75e9
@@ -79,12 +86,14 @@ ac lin 1 1e6 1e6
 let vquad = v(xfe.mp) - v(xfe.mn)
 wrdata lna_bias.txt vquad
 
-* two tones, 10 ns to settle and one 50 ns beat period
-save rfp rfn xfe.mp xfe.mn spacing_hz frf_hz emf_v
-tran 2p 60n 0 5p
-linearize
-let vport = v(rfp) - v(rfn)
-let vquad = v(xfe.mp) - v(xfe.mn)
-wrdata lna_tones.txt vport vquad v(spacing_hz) v(frf_hz) v(emf_v)
+* two tones, 10 ns to settle and one 50 ns beat period, left out with tones=0
+if $tones > 0
+  save rfp rfn xfe.mp xfe.mn spacing_hz frf_hz emf_v
+  tran 2p 60n 0 5p
+  linearize
+  let vport = v(rfp) - v(rfn)
+  let vquad = v(xfe.mp) - v(xfe.mn)
+  wrdata lna_tones.txt vport vquad v(spacing_hz) v(frf_hz) v(emf_v)
+end
 .endc
 .end

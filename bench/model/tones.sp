@@ -5,14 +5,15 @@ model of the front end, two tones above the lo
 .param fif=20e6
 .param spacing=10e6
 .param pin_dbm=-35
+.param upper=1
 .param settle=30n
 .param emf={sqrt(800e-3*10**(pin_dbm/10))}
 vdd vdd 0 {vdd}
 iref 0 ibias dc 100u
 vsp1 emfp tonep sin(0 {emf/2} {frf})
-vsp2 tonep 0 sin(0 {emf/2} {frf+spacing})
+vsp2 tonep 0 sin(0 {upper*emf/2} {frf+spacing})
 vsn1 emfn tonen sin(0 {-emf/2} {frf})
-vsn2 tonen 0 sin(0 {-emf/2} {frf+spacing})
+vsn2 tonen 0 sin(0 {-upper*emf/2} {frf+spacing})
 vemf emf_v 0 {emf}
 vspacing spacing_hz 0 {spacing}
 vsettle settle_s 0 {settle}
