@@ -2,8 +2,8 @@ input compression in low gain at band centre, one stepped record
 .include fixture.spice
 
 * 20 mhz if, 40 ns settling at -30 dbm, then steps at -30 -12 -6 -3 dbm
-* Straight from -30 to -6 dbm, the input bias had not settled 10 ns into the step
-* and p1db read 0.66 db higher at ss_hot.
+* The step at -12 dbm shows the gain at the row's limit; without it p1db moved by
+* 0.002 db at ss_hot.
 .param gain_low=1
 .param fif=20e6
 .param pin_dbm=-30
@@ -22,7 +22,7 @@ vsettle settle_s 0 {settle}
 
 * At reltol 1e-3, the high-gain deck's, the input pair driven past -6 dbm stopped
 * on a time step too small at ss_cold and tt; 3e-4 with trapezoidal integration
-* runs through and reads p1db within 0.05 db of 1e-4 at ss_hot.
+* runs through and read p1db within 0.05 db of 1e-4 at ss_hot.
 .options reltol=3e-4 method=trap
 
 .control

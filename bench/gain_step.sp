@@ -11,7 +11,8 @@ vsp emfp 0 sin(0 {emf/2} {frf})
 vsn emfn 0 sin(0 {-emf/2} {frf})
 vemf emf_v 0 {emf}
 * against the conversion deck's 1e-4, reltol 3e-4 moved the step by 0.002 db at
-* ss_hot and ff_cold, where it is least and largest
+* ss_hot and ff_cold, where it is least and largest, and by 0.03 db at tt, where
+* the low-gain i/q phase moved by 0.27 deg
 .options reltol=3e-4 method=trap klu
 
 .control

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who took no part in it and
 worked concrete cases through it by hand. A second reading of the plan and the
 specification added two cases (R-11 and R-12), and a reading of the layout and
 model work before it started added R-13 to R-17. A review of the built front
-end added DR-16 to DR-22; DR-18 to DR-21 concern the modes and the drawn LO chain
-and bias, which are not built yet, and stand in ``signoff/pending``. A review of
+end added DR-16 to DR-22; DR-18 to DR-20 concern the modes, and DR-21 the drawn
+LO chain, which is not built yet and stands in ``signoff/pending``. A review of
 the I/Q balance on mismatch samples that no design choice used added DR-23 to
 DR-29. Each case below is covered by a
 bench or a run of the project, or is listed in ``signoff/pending`` until the part
@@ -208,6 +208,42 @@ that covers it is built.
        with the rest drawn; each tolerance or record change checked at the
        bench's worst corner (design notes, CPU budget of the mended chain).
      - The README's bench table and the clean-clone CI time.
+   * - DR-18
+     - A gain step read from an AC run with the quads held understates the step
+       in use, because held quads load each tank side with R_on / 2 and
+       switching ones with about 0.84 R_on; a 6.4 ohm shunt read 18.9 dB held
+       and 21.2 dB in use.
+     - medium
+     - The step comes from the switching chain. One deck runs the conversion
+       record at band centre in high and then in low gain and prints the
+       difference, and the low-gain I/Q phase comes from the same record.
+     - The ``gain_step`` and ``function_low_gain`` rows, the ``gain_step``
+       bench at every corner.
+   * - DR-19
+     - A shunt across the tank cannot lift the low-gain P1dB past the input
+       pair's own limit, estimated near -10 dBm at ss_hot from the fitted
+       third-order term.
+     - medium
+     - The pair's own P1dB was measured first with the quads held and a 25 ohm
+       bench resistor across the drains (``pair_compression``): -7.2 dBm at
+       ss_cold and -7.5 dBm at ss_hot (schematic LO chain and bias, extracted
+       core). With 4.5 dB of room to the -12 dBm row the step stays a shunt
+       across the tank (design notes, Low-gain mode).
+     - The ``ip1db_low_gain`` row, the ``compression_low`` bench at its least
+       corner, and the four-corner run in the design notes.
+   * - DR-20
+     - The sleep figure counted only vdd, while the bench's ideal reference kept
+       flowing through a pull-down to vss: 100 uA, 20 times the row, with the
+       input gates lifted 100 mV.
+     - medium
+     - In sleep the mirror's diode connection opens (a PMOS with no DC
+       current), so the reference has no path, and a PMOS mirror from vdd
+       stops. The sleep and wake benches feed ``ibias`` from such a mirror,
+       and the sleep figure adds the current into ``ibias`` to vdd's. The
+       mirror gate's pull-down is about 150 ohm, under 300 ohm for 30 mV at
+       100 uA.
+     - The ``sleep_current`` row at every corner and ``sleep_current_hot`` at
+       ff_cold and 85 C, the ``sleep`` bench.
    * - DR-22
      - Under mismatch the I/Q phase spread to 84.3 to 94.5 deg (sigma 3.5 deg)
        in 8 fixed-seed samples at tt, so the image rejection fell under 30 dB

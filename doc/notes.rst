@@ -1098,3 +1098,304 @@ on the 8-core machine with a few other runs beside it, one thread each):
 The compression deck stays on Sparse, because the model bench runs the same deck
 on the model, and there KLU stopped on a time step too small after 48 ps. The
 noise bench stays on Sparse too, since KLU breaks ``.noise``.
+
+Sleep mode
+----------
+
+In sleep (en low) the front end draws only leakage. Each block makes its own
+inverted copy of en where it needs one, and every node is held by a device or a
+resistor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Sleep devices
+     - State in sleep
+   * - ``lna_bias``
+     - PMOS in the mirror's diode connection (gate enb), 5 um NMOS pull-down
+       on the mirror gate, 8 um PMOS at the top of the vcm divider
+     - the reference has no path, the input gates and vcm at vss
+   * - ``lo_amp_core``
+     - one 48 um NMOS footer under its three stages, about 15 ohm at tt
+     - every stage output near vdd, no crowbar path
+   * - ``lo_driver``
+     - 1 um PMOS hold from its input to vdd (gate en)
+     - input at vdd, quad gates at vss, every switch off
+
+The diode connection of the mirror runs through a switch that carries no DC
+current. A series switch between ``ibias`` and the mirror was tried first on
+paper: the mirror's VGS at 100 uA is 0.72 V at ss_cold against a 1.08 V supply
+(0.64 V at tt, one device run), so an NMOS there would sit under threshold. The
+PMOS switch sees 0.72 V of source-gate voltage instead. The mirror MIM moved to
+the drain, so that the switch's few kohm add a pole far above the diode loop's
+unity gain (gm3 over the 2.6 pF MIM, about 0.4 Grad/s).
+
+The self-biased inverters of ``lo_amp_core`` cannot be stopped by pulling
+their inputs to a rail, because the feedback resistor then carries about 110 uA
+from the output. A transmission gate in the feedback path was measured too, one
+1 um NMOS and one 1 um PMOS at half the supply: 115 kohm at ss_cold, 7.4 kohm
+0.15 V below and 13.8 kohm 0.15 V above, too nonlinear for a bias path. The
+footer was taken instead, first one under each stage (12, 12 and 24 um) and
+then one of 48 um shared by the three stages.
+
+Every sleep device adds a PSP instance to each transient. The first cut, with a
+footer a stage, a 1 um pull-up alone on the low-gain switch's gate and nothing
+on the mirror gate, ran the conversion bench at tt about a fifth slower than
+commit acacd98, with the same number of time points (25.7k against 25.8k). In runs
+of four side by side, one shared footer took about a tenth off, the switch
+gate's 0.2 pF and 4 um pull-up about a tenth, and a 0.18 pF MIM on the mirror
+gate a few per cent more, leaving the bench about 7 % slower than before the
+modes (91.7 s against 85.9 s in one such run, which still had a 0.85 pF MIM on
+the footer node). That MIM changed no figure and was left out, since it slowed
+the pump-up described below. In receive the footer moves the quad gates' duty by about half a point
+(49.4 % at tt, 52.1 % at ss_cold, 48.6 % at ff_cold, against 49.8, 52.7 and
+48.8 %) and the gain at band centre by under 0.1 dB.
+
+With the LO running in sleep, the input stage's floating nodes pump up from the
+idle operating point for about 20 ns: the sleep current read 14.7 uA in the
+first 3 ns and 1.2 uA after 27 ns at tt, and no gate rose above 0.5 mV. The
+``sleep`` bench therefore reads the row from a record with the LO idle, as
+the row is defined, and runs the LO for 30 ns beside it for the gates and the
+current of its last 20 periods.
+
+Sleep figures (``signoff sim signoff/frontend.toml sleep`` on the tree above
+commit acacd98, extracted core, schematic LO chain and bias), with the reference
+from a PMOS mirror and counted with vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sleep current, LO idle
+     - Highest quad gate
+   * - tt
+     - 0.021 uA
+     - 0.4 mV
+   * - ff_cold
+     - 0.021 uA
+     - 0.3 mV
+   * - ff_cold at 85 C
+     - 1.28 uA
+     - 0.4 mV
+   * - ss_hot
+     - 0.024 uA
+     - 0.5 mV
+
+The planted slip ``tests/faults/strapped_enable.patch`` ties the lo0 buffer's
+enable to vdd. Run on a copy, it raised the sleep current to 732 uA at tt and
+281 uA at ss_cold, with that chain's gates at 1.26 V.
+
+Wake takes 205 ns at tt and 233 ns at ss_cold from en rising (``wake``
+bench, 400 ns record; CI runs 350 ns). vcm falls to vss in sleep, so the quad
+nodes recharge through (Rb + 2 R_th)(Cc + 6 pF) as after a supply ramp, and the
+start-up figure's condition is reached at about the same time after en as after
+the ramp.
+
+Low-gain mode
+-------------
+
+The input pair's own compression was measured first, with the quads held
+through their drivers and a 25 ohm bench resistor across the drains, which
+keeps their swing small (``signoff sim signoff/frontend.toml pair_compression
+--corner ss_hot,ss_cold``, block bench, on the tree above commit acacd98): the
+drain pair's fundamental falls 1 dB at -7.2 dBm at ss_cold and -7.5 dBm at
+ss_hot. A first run of the same deck before the modes, read by a scratch
+script over the same windows, gave -7.6 and -8.3 dBm. With about 4.5 dB of room
+to the -12 dBm row, the step stays a shunt across the tank, and nothing acts
+ahead of the pair.
+
+``gain_step`` is one PMOS across the tank, from dp to dn, with its gate
+driven by an inverter of gain_low. Its source and drain sit at vdd, so it has
+the whole supply as overdrive, and its midpoint is a virtual ground for the
+differential signal. Its on-resistance falls at ff and rises at ss as the
+quads' does, which holds the step where the tank moves most. An 80 um device
+gave 17.4 to 19.0 dB (ff_cold highest) with the conversion bench run in both
+modes, too near the 20 dB limit; 60 um gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, high and low
+     - Step
+     - I/Q phase in low gain
+     - S11 in low gain
+   * - tt
+     - 15.06 and -0.65 dB
+     - 15.71 dB
+     - 90.00 deg
+     - -11.4 dB
+   * - ss_cold
+     - 17.52 and 2.07 dB
+     - 15.45 dB
+     - 90.00 deg
+     - -14.6 dB
+   * - ss_hot
+     - 16.65 and 1.87 dB
+     - 14.78 dB
+     - 90.00 deg
+     - -12.7 dB
+   * - ff_cold
+     - 13.26 and -3.56 dB
+     - 16.81 dB
+     - 89.99 deg
+     - -10.2 dB
+
+(``gain_step`` and ``match`` benches at band centre, on the tree above
+commit acacd98, extracted core.) The switch's off capacitance adds to the tank in
+high gain. The gain at band centre and S11 moved by under 0.1 dB, so Cex was
+left as it was.
+
+The match bench's loaded Q failed in low gain, since the shunted tank has no
+peak 3 dB above its sides. The bench now reads the mode from its operating point
+and prints the loaded Q in high gain only.
+
+Input compression in low gain was first run at all four corners with the first
+cut of the sleep devices (a footer a stage, the switch gate without its
+capacitor), from a stepped record at -30, -9, -6, -3 and 0 dBm at band centre
+(``compression_low`` with those steps at reltol 1e-4, on the tree above commit
+acacd98, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain
+     - Gain change at -6, -3 and 0 dBm
+     - P1dB
+   * - tt
+     - -0.67 dB
+     - +0.18, -0.02 and -0.79 dB
+     - above 0 dBm
+   * - ss_cold
+     - 2.05 dB
+     - -0.71, -1.67 and -3.27 dB
+     - -5.08 dBm
+   * - ss_hot
+     - 1.85 dB
+     - -0.74, -1.62 and -3.10 dB
+     - -5.12 dBm
+   * - ff_cold
+     - -3.54 dB
+     - +0.62, +0.83 and +0.58 dB
+     - above 0 dBm
+
+The least was at ss_hot. The first record, at the high-gain deck's reltol of
+1e-3 and with steps up to +6 dBm, stopped on a time step too small at ss_cold
+(in the -3 dBm step), tt (+3 dBm) and ff_cold (0 dBm); a fixed-power run at
+0 dBm stopped within 2 ns at ss_cold. Trapezoidal integration, KLU, maxord 2, a
+smaller xmu and a smaller gmin all stopped the same way, and reltol 3e-4 or
+1e-4 ran through. Each of the five-step records above took about 25 CPU minutes
+at reltol 1e-4.
+
+The ``ip1db_low_gain`` row runs one record, so its cost was cut against that
+five-step run (-5.12 dBm at reltol 1e-4), at ss_hot (CPU of one run with nine or
+ten others beside it on the 8-core machine, so about a third above its cost
+alone). The first three records ran with the circuits of that time, before the
+low-gain switch's gate got its 0.2 pF and the footers were merged; the last two
+ran with the final circuits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - P1dB at ss_hot
+     - CPU
+   * - steps at -30, -12, -6 and -3 dBm, 280 ns, reltol 3e-4, gear
+     - -5.04 dBm
+     - 697 s
+   * - the same, trapezoidal integration
+     - -5.16 dBm
+     - 570 s
+   * - 40 MHz IF, 35 ns steps at -30, -12, -6 and -3 dBm, reltol 3e-4, trapezoidal
+     - -5.67 dBm
+     - 338 s
+   * - steps at -30, -6 and -3 dBm, 220 ns, reltol 3e-4, trapezoidal, final circuits
+     - -4.497 dBm
+     - 528 s
+   * - steps at -30, -12, -6 and -3 dBm, 280 ns, reltol 3e-4, trapezoidal, final circuits
+     - -4.499 dBm
+     - 494 s, with two runs beside it
+
+A 40 MHz IF reads the small-signal gain 0.5 dB lower through the baseband pole
+and moves P1dB by 0.5 dB, so the row stays at 20 MHz, with trapezoidal
+integration and the step at -12 dBm, which shows the gain at the row's limit.
+The final circuits read the low-gain P1dB about 0.6 dB higher. The change was
+not isolated; the likeliest cause is the switch gate, which with its capacitor
+no longer follows the tank swing. The four corners were therefore run again with
+the row's record (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain
+     - Gain change at -12, -6 and -3 dBm
+     - P1dB
+   * - tt
+     - -0.65 dB
+     - +0.12, +0.33 and +0.22 dB
+     - above -3 dBm
+   * - ss_cold
+     - 2.00 dB
+     - -0.03, -0.50 and -1.42 dB
+     - -4.37 dBm
+   * - ss_hot
+     - 1.79 dB
+     - -0.08, -0.59 and -1.41 dB
+     - -4.50 dBm
+   * - ff_cold
+     - -3.60 dB
+     - +0.24, +0.82 and +1.16 dB
+     - above -3 dBm
+
+(``signoff sim signoff/frontend.toml compression_low --corner
+tt,ss_cold,ss_hot,ff_cold``, extracted core, the circuits of commit b782e7d with
+the record of the row.) The least is again at ss_hot, 7.5 dB above the
+-12 dBm row, so the row runs there.
+
+I/Q balance with the sleep devices
+----------------------------------
+
+The kit draws each device's mismatch from one random sequence in netlist order,
+so the sleep devices in ``lna_bias``, which is expanded first, move every later
+device onto new draws. The eight fixed samples of the ``image_rejection`` row
+are therefore new samples of the same chain. On them the row reads 28.1 dB in
+sample 1 (I/Q phase 85.5 deg, gate skew -3.0 deg) and 32.0 to 44.7 dB in the
+other seven, against 31.1 to 46.6 dB before (conversion bench, tt, 5.25 GHz,
+extracted core).
+
+The report seed of the I/Q balance work was run again on the built modes
+(``make skew SEED=2712 SAMPLES=64``, extracted core, tt, 5.25 GHz, with the
+circuits and conversion bench of commit b782e7d):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before the modes (407a4bb)
+     - With the sleep devices
+   * - RMS phase error about 90 deg
+     - 2.85 deg
+     - 2.27 deg
+   * - One-sided 95 % upper bound of the RMS
+     - 3.34 deg
+     - 2.66 deg
+   * - Least image rejection
+     - 23.8 dB
+     - 27.7 dB
+   * - Samples under 30 dB
+     - 11 of 64
+     - 5 of 64
+   * - Gate skew sigma, amp, mid, drive and gate nodes (50 % figure)
+     -
+     - 0.59, 1.02, 1.27 and 1.46 deg
+
+The chain is no worse on samples that no design choice used, and the spread
+(5 of 64 under 30 dB) gives all eight fixed samples 30 dB only about half the
+time. Holding them takes the phase error bound of the I/Q balance target, which
+three recorded attempts found out of reach (I/Q balance on samples not used for
+design). The row stays in ``frontend.toml`` with its limit and stands in
+``signoff/pending`` with its figure, so the front end ends SIGNOFF OPEN on it.
+No design choice was made on the row's new samples.

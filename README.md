@@ -32,11 +32,12 @@ them by the level above.
 | `lna_core` | input pair M1 (72 um in 8 fingers of 9 um) and cascodes M2 (128 um in 8 fingers of 16 um), L = 0.13 um, drawn |
 | `mixer_quad` | four 8 um switches in 2 fingers, used twice (I and Q), drawn |
 | `lo_amp` | wrapper of `lo_amp_core` that closes its self-bias loop |
-| `lo_amp_core` | class-A input stage (NMOS and PMOS each coupled through 150 fF, NMOS self-biased through 12 kohm, PMOS biased from a quarter-size replica, about 300 uA), then two inverters each coupled through a MIM and self-biased at its own trip point |
-| `lo_driver` | one inverter (8 um NMOS, 14 um PMOS) that drives one gate pair of a quad |
-| `lna_bias` | diode-connected mirror (100 uA sets about 3.1 mA in each input device) with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider |
+| `lo_amp_core` | class-A input stage (NMOS and PMOS each coupled through 150 fF, NMOS self-biased through 12 kohm, PMOS biased from a quarter-size replica, about 300 uA), then two inverters each coupled through a MIM and self-biased at its own trip point; an NMOS footer under each stage that opens in sleep |
+| `lo_driver` | one inverter (8 um NMOS, 14 um PMOS) that drives one gate pair of a quad, and a 1 um PMOS that holds its input at vdd in sleep |
+| `lna_bias` | diode-connected mirror (100 uA sets about 3.1 mA in each input device) with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider; in sleep the mirror's diode connection and the divider open and the mirror gate is pulled to vss |
+| `gain_step` | one 60 um PMOS across the tank, from dp to dn, on in low gain |
 | `coil` | ideal inductor with its series loss for Q = 10 at 5.25 GHz |
-| `lna` | `lna_core`, Lg = 4.8 nH, Ls = 0.2 nH, 80 fF gate-source MIMs, Ld = 2.5 nH with 0.27 pF and 177 ohm across it, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm to vcm |
+| `lna` | `lna_core`, Lg = 4.8 nH, Ls = 0.2 nH, 80 fF gate-source MIMs, Ld = 2.5 nH with 0.27 pF and 177 ohm across it, `gain_step` across the tank, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm to vcm |
 | `frontend` | `lna`, `lna_bias`, four `lo_amp` and `lo_driver` pairs, two `mixer_quad`, and a 1 Mohm rhigh bleed from each baseband output to vcm |
 
 | Port | Direction | Function |
@@ -46,6 +47,8 @@ them by the level above.
 | ibias | in | reference current into the bias mirror, 100 uA |
 | lo0, lo90, lo180, lo270 | in | four-phase LO, each 0 dBm from 50 ohm (-5 dBm to at least +3 dBm accepted), 50 % duty |
 | bbip, bbin, bbqp, bbqn | out | I and Q baseband, each loaded by 3 pF |
+| en | in | high: receive; low: sleep; static CMOS level |
+| gain_low | in | high: low gain; low: high gain; static CMOS level |
 
 The quad nodes and the baseband outputs sit at vcm, which `lna_bias` makes with
 an rppd divider from vdd (about 2 kohm Thevenin, decoupled by a MIM). vcm is 0.30
@@ -55,6 +58,35 @@ self-biased stage rests at its trip point and the quad gates near 0.5 V, under t
 switches' threshold above vcm, so the bleeds hold the baseband outputs at vcm. No DC current flows through them, and the operating point of the
 whole front end converges without ngspice's transient fallback, also in an
 integrator's top level.
+
+## Modes
+
+Two static CMOS pins set the mode. Each block makes its own inverted copy of a
+pin where it needs one.
+
+| Mode | en | gain_low | Supply current at tt | Conversion gain at tt, band centre |
+|---|---|---|---|---|
+| Receive, high gain | high | low | 11.0 mA, LO running | 15.1 dB |
+| Receive, low gain | high | high | 11.0 mA, LO running | -0.7 dB |
+| Sleep | low | either | 0.02 uA with the LO idle, reference included | none |
+
+In sleep both LNA halves are off, the mirror's diode connection and the vcm
+divider are open, a footer under each `lo_amp_core` stage opens its path to vss,
+and each `lo_driver` holds its input at vdd, so every quad gate stays at vss,
+also with the LO running. The mirror's gate is pulled to vss, and `ibias` has
+no path, so a reference fed from a PMOS mirror stops by itself. A reference
+that is an ideal current source must be switched off by the system in sleep.
+vcm and the baseband outputs fall to vss. After en rises, with the supply,
+reference and LO already on, the receiver reaches the start-up row's ready
+condition in about 205 ns at tt and 233 ns at ss_cold, since the quad nodes
+recharge to vcm through (Rb + 2 R_th)(Cc + 6 pF).
+
+In low gain `gain_step` puts one 60 um PMOS across the tank, about 35 ohm at tt,
+and the conversion gain falls by 14.8 to 16.8 dB over the corners. The cascode
+keeps the match (S11 -10.2 dB or better), and the input P1dB rises to the input
+pair's own limit, -5.1 dBm at ss_hot and above 0 dBm at tt and ff_cold. The
+design notes (Sleep mode, Low-gain mode) give the choices and every run behind
+these figures.
 
 ## Layout
 
@@ -132,22 +164,24 @@ bench found the limit at ss_cold, where the chain is slowest: 0.40 V (-7 dBm)
 still converts (17.8 dB) with the record's floor at -35 dB and the I/Q phase at
 92.7 deg, and 0.32 V (-9 dBm) fails (5.1 dB to I, 1.4 dB to Q).
 
-The image rejection row holds in its 8 fixed samples (31.1 to 46.6 dB), but the
-LO chain was chosen on those samples, and they measure it more than they
-measure the design. On 64 samples of a seed written down before its run and
-used for no design choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt,
-5.25 GHz, with the circuits and benches of commit 407a4bb), the I/Q phase error
-about 90 deg reads an RMS of 2.85 deg (mean -0.67 deg, sigma 2.80 deg), whose
-one-sided 95 % upper bound is 3.34 deg. The image rejection runs from 23.8 dB
-up, and 11 of the 64 samples fall under 30 dB, about one in six rather than the
-one in twenty once estimated from the row's own samples. The I and Q gains stay
-within 0.05 dB of each other, so the phase sets the image rejection: at three
-times the bound (10.0 deg) equal gains give 21.1 dB. The design target, a bound
-of at most 1.2 deg (30 dB at three times it), is out of reach after three
-recorded attempts (a 25 % duty LO from gates, 25 % conduction from series
-switches, and a 50 % chain sized against the kit's L mismatch) and stands in
-`signoff/pending` with this figure (design notes, I/Q balance on samples not
-used for design).
+The image rejection row does not hold. The kit draws each device's mismatch
+from one random sequence in netlist order, so the sleep devices gave the row's 8
+fixed samples new draws, and sample 1 now reads 28.1 dB (32.0 to 44.7 dB in the
+other seven; 31.1 to 46.6 dB before the modes, on which samples the LO chain had
+been chosen). On 64 samples of a seed written down before its first run and used
+for no design choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt,
+5.25 GHz, with the circuits of commit b782e7d), the I/Q phase error about 90 deg
+reads an RMS of 2.27 deg (mean -0.10 deg, sigma 2.29 deg), whose one-sided 95 %
+upper bound is 2.66 deg, against 2.85 and 3.34 deg before the modes. The image
+rejection runs from 27.7 dB up, and 5 of the 64 samples fall under 30 dB, so
+all 8 fixed samples hold only about half the time. The I and Q gains stay within
+0.06 dB of each other, so the phase sets the image rejection: at three times the
+bound (8.0 deg) equal gains give 23.1 dB. The design target, a bound of at most
+1.2 deg (30 dB at three times it), is out of reach after three recorded attempts
+(a 25 % duty LO from gates, 25 % conduction from series switches, and a 50 %
+chain sized against the kit's L mismatch), and both it and the image rejection
+row stand in `signoff/pending` with these figures (design notes, I/Q balance on
+samples not used for design, and I/Q balance with the sleep devices).
 
 The conversion bench also prints the LNA gain in place with the LO running
 (`lna_gain_db`, 17.2 dB at tt and band centre, 15.7 dB at ff_cold), the quad
@@ -197,15 +231,19 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 
 | Bench | What it runs | Runs in CI | CPU per run, extracted core |
 |---|---|---|---|
-| op | operating point with the LO idle; fails on a failed stepping or the transient fallback | 4 | 2 s |
+| op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 3 s |
 | conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 64 s |
 | noise | 70 ns switching transient for G_c at reltol 1e-3, read from 20 ns, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 50 s (ss_hot) |
-| match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q | 4 | 2 s |
+| match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q (high gain only) | 4, and 4 in low gain | 2 s |
 | compression | one 460 ns record at a 20 MHz IF and reltol 1e-3, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 4 | 385 s (ss_cold) |
 | leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 8 s a sample |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
 | startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 175 s (ss_cold) |
-| model | block runs, the 130 ns two-tone reference of the whole chain (trapezoidal, KLU, 128 s at ss_cold), and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
+| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (trapezoidal, KLU, 128 s at ss_cold), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
+| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | SLEEPCPU |
+| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | WAKECPU |
+| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | GAINSTEPCPU |
+| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4 and trapezoidal integration, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | COMPLOWCPU |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
 and the three configurations with their planted faults) at commit 2c63865 took
@@ -307,14 +345,16 @@ draws its plots, outside CI (see the datasheet).
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. Six items stand there: the switching transient with seeded noise sources
-that checks the noise estimate once at tt; the design-review cases DR-18 to
-DR-21, which concern the sleep and low-gain modes and the drawn LO chain and
-bias, none of them built yet; and the upper bound of the RMS I/Q phase error on
-samples not used for design (3.34 deg against 1.2 deg), a design target that
-`make skew` records rather than a row, out of reach after three recorded
-attempts. Every row of the specification, and
-lo_margin and image_rejection, is met at every corner where it is set.
+prints. Four items stand there: the switching transient with seeded noise
+sources that checks the noise estimate once at tt; the design-review case DR-21,
+which concerns the drawn LO buffer, not drawn yet; the upper bound of the RMS
+I/Q phase error on samples not used for design (2.66 deg against 1.2 deg), a
+design target that `make skew` records rather than a row; and the image
+rejection row, which its 8 fixed samples miss in one sample (28.1 dB) since the
+sleep devices gave them new mismatch draws. The last two are out of reach after
+three recorded attempts, and the front end's `signoff run` ends SIGNOFF OPEN on
+the image rejection row. Every row of the specification, lo_margin and every
+mode row is met at every corner where it is set.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
