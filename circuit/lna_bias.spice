@@ -8,7 +8,7 @@ xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * opens and the reference has no path, so a pmos mirror feeding ibias stops. An
 * nmos there would sit under threshold at ss_cold, where the mirror's vgs is 0.72 v
 * against a 1.08 v supply. The mirror mim sits on the drain, so that xmd's few
-* kohm add a pole far above the diode loop's 0.4 grad/s.
+* kohm add a pole above the diode loop's 0.4 grad/s.
 XM3 ibias mirror vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
 xmd ibias enb mirror vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XCmir ibias vss cap_cmim w=36u l=36u

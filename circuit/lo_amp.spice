@@ -9,7 +9,7 @@ xcore in gate gate out en vdd vss lo_amp_core
 * inverters. Each coupled stage sits at its own trip point, so the trip-point
 * offsets between stages no longer shift the edges.
 .subckt lo_amp_core in gate feedback out en vdd vss
-* In sleep the footer opens every stage's only path to vss, so every stage output
+* In sleep the footers open every stage's only path to vss, so every stage output
 * rises to vdd and lo_driver's gate pair stays off, also with the lo running.
 
 * input stage, the nmos and the pmos each coupled through 150 fF
@@ -18,7 +18,7 @@ xcore in gate gate out en vdd vss lo_amp_core
 * rails from an lo 3 dB weak.
 xcn in gate cap_cmim w=10u l=10u
 xcp in pgate cap_cmim w=10u l=10u
-xmn amp gate foot vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmn amp gate foot1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmp amp pgate vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 
 * nmos feedback, about 12 kohm, settles the bias within a few ns
@@ -26,7 +26,7 @@ xrf amp feedback vss rhigh w=0.5u l=4u b=0
 
 * pmos gate from a replica at a quarter of the current
 xmr rep rep vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xrr rep foot vss rppd w=0.5u l=14u b=0
+xrr rep foot1 vss rppd w=0.5u l=14u b=0
 xrp rep pgate vss rhigh w=0.5u l=7u b=0
 
 * second stage, ac-coupled, self-biased; it re-centres the first stage's output
@@ -34,7 +34,7 @@ xrp rep pgate vss rhigh w=0.5u l=7u b=0
 * mismatch. At 3 um and 0.26 um its slower edges into the next stage lowered the
 * input P1dB at ss_cold by 3 dB.
 xcb amp bgate cap_cmim w=10u l=10u
-xmbn mid bgate foot vss sg13_lv_nmos w=4.5u l=0.2u ng=2
+xmbn mid bgate foot2 vss sg13_lv_nmos w=4.5u l=0.2u ng=2
 xmbp mid bgate vdd vdd sg13_lv_pmos w=9u l=0.2u ng=3
 xrb mid bgate vss rhigh w=0.5u l=4u b=0
 
@@ -42,13 +42,14 @@ xrb mid bgate vss rhigh w=0.5u l=4u b=0
 * DC-coupled here, the second stage's trip point against this one's set most of
 * the i/q skew under mismatch.
 xc2 mid g2 cap_cmim w=14u l=14u
-xmn2 out g2 foot vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmn2 out g2 foot2 vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmp2 out g2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xr2 out g2 vss rhigh w=0.5u l=4u b=0
 
-* sleep footer, shared by the three stages, about 15 ohm at tt
-* One device in place of one a stage took about a tenth off every transient's cpu
-* time. A mim on the node changed no figure and slowed the sleep record with the lo
-* running, whose floating nodes then took longer to pump up.
-xmf foot en vss vss sg13_lv_nmos w=48u l=0.13u ng=6
+* sleep footers, about a quarter of the pull-down resistance of the stages above
+* One footer shared by all three stages cut the transients' cpu time, but the later
+* stages' currents then fed back into the input stage's source, and the self-bias
+* loop's phase margin fell to 19 deg. The input stage keeps a footer of its own.
+xmf1 foot1 en vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+xmf2 foot2 en vss vss sg13_lv_nmos w=36u l=0.13u ng=4
 .ends lo_amp_core
