@@ -42,14 +42,17 @@ xrb mid bgate vss rhigh w=0.5u l=4u b=0
 * DC-coupled here, the second stage's trip point against this one's set most of
 * the i/q skew under mismatch.
 xc2 mid g2 cap_cmim w=14u l=14u
-xmn2 out g2 foot2 vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmn2 out g2 foot3 vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmp2 out g2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xr2 out g2 vss rhigh w=0.5u l=4u b=0
 
-* sleep footers, about a quarter of the pull-down resistance of the stages above
-* One footer shared by all three stages cut the transients' cpu time, but the later
-* stages' currents then fed back into the input stage's source, and the self-bias
-* loop's phase margin fell to 19 deg. The input stage keeps a footer of its own.
+* sleep footers, one a stage, each about a quarter of its stage's pull-down
+* resistance
+* Shared footers couple the stages. One under all three let the later stages'
+* currents feed back into the input stage's source, and the self-bias loop's
+* phase margin fell to 19 deg; one under the two coupled stages left the loop
+* alone but put 5 of the image rejection row's 8 samples under 30 dB.
 xmf1 foot1 en vss vss sg13_lv_nmos w=12u l=0.13u ng=2
-xmf2 foot2 en vss vss sg13_lv_nmos w=36u l=0.13u ng=4
+xmf2 foot2 en vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+xmf3 foot3 en vss vss sg13_lv_nmos w=24u l=0.13u ng=3
 .ends lo_amp_core
