@@ -301,9 +301,13 @@ ss_cold in a ``signoff sim`` of its own, most of it the transistor reference.
 With the mode pins
 ~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/frontend.toml model --corner tt`` at the uncommitted
-tree on top of commit acacd98, with ``lna_core`` and ``mixer_quad`` extracted and
-the LO chain, the bias and ``gain_step`` from their schematics.
+From ``signoff sim signoff/frontend.toml model --corner tt`` on working trees
+between commits acacd98 and b3be65b, while the sleep devices of the LO chain
+were still changing, with ``lna_core`` and ``mixer_quad`` extracted and the LO
+chain, the bias and ``gain_step`` from their schematics. In the clean-clone
+``.ci/run`` of commit ac45f2c, with the final circuits, the model's IIP3 read
+-5.3 dBm at tt and -10.4 dBm at ss_cold, and its gain error 0.11 dB at tt and
+at most 0.42 dB (ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +347,7 @@ The low-gain runs took about 80 s of the difference, nearly all of it the
 low-gain chain. The chain reference, with the mode circuits in place, took most
 of the rest (188 s against 128 s of wall time).
 
-The same tree at the other corners, each in a ``signoff sim`` of its own, gave:
+The same working trees at the other corners, each in a ``signoff sim`` of its own, gave:
 
 .. list-table::
    :header-rows: 1

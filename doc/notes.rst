@@ -1117,7 +1117,9 @@ resistor:
        on the mirror gate, 8 um PMOS at the top of the vcm divider
      - the reference has no path, the input gates and vcm at vss
    * - ``lo_amp_core``
-     - one 48 um NMOS footer under its three stages, about 15 ohm at tt
+     - an NMOS footer under each stage (12 um under the input stage and its
+       replica, 12 and 24 um under the coupled stages), each about a quarter
+       of its stage's pull-down resistance
      - every stage output near vdd, no crowbar path
    * - ``lo_driver``
      - 1 um PMOS hold from its input to vdd (gate en)
@@ -1136,21 +1138,35 @@ their inputs to a rail, because the feedback resistor then carries about 110 uA
 from the output. A transmission gate in the feedback path was measured too, one
 1 um NMOS and one 1 um PMOS at half the supply: 115 kohm at ss_cold, 7.4 kohm
 0.15 V below and 13.8 kohm 0.15 V above, too nonlinear for a bias path. The
-footer was taken instead, first one under each stage (12, 12 and 24 um) and
-then one of 48 um shared by the three stages.
+footer was taken instead, first one under each stage (12, 12 and 24 um).
 
-Every sleep device adds a PSP instance to each transient. The first cut, with a
-footer a stage, a 1 um pull-up alone on the low-gain switch's gate and nothing
-on the mirror gate, ran the conversion bench at tt about a fifth slower than
-commit acacd98, with the same number of time points (25.7k against 25.8k). In runs
-of four side by side, one shared footer took about a tenth off, the switch
-gate's 0.2 pF and 4 um pull-up about a tenth, and a 0.18 pF MIM on the mirror
-gate a few per cent more, leaving the bench about 7 % slower than before the
-modes (91.7 s against 85.9 s in one such run, which still had a 0.85 pF MIM on
-the footer node). That MIM changed no figure and was left out, since it slowed
-the pump-up described below. In receive the footer moves the quad gates' duty by about half a point
-(49.4 % at tt, 52.1 % at ss_cold, 48.6 % at ff_cold, against 49.8, 52.7 and
-48.8 %) and the gain at band centre by under 0.1 dB.
+Every sleep device adds a PSP instance to each transient, and the time per
+time point grows with the number of instances, while the number of time points
+stays the same (25.7k against 25.8k in the conversion bench at tt). The first
+cut, with a footer a stage, a 1 um pull-up alone on the low-gain switch's gate
+and nothing on the mirror gate, ran the conversion bench at tt about a fifth
+slower than commit acacd98. A 0.2 pF capacitor and a 4 um pull-up on the
+switch's gate, which the tank swing otherwise moves, and a 0.18 pF MIM on the
+mirror gate each took a few per cent off.
+
+One footer shared by the three stages took about another tenth off, but it
+failed. The whole ``.ci/run`` of commit 2932b70 (184.3 CPU minutes) ended
+SIGNOFF FAIL on the ``buffer_stability`` row: the self-bias loop's phase margin
+read 19 deg at every corner (unity gain at 317 MHz at tt, against 143 MHz
+before), because the later stages' currents in the shared footer fed back into
+the input stage's source. A 12 um footer for the input stage and one of 36 um
+shared by the two coupled stages (commit 5578c70) restored the margin (89.8 deg
+at tt, 85.8 deg at ff_cold, 125.9 deg at ss_cold), but in that commit's
+``.ci/run`` 5 of the image rejection row's 8 samples fell under 30 dB (25.4 to
+39.2 dB, median 28.9 dB), against 2 of 8 with a footer a stage on the same
+seeds (25.8 to 57.6 dB, median 35.7 dB); the shared node couples the two
+stages' edges. That run was stopped before its end. Each stage now has its own
+footer (12, 12 and 24 um), and the stability bench reads 88.4 deg at tt and
+83.4 deg at ff_cold. In runs side by side, the conversion bench at tt took
+91.8 s with a footer a stage against 74.8 s for commit acacd98. In receive the
+footers move the quad gates' duty by under half a point (49.3 % at tt, 51.7 %
+at ss_cold, 48.4 % at ff_cold, against 49.8, 52.7 and 48.8 %) and the gain at
+band centre by under 0.1 dB.
 
 With the LO running in sleep, the input stage's floating nodes pump up from the
 idle operating point for about 20 ns: the sleep current read 14.7 uA in the
@@ -1294,7 +1310,8 @@ five-step run (-5.12 dBm at reltol 1e-4), at ss_hot (CPU of one run with nine or
 ten others beside it on the 8-core machine, so about a third above its cost
 alone). The first three records ran with the circuits of that time, before the
 low-gain switch's gate got its 0.2 pF and the footers were merged; the last two
-ran with the final circuits:
+ran with one footer shared by the three stages, which was split again later
+(see Sleep mode):
 
 .. list-table::
    :header-rows: 1
@@ -1311,17 +1328,17 @@ ran with the final circuits:
    * - 40 MHz IF, 35 ns steps at -30, -12, -6 and -3 dBm, reltol 3e-4, trapezoidal
      - -5.67 dBm
      - 338 s
-   * - steps at -30, -6 and -3 dBm, 220 ns, reltol 3e-4, trapezoidal, final circuits
+   * - steps at -30, -6 and -3 dBm, 220 ns, reltol 3e-4, trapezoidal, shared footer
      - -4.497 dBm
      - 528 s
-   * - steps at -30, -12, -6 and -3 dBm, 280 ns, reltol 3e-4, trapezoidal, final circuits
+   * - steps at -30, -12, -6 and -3 dBm, 280 ns, reltol 3e-4, trapezoidal, shared footer
      - -4.499 dBm
      - 494 s, with two runs beside it
 
 A 40 MHz IF reads the small-signal gain 0.5 dB lower through the baseband pole
 and moves P1dB by 0.5 dB, so the row stays at 20 MHz, with trapezoidal
 integration and the step at -12 dBm, which shows the gain at the row's limit.
-The final circuits read the low-gain P1dB about 0.6 dB higher. The change was
+The later circuits read the low-gain P1dB about 0.6 dB higher. The change was
 not isolated; the likeliest cause is the switch gate, which with its capacitor
 no longer follows the tank swing. The four corners were therefore run again with
 the row's record (below).
@@ -1351,8 +1368,8 @@ the row's record (below).
      - above -3 dBm
 
 (``signoff sim signoff/frontend.toml compression_low --corner
-tt,ss_cold,ss_hot,ff_cold``, extracted core, the circuits of commit b782e7d with
-the record of the row.) The least is again at ss_hot, 7.5 dB above the
+tt,ss_cold,ss_hot,ff_cold``, extracted core, the circuits of commit b782e7d,
+whose footer is shared by the three stages, with the record of the row.) The least is again at ss_hot, 7.5 dB above the
 -12 dBm row, so the row runs there.
 
 I/Q balance with the sleep devices
@@ -1361,21 +1378,25 @@ I/Q balance with the sleep devices
 The kit draws each device's mismatch from one random sequence in netlist order,
 so the sleep devices in ``lna_bias``, which is expanded first, move every later
 device onto new draws. The eight fixed samples of the ``image_rejection`` row
-are therefore new samples of the same chain. On them the row reads 28.1 dB in
-sample 1 (I/Q phase 85.5 deg, gate skew -3.0 deg) and 32.0 to 44.7 dB in the
-other seven, against 31.1 to 46.6 dB before (conversion bench, tt, 5.25 GHz,
-extracted core).
+are therefore new samples of the chain, and each change of the sleep devices
+drew them again. With a footer a stage the row reads 25.8 dB in sample 4 and
+27.0 dB in sample 3, and 31.1 to 57.6 dB in the other six, against 31.1 to
+46.6 dB before the modes, on which samples the chain had been chosen (conversion
+bench, tt, 5.25 GHz, extracted core). With one footer shared by the three
+stages (commit b782e7d) it read 28.1 dB in sample 1 and 32.0 to 44.7 dB in the
+other seven.
 
-The report seed of the I/Q balance work was run again on the built modes
+The report seed of the I/Q balance work was run again with that shared footer
 (``make skew SEED=2712 SAMPLES=64``, extracted core, tt, 5.25 GHz, with the
-circuits and conversion bench of commit b782e7d):
+circuits and conversion bench of commit b782e7d), before its loop margin was
+found at 19 deg. It was not run again with a footer a stage, for want of time.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Before the modes (407a4bb)
-     - With the sleep devices
+     - Shared footer (b782e7d)
    * - RMS phase error about 90 deg
      - 2.85 deg
      - 2.27 deg
@@ -1392,10 +1413,12 @@ circuits and conversion bench of commit b782e7d):
      -
      - 0.59, 1.02, 1.27 and 1.46 deg
 
-The chain is no worse on samples that no design choice used, and the spread
-(5 of 64 under 30 dB) gives all eight fixed samples 30 dB only about half the
-time. Holding them takes the phase error bound of the I/Q balance target, which
-three recorded attempts found out of reach (I/Q balance on samples not used for
-design). The row stays in ``frontend.toml`` with its limit and stands in
-``signoff/pending`` with its figure, so the front end ends SIGNOFF OPEN on it.
-No design choice was made on the row's new samples.
+On seeds that no design choice used, one sample in six to twelve falls under
+30 dB, so all eight fixed samples hold only by chance (about a quarter to a half
+of the time). Holding them takes the phase error bound of the I/Q balance
+target, which three recorded attempts found out of reach (I/Q balance on
+samples not used for design). The row stays in ``frontend.toml`` with its limit
+and stands in ``signoff/pending`` with its figure, so the front end ends SIGNOFF
+OPEN on it. The choice between the footer arrangements was made on the row's
+new samples only to reject the shared footer of the coupled stages, whose
+spread (median 28.9 dB) stood apart from both others.

@@ -66,8 +66,8 @@ pin where it needs one.
 
 | Mode | en | gain_low | Supply current at tt | Conversion gain at tt, band centre |
 |---|---|---|---|---|
-| Receive, high gain | high | low | 11.0 mA, LO running | 15.1 dB |
-| Receive, low gain | high | high | 11.0 mA, LO running | -0.7 dB |
+| Receive, high gain | high | low | 10.9 mA, LO running | 15.1 dB |
+| Receive, low gain | high | high | 10.9 mA, LO running | -0.7 dB |
 | Sleep | low | either | 0.02 uA with the LO idle, reference included | none |
 
 In sleep both LNA halves are off, the mirror's diode connection and the vcm
@@ -78,13 +78,13 @@ no path, so a reference fed from a PMOS mirror stops by itself. A reference
 that is an ideal current source must be switched off by the system in sleep.
 vcm and the baseband outputs fall to vss. After en rises, with the supply,
 reference and LO already on, the receiver reaches the start-up row's ready
-condition in about 205 ns at tt and 233 ns at ss_cold, since the quad nodes
+condition in 202 ns at tt and 227 ns at ss_cold, since the quad nodes
 recharge to vcm through (Rb + 2 R_th)(Cc + 6 pF).
 
 In low gain `gain_step` puts one 60 um PMOS across the tank, about 35 ohm at tt,
 and the conversion gain falls by 14.8 to 16.8 dB over the corners. The cascode
 keeps the match (S11 -10.2 dB or better), and the input P1dB rises to the input
-pair's own limit, -5.1 dBm at ss_hot and above 0 dBm at tt and ff_cold. The
+pair's own limit, -4.6 dBm at ss_hot and above -3 dBm at tt and ff_cold. The
 design notes (Sleep mode, Low-gain mode) give the choices and every run behind
 these figures.
 
@@ -112,39 +112,46 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit 2c63865 (2026-12-25, finished 07:24
-UTC), with `lna_core` and `mixer_quad` simulated from their extracted layouts
-and `lna_bias`, `lo_amp`, `lo_driver` and the coils from the schematic with
-estimated wire loads. Against the run at commit 7750304 only the LO leakage
-moved (from -84.4 dBm, see the design notes, LO leakage after the chain was
-mended); every other figure is the same to the digits shown. The typical column
-is the tt corner, the worst column the worst of tt, ss_cold, ss_hot and ff_cold
-over the three band points. The noise figure is an estimate from `.noise` with
-the quads held. Leakage is the worst of 20 fixed-seed mismatch samples at tt,
-and the image rejection the worst of 8 at tt.
+the `.ci/run` on a clean clone at commit ac45f2c (2026-12-25, spec runs finished
+13:04 UTC), with `lna_core` and `mixer_quad` simulated from their extracted
+layouts and `lna_bias`, `lo_amp`, `lo_driver`, `gain_step` and the coils from
+the schematic with estimated wire loads. The typical column is the tt corner,
+the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the three
+band points. The noise figure is an estimate from `.noise` with the quads held.
+Leakage is the worst of 20 fixed-seed mismatch samples at tt, and the image
+rejection the worst of 8 at tt. The sleep figures count the current of vdd and
+of the reference, fed from a PMOS mirror.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
 | I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.0 deg | | |
-| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 90.0 deg | every corner within 0.02 deg |
-| Conversion gain, I | at least 5 dB | 15.0 dB | 13.0 dB | ff_cold, 5.15 GHz |
-| Conversion gain, Q | at least 5 dB | 15.0 dB | 13.0 dB | ff_cold, 5.15 GHz |
+| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 90.0 deg | every corner within 0.01 deg |
+| Conversion gain, I | at least 5 dB | 15.1 dB | 13.2 dB | ff_cold, 5.15 GHz |
+| Conversion gain, Q | at least 5 dB | 15.1 dB | 13.2 dB | ff_cold, 5.15 GHz |
 | DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold |
-| Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -18.9 dBm | ss_cold |
-| LO leakage at the RF input | at most -50 dBm | -96.2 dBm | | tt, sample 18 |
-| Supply current, LO buffers included | at most 20 mA | 11.0 mA | | tt only, 5.35 GHz |
+| Input P1dB, band centre | at least -21 dBm | -12.8 dBm | -19.3 dBm | ss_cold |
+| LO leakage at the RF input | at most -50 dBm | -97.5 dBm | | tt, sample 5 |
+| Supply current, LO buffers included | at most 20 mA | 10.9 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
-| lo_amp loop phase margin | at least 45 deg | 89.2 deg | 83.9 deg | ff_cold |
-| Start-up from a supply ramp | at most 1000 ns | 210 ns | 253 ns | ss_cold |
-| vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.27 V to 0.33 V | ss_hot, ff_cold |
-| Operating point without a failed stepping or the transient fallback (own row) | 1 | 1 | 1 | every corner |
-| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.1 dBm | -10.3 dBm | ss_cold |
-| Model against transistors, conversion gain at band centre | at most 1 dB | 0.09 dB | 0.46 dB | ss_hot |
-| Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.1 dB | ff_cold |
-| Image rejection, band centre, 8 mismatch samples (own row, image_rejection) | at least 30 dB | 31.1 to 46.6 dB | 31.1 dB | tt, sample 1 |
-| IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.3 dBm | ss_cold |
+| lo_amp loop phase margin | at least 45 deg | 88.4 deg | 83.4 deg | ff_cold |
+| Start-up from a supply ramp | at most 1000 ns | 216 ns | 260 ns | ss_cold |
+| vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.26 V to 0.33 V | ss_hot, ff_cold |
+| Operating point, receive and sleep, without a failed stepping or the transient fallback (own row) | 1 | 1 | 1 | every corner |
+| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.3 dBm | -10.4 dBm | ss_cold |
+| Model against transistors, conversion gain at band centre | at most 1 dB | 0.11 dB | 0.42 dB | ss_hot |
+| Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 15.0 dB | 13.3 dB | ff_cold |
+| Image rejection, band centre, 8 mismatch samples (own row, image_rejection, pending) | at least 30 dB | 25.8 to 57.6 dB | 25.8 dB | tt, sample 4 (missed, and 27.0 dB in sample 3) |
+| IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.4 dBm | ss_cold |
+| Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.021 uA | 0.024 uA | ss_hot |
+| Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.28 uA | ff_cold, 85 C |
+| Highest quad gate in sleep, LO idle and running (own row, sleep_hold) | at most 0.1 V | 0.4 mV | 0.5 mV | ss_hot |
+| Wake from en rising to ready (own row, wake_time) | at most 500 ns | 202 ns | 227 ns | ss_cold |
+| Gain step, high minus low gain, band centre (own row, gain_step) | 12 to 20 dB | 15.7 dB | 14.8 dB to 16.8 dB | ss_hot, ff_cold |
+| I/Q phase in low gain, band centre (own row, function_low_gain) | 80 to 100 deg | 90.0 deg | 89.9 deg | ss_cold |
+| S11 in low gain, 5.15 to 5.35 GHz (own row, s11_low_gain) | at most -7 dB | -11.4 dB | -10.2 dB | ff_cold |
+| Input P1dB in low gain, band centre (own row, ip1db_low_gain) | at least -12 dBm | | -4.6 dBm | ss_hot, the least of the four corners |
 
 The front end accepts each LO phase from 50 ohm between -6 dBm and +3 dBm
 (`lo_emf` 0.448 to 1.263 V), and an LO whose lo0 and lo90 run at 45 % duty
@@ -166,22 +173,24 @@ still converts (17.8 dB) with the record's floor at -35 dB and the I/Q phase at
 
 The image rejection row does not hold. The kit draws each device's mismatch
 from one random sequence in netlist order, so the sleep devices gave the row's 8
-fixed samples new draws, and sample 1 now reads 28.1 dB (32.0 to 44.7 dB in the
-other seven; 31.1 to 46.6 dB before the modes, on which samples the LO chain had
-been chosen). On 64 samples of a seed written down before its first run and used
-for no design choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt,
-5.25 GHz, with the circuits of commit b782e7d), the I/Q phase error about 90 deg
-reads an RMS of 2.27 deg (mean -0.10 deg, sigma 2.29 deg), whose one-sided 95 %
-upper bound is 2.66 deg, against 2.85 and 3.34 deg before the modes. The image
-rejection runs from 27.7 dB up, and 5 of the 64 samples fall under 30 dB, so
-all 8 fixed samples hold only about half the time. The I and Q gains stay within
-0.06 dB of each other, so the phase sets the image rejection: at three times the
-bound (8.0 deg) equal gains give 23.1 dB. The design target, a bound of at most
-1.2 deg (30 dB at three times it), is out of reach after three recorded attempts
-(a 25 % duty LO from gates, 25 % conduction from series switches, and a 50 %
-chain sized against the kit's L mismatch), and both it and the image rejection
-row stand in `signoff/pending` with these figures (design notes, I/Q balance on
-samples not used for design, and I/Q balance with the sleep devices).
+fixed samples new draws, and two of them now fall under 30 dB: 25.8 dB in
+sample 4 and 27.0 dB in sample 3, with 31.1 to 57.6 dB in the other six (31.1 to
+46.6 dB before the modes, on which samples the LO chain had been chosen). On 64
+samples of a seed written down before its first run and used for no design
+choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt, 5.25 GHz), the I/Q
+phase error about 90 deg read an RMS of 2.85 deg before the modes (commit
+407a4bb), whose one-sided 95 % upper bound is 3.34 deg, with 11 of the 64
+samples under 30 dB, and an RMS of 2.27 deg (bound 2.66 deg, 5 samples under
+30 dB) with the sleep devices of commit b782e7d, whose single footer under the
+three LO stages was later split (design notes, Sleep mode). The final footers
+were not run on that seed. All 8 fixed samples thus hold only by chance. The I
+and Q gains stay within 0.06 dB of each other, so the phase sets the image
+rejection. The design target, a bound of at most 1.2 deg (30 dB at three times
+it), is out of reach after three recorded attempts (a 25 % duty LO from gates,
+25 % conduction from series switches, and a 50 % chain sized against the kit's
+L mismatch), and both it and the image rejection row stand in `signoff/pending`
+with these figures (design notes, I/Q balance on samples not used for design,
+and I/Q balance with the sleep devices).
 
 The conversion bench also prints the LNA gain in place with the LO running
 (`lna_gain_db`, 17.2 dB at tt and band centre, 15.7 dB at ff_cold), the quad
@@ -190,9 +199,11 @@ ss_cold) and their I/Q skew, and the noise bench the held R_on (106 to 248 ohm),
 G_c, F_rf (1.8 to 2.6 dB) and the switch term (0.15 to 0.28). The match bench prints the tank's loaded Q with
 the quads held (`q_loaded`, 0.60 at tt and 0.89 at ss_cold).
 
-Both planted faults of the front end are caught in the same run: the swapped Q
-phases turn the I/Q phase over (function_typ), and the long tank resistors
-lower the model's IIP3 to -18.0 dBm at ss_cold (iip3_least).
+The three planted faults of the front end are caught in the same run: the
+swapped Q phases turn the I/Q phase over (function_typ), the long tank
+resistors lower the model's IIP3 at ss_cold (iip3_least), and the lo0 buffer's
+enable strapped to vdd raises the sleep current at ff_cold and 85 C to about
+1.7 mA (sleep_current_hot, `tests/faults/strapped_enable.patch`).
 
 The drawn cells' own configurations, in the `.ci/run` on a clean clone:
 
@@ -240,40 +251,41 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
 | startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 175 s (ss_cold) |
 | model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (trapezoidal, KLU, 128 s at ss_cold), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
-| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | SLEEPCPU |
-| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | WAKECPU |
-| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | GAINSTEPCPU |
-| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4 and trapezoidal integration, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | COMPLOWCPU |
+| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 34 s (tt) |
+| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 236 s (ss_cold) |
+| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 141 s (tt) |
+| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4 and trapezoidal integration, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 494 s (ss_hot) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
-and the three configurations with their planted faults) at commit 2c63865 took
-17 min 34 s on the wall and 100.3 CPU minutes (5951 s user and 66 s system) on
-this project's 8-core machine, with nothing else running, and ended with 350
-passed, 0 failed and SIGNOFF PASS for all three configurations; nearly all of it
-is the `signoff run` of the front end. A second clean-clone run at commit
-9319b1e, which changed only the README and the datasheet, took 16 min 45 s and
-99.2 CPU minutes with the same verdicts, and a third at commit 945c536, after
-the gate and statistics procedures shared one circular mean, took 16 min 22 s
-and 96.6 CPU minutes with the same verdicts. The budget for everything that CI runs
-is 120 CPU minutes, and the largest of the three runs uses 100.3 of it. Two
-clean-clone runs of the same design just before, with every
-deck on ngspice's default Sparse solver, took 114.8 CPU minutes (407a4bb) and
-121.9 (7707b2e), so one figure wanders by about 6 % between runs; KLU in the
-conversion, start-up, leakage and model reference decks took the rest of the
-difference off (design notes, KLU in the transient benches). The same design
-before the edge trace and the fixture's LO start measured 103.6 and 104.7 CPU
-minutes in the project's two earlier clean-clone runs. The edge trace costs
-about 5 s of each of the 25 conversion runs on Sparse (87 s against 82 s at
-commit 8b62dcf on the idle machine). A first whole run with the LO sources
-written as a repeated pwl took 137 CPU minutes and failed 12 runs on a time step
-too small (design notes, LO leakage after the chain was mended). Before the LO
-chain was mended the whole `.ci/run` took 156 and 182 CPU minutes.
+and the three configurations with their planted faults) at commit ac45f2c took
+32 min 28 s on the wall and 180.1 CPU minutes (10706 s user and 97 s system) on
+this project's 8-core machine, with nothing else running, and ended with 382
+passed, 0 failed, SIGNOFF OPEN for the front end (the image rejection row, in
+`signoff/pending`) and SIGNOFF PASS for `lna_core` and `mixer_quad`. The budget
+for everything that CI runs with the modes is 140 CPU minutes, and this run is
+over it by 40 minutes; it stands in `signoff/pending`. About 30 minutes of it
+are the new benches (sleep, wake, gain_step, compression_low and the model's
+low-gain runs), and the rest is the sleep devices' cost in every transient. An
+earlier run at commit 2932b70, with one footer under the three LO stages, took
+184.3 CPU minutes and ended SIGNOFF FAIL on the buffer loop's phase margin
+(design notes, Sleep mode). Before the modes the whole `.ci/run` took 96.6 to
+100.3 CPU minutes in three clean-clone runs (commits 2c63865, 9319b1e and
+945c536). The levers not yet taken are a looser tolerance in the conversion
+deck (reltol 3e-4 took about a fifth off one run, and its effect on the image
+rejection samples was not checked), trapezoidal integration in the compression
+deck once the model bench runs it on the model, and fewer sleep devices.
 
 The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
 --corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
 mixer_quad extracted, on this project's 8-core machine with other runs beside
 it; the conversion, start-up and leakage benches' were measured again with KLU
-at commit 5212551, the conversion bench's with nothing else running. The tolerances and records behind them were each checked at the bench's worst
+at commit 5212551, the conversion bench's with nothing else running. Those of
+the benches before the modes are from before the sleep devices. Each sleep
+device adds a PSP instance to every transient, and the modes make each
+transient of the front end about a fifth dearer: in runs side by side the
+conversion bench at tt took 91.8 s with a footer a stage against 74.8 s at
+commit acacd98. The sleep, wake, gain_step and compression_low times were
+measured on the tree of commit b782e7d, with two to four runs beside each. The tolerances and records behind them were each checked at the bench's worst
 corner (design notes, CPU budget of the mended chain). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
 At tt and 5.25 GHz on the extracted core a 250 ns record at a 5 MHz IF read
 15.72 dB against 15.63 dB at 20 MHz (both with the 240 ohm tank resistors of
@@ -345,16 +357,17 @@ draws its plots, outside CI (see the datasheet).
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. Four items stand there: the switching transient with seeded noise
+prints. Five items stand there: the switching transient with seeded noise
 sources that checks the noise estimate once at tt; the design-review case DR-21,
 which concerns the drawn LO buffer, not drawn yet; the upper bound of the RMS
 I/Q phase error on samples not used for design (2.66 deg against 1.2 deg), a
 design target that `make skew` records rather than a row; and the image
-rejection row, which its 8 fixed samples miss in one sample (28.1 dB) since the
+rejection row, which its 8 fixed samples miss in two samples (25.8 dB) since the
 sleep devices gave them new mismatch draws. The last two are out of reach after
 three recorded attempts, and the front end's `signoff run` ends SIGNOFF OPEN on
-the image rejection row. Every row of the specification, lo_margin and every
-mode row is met at every corner where it is set.
+the image rejection row. A fifth item is the CPU budget of 140 minutes, which
+the whole CI run exceeds at 180.1. Every row of the specification, lo_margin and
+every mode row is met at every corner where it is set.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
