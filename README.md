@@ -312,7 +312,10 @@ and fails when ngspice reports a failed stepping or falls back to its transient
 operating point.
 
 The block benches in `bench/block/` (`make blocks`) were used to size the LNA,
-the LO buffer and the quads. Two of them carry the rows of the drawn cells'
+the LO buffer and the quads. `pair_compression`, run by hand with `signoff sim
+signoff/frontend.toml pair_compression --corner ss_hot`, reads the input pair's
+own P1dB with the quads held and a 25 ohm bench resistor across the drains
+(-7.5 dBm at ss_hot, -7.2 dBm at ss_cold; design notes, Low-gain mode). Two of them carry the rows of the drawn cells'
 configurations, and the others are not part of the sign-off. `make crossings`
 runs the block benches and the match and stability benches at the supply,
 temperature and passive crossings of `bench/crossings.toml`, outside CI, and
