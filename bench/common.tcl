@@ -38,6 +38,11 @@ proc baseband_tones {data} {
         amplitude_i $amplitude_i phase_i $phase_i amplitude_q $amplitude_q phase_q $phase_q]
 }
 
+# I/Q phase only where both tones stand 20 dB above the floor
+proc tones_clear {tones} {
+    return [expr {min([dict get $tones amplitude_i], [dict get $tones amplitude_q]) > 10.0 * [dict get $tones floor]}]
+}
+
 # one name = value line each, as ngspice prints them
 proc read_values {path} {
     set values [dict create]

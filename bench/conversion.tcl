@@ -69,7 +69,7 @@ main {
     report gain_q_db [rf::gain_db $amplitude_q $emf]
     report lna_gain_db [rf::gain_db $amplitude_rf $emf]
     report floor_db [rf::gain_db $floor $emf]
-    if {min($amplitude_i, $amplitude_q) > 10.0 * $floor} {
+    if {[tones_clear $tones]} {
         report iq_phase_deg [iq::phase $phase_i $phase_q]
         report image_rejection_db [iq::image_rejection_db $amplitude_i $phase_i $amplitude_q $phase_q]
     } else {

@@ -10,7 +10,7 @@ proc mode_figures {path low} {
     set tones [baseband_tones $data]
     set gain [rf::gain_db [dict get $tones amplitude_i] [first $data v(emf_v)]]
     set phase {}
-    if {min([dict get $tones amplitude_i], [dict get $tones amplitude_q]) > 10.0 * [dict get $tones floor]} {
+    if {[tones_clear $tones]} {
         set phase [iq::phase [dict get $tones phase_i] [dict get $tones phase_q]]
     }
     return [list $gain $phase]
