@@ -23,7 +23,8 @@ vsettle settle_s 0 {settle}
 * At reltol 1e-3, the high-gain deck's, the input pair driven past -6 dbm stopped
 * on a time step too small at ss_cold and tt; 3e-4 with trapezoidal integration
 * runs through and read p1db within 0.05 db of 1e-4 at ss_hot.
-.options reltol=3e-4 method=trap
+* klu takes a fifth off; p1db and the small-signal gain did not move at ss_hot
+.options reltol=3e-4 method=trap klu
 
 .control
 set wr_vecnames

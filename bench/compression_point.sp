@@ -10,8 +10,9 @@ vsp emfp 0 sin(0 {emf/2} {frf})
 vsn emfn 0 sin(0 {-emf/2} {frf})
 vemf emf_v 0 {emf}
 
-* the tolerance of the stepped compression record, so that the two compare alike
-.options reltol=1e-3
+* the tolerance, integration and solver of the stepped compression record, so
+* that the two compare alike
+.options reltol=1e-3 klu method=trap
 
 .control
 set wr_vecnames

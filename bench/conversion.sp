@@ -16,7 +16,10 @@ vemf emf_v 0 {emf}
 * band centre the gains moved by at most 0.01 db at the four corners and the
 * image rejection of the eight samples by at most 0.5 db
 * klu takes another quarter off; the gains moved by under 0.001 db at tt and ff_cold
-.options method=trap klu
+* reltol 3e-4 instead of 1e-4 takes off about a quarter more: the gain moved by
+* 0.005 db at tt and 0.06 db at ff_cold and 5.15 ghz, and the four samples under
+* 40 db of image rejection by at most 0.4 db
+.options method=trap klu reltol=3e-4
 
 .control
 save bbip bbin bbqp bbqn xfe.mp xfe.mn i(vdd) emf_v frf_hz flo_hz vdd xfe.gate0 xfe.gate90 xfe.gate180 xfe.gate270

@@ -60,8 +60,10 @@ proc model_run {name body parameters outputs {overrides {}}} {
     set ports "vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low"
     set prologue [list .control "pre_osdi [run_file frontend.osdi]" .endc $card \
         ".subckt frontend $ports" "nmodel $ports frontend_model" ".ends frontend"]
+    # Sparse for the model: with klu, which the transistor decks ask for, its
+    # compression run stopped on a time step too small within 50 ps
     set deck [deck::write [run_file $name.sp] $body [setting SIGNOFF_HEADER] "" $overrides \
-        {frontend.spice} $prologue]
+        {frontend.spice} $prologue {sparse}]
     simulate $deck $outputs
     file rename -force [run_file [lindex $outputs 0]] [run_file $name.txt]
     return [run_file $name.txt]

@@ -15,10 +15,12 @@ vtone ftone_hz 0 {ftone}
 iron_p xfe.mp bbip dc 0 ac 0
 iron_n xfe.mn bbin dc 0 ac 0
 
-* a looser tolerance than the conversion bench's 1e-4 runs the switching record
-* faster; against 3e-4 the estimate at ss_hot and 5.35 ghz moved by 0.01 db and
-* g_c by 0.09 db
-.options reltol=1e-3
+* a looser tolerance than signoff's 1e-4 runs the switching record faster;
+* against 3e-4 the estimate at ss_hot and 5.35 ghz moved by 0.01 db and g_c by
+* 0.09 db
+* klu runs the switching record a fifth faster, and the held runs go back to
+* sparse, since klu breaks .noise; the estimate and g_c did not move at ss_hot
+.options reltol=1e-3 klu
 
 .control
 set wr_vecnames
@@ -31,6 +33,7 @@ let vi = v(bbip) - v(bbin)
 wrdata noise_gain.txt vi v(emf_v) v(ftone_hz) v(flo_hz)
 
 * hold the quads through the real drivers
+option sparse
 alter rhold0 = 50
 alter rhold90 = 50
 alter rhold180 = 50

@@ -1389,7 +1389,8 @@ other seven.
 The report seed of the I/Q balance work was run again with that shared footer
 (``make skew SEED=2712 SAMPLES=64``, extracted core, tt, 5.25 GHz, with the
 circuits and conversion bench of commit b782e7d), before its loop margin was
-found at 19 deg. It was not run again with a footer a stage, for want of time.
+found at 19 deg, and then with a footer a stage, on the circuits of commit
+3b50361 and the conversion deck at reltol 3e-4 (CPU budget with the modes):
 
 .. list-table::
    :header-rows: 1
@@ -1397,28 +1398,147 @@ found at 19 deg. It was not run again with a footer a stage, for want of time.
    * - Figure
      - Before the modes (407a4bb)
      - Shared footer (b782e7d)
+     - Footer a stage (3b50361)
    * - RMS phase error about 90 deg
      - 2.85 deg
      - 2.27 deg
+     - 2.75 deg
    * - One-sided 95 % upper bound of the RMS
      - 3.34 deg
      - 2.66 deg
+     - 3.22 deg
    * - Least image rejection
      - 23.8 dB
      - 27.7 dB
+     - 24.5 dB
    * - Samples under 30 dB
      - 11 of 64
      - 5 of 64
+     - 16 of 64
    * - Gate skew sigma, amp, mid, drive and gate nodes (50 % figure)
-     -
+     - 0.57, 0.93, 1.31 and 1.74 deg
      - 0.59, 1.02, 1.27 and 1.46 deg
+     - 0.71, 1.06, 1.36 and 1.68 deg
+   * - Slope of the phase error on the gate skew
+     - 1.60
+     -
+     - 1.63
 
-On seeds that no design choice used, one sample in six to twelve falls under
-30 dB, so all eight fixed samples hold only by chance (about a quarter to a half
+The built chain with a footer a stage spreads the phase as the chain did before
+the modes; the shared footer's smaller figure is within what two draws of 64
+samples can differ by (the sigma of an RMS from 64 samples is about 9 %), and
+that footer failed the loop margin anyway.
+
+On seeds that no design choice used, one sample in four to six falls under
+30 dB, so all eight fixed samples hold only by chance (about a tenth to a fifth
 of the time). Holding them takes the phase error bound of the I/Q balance
 target, which three recorded attempts found out of reach (I/Q balance on
-samples not used for design). The row stays in ``frontend.toml`` with its limit
-and stands in ``signoff/pending`` with its figure, so the front end ends SIGNOFF
-OPEN on it. The choice between the footer arrangements was made on the row's
-new samples only to reject the shared footer of the coupled stages, whose
-spread (median 28.9 dB) stood apart from both others.
+samples not used for design). The row stays in ``frontend.toml`` with its limit,
+lists those three attempts under ``out_of_reach``, and stands in
+``signoff/pending`` with its figure, so the front end ends SIGNOFF OPEN on it.
+The choice between the footer arrangements was made on the row's new samples
+only to reject the shared footer of the coupled stages, whose spread (median
+28.9 dB) stood apart from both others.
+
+CPU budget with the modes
+-------------------------
+
+The clean-clone ``.ci/run`` of commit ac45f2c took 180.1 CPU minutes against a
+budget of 140 with the modes. Each change below was run at the bench's worst or
+typical corner against the setting before, on the extracted core with the
+circuits of commit 3b50361; CPU is user time of the runs compared, which ran side
+by side with the same number of other runs beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figures before and after
+     - CPU of one run, before and after
+   * - conversion
+     - reltol 3e-4 instead of 1e-4
+     - gain_i 15.058 and 15.053 dB (tt), 13.240 and 13.298 dB (ff_cold,
+       5.15 GHz), 14.957 and 14.897 dB with the LO 3 dB weak (tt); image
+       rejection of the row's four samples under 40 dB 27.00 and 27.09, 25.82
+       and 26.06, 34.07 and 33.87, 37.30 and 36.89 dB
+     - 107 and 76 s (tt), 85 and 60 s (ff_cold)
+   * - compression
+     - klu instead of sparse
+     - P1dB -19.249 and -19.245 dBm, gain 17.383 dB both (ss_cold)
+     - 572 and 457 s
+   * - compression
+     - trapezoidal integration and klu, the -6 dBm step left out (400 ns)
+     - P1dB -12.786 and -13.096 dBm, small-signal gain 14.88 and 15.05 dB (tt);
+       -19.249 and -19.299 dBm (ss_cold), -17.996 and -18.045 dBm (ss_hot),
+       -10.264 and -10.276 dBm (ff_cold)
+     - 590 s in the CI run of ac45f2c against 306 to 337 s, four corners side
+       by side with two model runs
+   * - noise
+     - klu for the switching record, sparse again for the held runs
+     - estimate 4.0062 dB and G_c 16.182 dB both (ss_hot, 5.35 GHz)
+     - 73 and 59 s
+   * - compression_low
+     - klu
+     - P1dB -4.603 dBm and small-signal gain 1.865 dB both (ss_hot)
+     - 505 and 406 s
+   * - model
+     - reltol 3e-4 in the transistor reference
+     - transistors' gain 17.284 and 17.281 dB, IM3 -50.58 and -50.80 dBc, IIP3
+       -9.71 and -9.60 dBm; the model's IIP3 -10.382 dBm and the gain error
+       0.350 and 0.348 dB (ss_cold)
+     - 320 and 277 s
+
+Trapezoidal integration moved the compression record's small-signal gain onto the
+conversion bench's (15.05 dB at tt and 5.25 GHz in both): at reltol 1e-3, gear
+had read it 0.17 dB lower at tt and 0.08 dB lower at ss_cold. With the
+-6 dBm step kept, trapezoidal integration at 1e-3 stopped on a time step too
+small 1 ns and 5 ns into that step at ss_cold and ff_cold ("trouble with node
+xfe.vcas"); the gain falls 1 dB before -9 dBm at every corner (the highest P1dB
+is -10.3 dBm, at ff_cold), so that step added nothing to the figure. At reltol
+3e-4 trapezoidal integration ran through the -6 dBm step at every corner, but
+took about as long as gear and klu at 1e-3 (1926 s for the four corners). The
+model bench runs the same deck on the model, with sparse; there the model's own
+P1dB at ss_cold read -20.22 dBm against -19.99 dBm with gear, and its IIP3
+-10.398 dBm against -10.382 dBm.
+
+``make compression-check`` was run again with the new record and with the
+fixed-power deck on the same integration (below).
+
+Not taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - What it gave
+   * - startup, wake
+     - reltol 2e-3 instead of 1e-3
+     - the same figures (260.42 ns and 226.84 ns at ss_cold) and no saving
+       (231 against 238 s, 241 against 244 s); the time step there is not set
+       by the tolerance
+   * - startup
+     - a 20 ps longest step instead of 10 ps
+     - 73.4k time points against 80.6k, 213 against 216 s
+   * - noise
+     - trapezoidal integration at 1e-3 with klu
+     - G_c 16.367 dB against 16.182 dB (ss_hot, 5.35 GHz), 68 s, not timed
+       side by side
+   * - compression
+     - 20 ns of settling instead of 40 ns (gear, before the change above)
+     - P1dB -19.222 dBm against -19.249 dBm (ss_cold); not timed side by side
+   * - conversion
+     - each LO phase from a behavioural source (a clipped triangle) with no
+       breakpoints
+     - half the accepted time points (10.3k against 19.1k at tt) but 4.4k
+       rejected ones, 57 against 60 s, and the gain 0.05 dB higher
+
+Two cost estimates of earlier runs were corrected by runs side by side. The
+sleep footers cost about 5 % of a conversion run, not a fifth: with the footers
+taken out of a copy (a cost check, not a design), the run at tt took 58.8 s
+against 61.7 s, four runs beside each other; the earlier figure of 91.8 s
+against 74.8 s compared runs with different neighbours. Eight conversion runs
+side by side took 56.7 s each against 60.1 s for one alone, so the CPU figure of
+a run depends little on how many run beside it, except beside long runs on the
+sparse solver, where the same run took 76 s.

@@ -50,9 +50,10 @@ proc deck::subcircuits {path} {
 }
 
 # Write a deck run by the model bench: the body's title, the corner's header and
-# netlist, any prologue, the expanded body with overrides of its parameters
-# placed just before its control section, where they win over the body's own.
-proc deck::write {target body header netlist {overrides {}} {skip {}} {prologue {}}} {
+# netlist, any prologue, the expanded body with overrides of its parameters and
+# any option lines placed just before its control section, where they win over
+# the body's own.
+proc deck::write {target body header netlist {overrides {}} {skip {}} {prologue {}} {options {}}} {
     set drop {}
     if {$netlist ne ""} {
         set drop [subcircuits $netlist]
@@ -70,6 +71,9 @@ proc deck::write {target body header netlist {overrides {}} {skip {}} {prologue 
     lappend out {*}[lrange $lines 1 [expr {$control - 1}]]
     dict for {name value} $overrides {
         lappend out ".param $name=$value"
+    }
+    foreach option $options {
+        lappend out ".options $option"
     }
     lappend out {*}[lrange $lines $control end]
     set channel [open $target w]

@@ -63,10 +63,20 @@ proc datasheet::tables {config kind} {
     set found {}
     set table ""
     set current {}
+    set held ""
     foreach line [split [fileutil::cat $config] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
+        }
+        # an array written over several lines is read as one line
+        if {$held ne "" || [regexp {^[A-Za-z_][A-Za-z0-9_]*\s*=\s*\[} $line]} {
+            append held $line
+            if {[depth $held] > 0} {
+                continue
+            }
+            set line $held
+            set held ""
         }
         if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> name]} {
             if {$table eq $kind} {
@@ -86,10 +96,29 @@ proc datasheet::tables {config kind} {
             dict set current $key $value
         }
     }
+    if {$held ne ""} {
+        error "$config: array not closed: '$held'"
+    }
     if {$table eq $kind} {
         lappend found $current
     }
     return $found
+}
+
+# brackets opened and not closed in a line, outside its strings
+proc datasheet::depth {text} {
+    set depth 0
+    set quoted 0
+    foreach char [split $text ""] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char eq "\["} {
+            incr depth
+        } elseif {!$quoted && $char eq "\]"} {
+            incr depth -1
+        }
+    }
+    return $depth
 }
 
 proc datasheet::corners {config} {

@@ -107,6 +107,16 @@ test datasheet-1.13 {an empty values file fails} -body {
     rows_of empty.txt
 } -returnCodes error -match glob -result {*header row,where,value,unit,netlist*}
 
+test datasheet-1.18 {an array over several lines is one value, its strings' brackets and commas kept} -body {
+    set path [makeFile "\[\[spec\]\]\nname = \"a\"\nlist = \[\n    \"one, \[x\]\",\n    # a comment inside\n    \"two\",\n\]\nmin = 3\n" array.toml]
+    set table [lindex [datasheet::tables $path spec] 0]
+    list [dict get $table name] [dict get $table list] [dict get $table min]
+} -result {a {["one, [x]","two",]} 3}
+test datasheet-1.19 {an array left open fails} -body {
+    set path [makeFile "\[\[spec\]\]\nname = \"a\"\nlist = \[\n    \"one\",\nmin = 3\n" open.toml]
+    datasheet::tables $path spec
+} -returnCodes error -match glob -result {*array not closed*}
+
 test datasheet-2.1 {the table replaces the marked block only, and again gives the same text} -body {
     set doc [file join $::folder doc.rst]
     file copy -force [case datasheet_doc.rst] $doc

@@ -21,7 +21,10 @@ vsettle settle_s 0 {settle}
 
 * trapezoidal integration; against gear the gain at ss_cold moved by 0.007 db and
 * the model's iip3 by 0.001 db, and klu moved neither
-.options method=trap klu
+* reltol 3e-4, the conversion bench's, instead of 1e-4 takes about a seventh off
+* the bench; at ss_cold the gain moved by 0.003 db and the transistors' im3 by
+* 0.22 db (iip3 by 0.11 db), and the model's figures not at all
+.options method=trap klu reltol=3e-4
 
 .control
 set wr_vecnames
