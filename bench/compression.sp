@@ -6,11 +6,13 @@ input compression at band centre, one stepped record
 .param pin_dbm=-40
 .param emf={sqrt(800e-3*10**(pin_dbm/10))}
 .param step=60n
-.param settle=40n
+.param settle=20n
 vdd vdd 0 {vdd}
 iref 0 ibias dc 100u
 
 * settling at -40 dbm, then steps at -40 -21 -18 -15 -12 -9 dbm
+* 20 ns of settling, the conversion bench's, instead of 40 ns moved p1db by
+* 0.023 db at ss_cold and 0.002 db at ff_cold
 * The gain falls 1 db before -9 dbm at every corner (-10.3 dbm at ff_cold, the
 * highest), so a -6 dbm step adds nothing; the post fails on a record that never
 * falls 1 db.
@@ -38,7 +40,7 @@ vsettle settle_s 0 {settle}
 set wr_vecnames
 set wr_singlescale
 save bbip bbin envelope emf_v step_s settle_s frf_hz flo_hz
-tran 5p 400n 0 10p
+tran 5p 380n 0 10p
 linearize
 let vi = v(bbip) - v(bbin)
 wrdata compression.txt vi v(envelope) v(emf_v) v(step_s) v(settle_s) v(frf_hz) v(flo_hz)

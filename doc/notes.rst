@@ -957,110 +957,21 @@ tried on the tuning seeds and in LO-only working decks (four chains into both
 quads, not kept in the project), and none reaches it within the supply row, the
 LO drive margin and the CI budget.
 
-A 25 % duty LO from two-input gates in each ``lo_driver`` removes the chains'
-delays from the I/Q error, but the gates cannot form a quarter-period pulse at
-the slow corners. A chain of inverters (2/4 um at its start) with a fan-out of
-four switches in 26 ps at tt and 40 ps at ss_cold (1.08 V, -20 C), with edges of
-34 and 43 ps, while a quarter period at 5.35 GHz lasts 46.7 ps. LO-only runs, the LO
-at 0 dBm:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Gate of the two phases
-     - LO current at tt
-     - Quad gate swing, tt
-     - Quad gate swing, ss_cold
-   * - NOR of the drives, series PMOS of 28 um
-     - about 1 mA more than built (front end 12.0 mA against 11.0 mA)
-     - 0.87 V at 24.5 % duty (front end)
-     - not run
-   * - NAND of the drives of the opposite chains and an inverter, 9/18 um last lo_amp stage
-     - 6.1 mA
-     - 1.15 V at 32 % duty
-     - under 0.03 V
-   * - NAND and inverter after a 50 % inverter on each chain
-     - 6.7 mA
-     - 1.03 V at 27 % duty
-     - 0.19 V
-   * - transmission gate from a 50 % square, with both pulse edges taken from rising edges
-     - 9.3 mA
-     - 1.13 V at 28 % duty
-     - 0.64 V
-   * - the same with every stage after lo_amp half again as large
-     - 12.6 mA
-     - 1.19 V at 29 % duty
-     - 0.36 V
-
-At tt the NOR gate's pulses also left the Q outputs settling through a slow
-mode of about 14 ns after the tone started, because the half-swing gates kept
-the switches' resistance high.
-
-A 25 % conduction from two series switches in each quad branch, one gated by
-its own 50 % phase and one by the phase a quarter period ahead, keeps the 50 %
-chain and converts at every drive, but its windows overlap at the soft gate
-edges. On ``--seed 101`` (16 samples, every block from its schematic, the
-driver doubled to 16/28 um) it read 19.4 dB of gain at tt and a phase error
-sigma of 2.09 deg, against 2.65 deg for the built chain, and the error followed
-the gate skew with a slope of -1.14. Chains 90 and 270 delayed together by 3 fF
-on their drive nodes (a gate skew of 1.58 deg with the complementary pairs
-still aligned) moved the I/Q phase by -1.50 deg with the own switch at the RF
-node and by -0.75 deg with it at the baseband, where the window model predicts
-no change. It was not taken: it doubles the quad's devices and its gate load
-for a quarter off the sigma.
-
-The 50 % chain sized against the mismatch that dominates. The kit draws the
-L and W offsets of a device once per instance, 2 nm of L whatever its width,
-and that term sets most of the skew: in 32 LO-only samples the gate skew sigma
-fell from 1.32 to 0.70 deg with it set to zero. Longer channels in the later
-stages take it down, at the cost of the drive margin at ss_hot. Gate skew sigma
-over the same 64 LO-only samples:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Chain
-     - Gate skew sigma
-     - LO current at tt
-     - Gates at ss_hot, LO 3 dB weak
-   * - built
-     - 1.60 deg
-     - 4.75 mA
-     - -0.04 to 1.09 V, 51.5 % duty
-   * - third stage 8/16 um at 0.2 um, driver 11/19 um at 0.18 um
-     - 1.18 deg
-     - 5.45 mA
-     - 0.05 to 0.89 V, 45.9 %
-   * - the same with the input stage at 0.18 um
-     - 1.03 deg
-     - 5.53 mA
-     - 0.05 to 0.91 V, 45.8 %
-   * - the same with the second and third stages a quarter wider
-     - 1.05 deg
-     - 6.09 mA
-     - 0.03 to 0.93 V, 45.5 %
-   * - every stage at 0.26 to 0.3 um
-     - 0.83 deg
-     - 5.76 mA
-     - not run
-
-Even with the LO at 0 dBm the longer channels leave the gates at ss_hot under
-the 90 % swing of the start-up figure (0.02 to 0.98 V at 1.08 V for the first
-of them). Writing every device of the chain finger by finger, so that each
-finger draws its own L offset as it will once the chain is drawn and extracted,
-read a gate skew sigma of 0.87 deg and a phase error sigma of 1.40 deg (RMS
-1.49 deg) on ``--seed 101``, still above the target, with about twice the
-transistor instances of the front end. Its conversion run without mismatch took
-138 s on the wall against 87 s for the built chain, both beside other runs.
-
-Smaller switches lower the slope, because the RF node then loads the I and Q
-capacitors less: with a deliberate gate skew of 2.65 deg (no mismatch,
-schematic) the I/Q phase moved by 3.8 deg with the 8 um switches, about 3.1 deg
-with 4 um and 4.6 deg with 16 um. 4 um switches would read about 600 ohm at
-ss_cold, outside the quad's own on-resistance row.
+Each is written up with its runs and figures in its own record, which the
+``image_rejection`` row lists under ``out_of_reach``: I/Q balance attempt: a
+25 % LO from gates; I/Q balance attempt: 25 % conduction from series switches;
+and I/Q balance attempt: the 50 % chain sized against the L offset. In short:
+two-input gates could not form a quarter-period pulse at the slow corners (the
+best of five gate forms swung the quad gates 0.64 V at ss_cold); two series
+switches in each quad branch read a phase error sigma of 2.09 deg against
+2.65 deg on ``--seed 101``, for twice the quad's devices and gate load; and the
+chain sized with longer channels read a gate skew sigma of 1.03 deg against
+1.60 deg in LO-only samples, but left the gates under the start-up figure's
+swing at ss_hot with each LO phase 3 dB weak.
 
 The chain is therefore left as built, and the bound stands in
-``signoff/pending`` with its best figure, 3.34 deg on the report seed.
+``signoff/pending`` with its best figure, 3.34 deg on the report seed, 3.22 deg
+with the sleep footers (I/Q balance with the sleep devices).
 
 KLU in the transient benches
 ----------------------------
@@ -1488,6 +1399,18 @@ by side with the same number of other runs beside them:
        -9.71 and -9.60 dBm; the model's IIP3 -10.382 dBm and the gain error
        0.350 and 0.348 dB (ss_cold)
      - 320 and 277 s
+   * - model
+     - klu in the LNA block run, trapezoidal integration in the model's two-tone
+       runs
+     - gm, a3 and its angle, the tank and the switch fit unchanged; the model's
+       IIP3 -10.398 and -10.382 dBm, gain error 0.348 and 0.354 dB (ss_cold),
+       -2.603 and -2.613 dBm, 0.227 and 0.239 dB (ff_cold)
+     - block run 44 and 34 s, model runs 70 and 54 s (ss_cold)
+   * - compression
+     - 20 ns of settling instead of 40 ns (380 ns)
+     - P1dB -19.299 and -19.276 dBm (ss_cold), -10.276 and -10.278 dBm
+       (ff_cold), small-signal gain within 0.002 dB
+     - a twentieth of the record
 
 Trapezoidal integration moved the compression record's small-signal gain onto the
 conversion bench's (15.05 dB at tt and 5.25 GHz in both): at reltol 1e-3, gear
@@ -1503,7 +1426,12 @@ P1dB at ss_cold read -20.22 dBm against -19.99 dBm with gear, and its IIP3
 -10.398 dBm against -10.382 dBm.
 
 ``make compression-check`` was run again with the new record and with the
-fixed-power deck on the same integration (below).
+fixed-power deck on the same integration and solver (extracted core, ss_cold,
+circuits of commit 3b50361): the fixed-power runs read 17.46 dB at -40 dBm,
+drops of 0.47, 0.62, 0.80, 1.03, 1.32 and 1.66 dB at -22 to -17 dBm, and an
+input P1dB of -19.15 dBm, against -19.30 dBm and 17.47 dB from the stepped
+record. The stepped figure now reads 0.15 dB low, against 0.02 dB with gear
+(Stepped and fixed-power compression), so it errs on the safe side of the row.
 
 Not taken:
 
@@ -1525,9 +1453,10 @@ Not taken:
      - trapezoidal integration at 1e-3 with klu
      - G_c 16.367 dB against 16.182 dB (ss_hot, 5.35 GHz), 68 s, not timed
        side by side
-   * - compression
-     - 20 ns of settling instead of 40 ns (gear, before the change above)
-     - P1dB -19.222 dBm against -19.249 dBm (ss_cold); not timed side by side
+   * - model
+     - trapezoidal integration and klu in the LNA block run
+     - a3 -8.00 per V^2 at 12.7 deg against -5.37 at 47.2 deg (ss_cold), the
+       model's IIP3 -10.508 dBm against -10.398 dBm; 30 against 43 s
    * - conversion
      - each LO phase from a behavioural source (a clipped triangle) with no
        breakpoints

@@ -47,6 +47,11 @@ vfrf frf_hz 0 {frf}
 vemf emf_v 0 {emf}
 vtones tones_run 0 {tones}
 
+* klu runs the tones a fifth faster; gm, a3 and its angle did not move at ss_cold.
+* Trapezoidal integration moved a3 from -5.37 to -8.00 per v2 and its angle from 47
+* to 13 deg there, so the block stays on gear.
+.options klu
+
 .control
 set wr_vecnames
 set wr_singlescale

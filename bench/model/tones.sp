@@ -20,7 +20,10 @@ vsettle settle_s 0 {settle}
 
 * the model alone, so a looser tolerance than the transistor benches' 1e-4
 * halves its time; the products at -80 dBc moved by 0.1 dB
-.options reltol=1e-3
+* trapezoidal integration takes about a quarter off the model's runs; the model's
+* iip3 moved by 0.017 db and the gain error by 0.006 db at ss_cold, by 0.010 and
+* 0.012 db at ff_cold
+.options reltol=1e-3 method=trap
 
 .control
 set wr_vecnames

@@ -243,18 +243,18 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | Bench | What it runs | Runs in CI | CPU per run, extracted core |
 |---|---|---|---|
 | op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 3 s |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 64 s |
-| noise | 70 ns switching transient for G_c at reltol 1e-3, read from 20 ns, then the quads held through the drivers: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 50 s (ss_hot) |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 60 s |
+| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 59 s (ss_hot) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q (high gain only) | 4, and 4 in low gain | 2 s |
-| compression | one 460 ns record at a 20 MHz IF and reltol 1e-3, 40 ns settling, then seven 60 ns steps from -40 to -6 dBm | 4 | 385 s (ss_cold) |
+| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 306 to 337 s (the four corners side by side) |
 | leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 8 s a sample |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
 | startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 175 s (ss_cold) |
-| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (trapezoidal, KLU, 128 s at ss_cold), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model) | 4, and 1 for the tank fault | 234 s (ss_cold), most of it the reference |
+| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model) | 4, and 1 for the tank fault | about 230 s (ss_cold), most of it the reference |
 | sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 34 s (tt) |
 | wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 236 s (ss_cold) |
 | gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 141 s (tt) |
-| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4 and trapezoidal integration, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 494 s (ss_hot) |
+| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 406 s (ss_hot) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
 and the three configurations with their planted faults) at commit ac45f2c took
