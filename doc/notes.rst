@@ -1463,6 +1463,40 @@ Not taken:
      - half the accepted time points (10.3k against 19.1k at tt) but 4.4k
        rejected ones, 57 against 60 s, and the gain 0.05 dB higher
 
+The whole clean-clone ``.ci/run`` then took, with nothing else running on the
+8-core machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Changes
+     - CPU (user and system)
+     - Wall
+   * - ac45f2c
+     - the modes, before this round
+     - 180.1 min
+     - 32 min 28 s
+   * - 42c383a
+     - conversion, compression, noise and compression_low decks
+     - 147.2 min
+     - 26 min 3 s
+   * - 31f72c0
+     - the model bench's block and model runs, 20 ns of compression settling
+     - 136.0 min
+     - 24 min 15 s
+
+In the run of 31f72c0 the spec runs took, summed over each bench's runs (wall
+time of each run, one thread each): conversion 1569 s for 24 runs, compression
+1214 s, startup 1084 s, model about 994 s for four corners and 194 s for the
+tank fault, noise 753 s for 12 runs, gain_step 602 s, wake 504 s,
+compression_low 406 s, leakage 235 s for 20 samples and sleep 206 s. Both CI
+runs ended with 384 passed and 0 failed, the front end SIGNOFF OPEN on the image
+rejection row alone. At 42c383a that row's ``out_of_reach`` key named the three
+attempts in words, where signoff reads the paths of their records, so the row
+stood there as a check that could not run, still pending; at 31f72c0 it names
+the three records and reads as unmet and out of reach.
+
 Two cost estimates of earlier runs were corrected by runs side by side. The
 sleep footers cost about 5 % of a conversion run, not a fifth: with the footers
 taken out of a copy (a cost check, not a design), the run at tt took 58.8 s

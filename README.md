@@ -112,8 +112,8 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit ac45f2c (2026-12-25, spec runs finished
-13:04 UTC), with `lna_core` and `mixer_quad` simulated from their extracted
+the `.ci/run` on a clean clone at commit 31f72c0 (2026-12-25, spec runs finished
+16:26 UTC), with `lna_core` and `mixer_quad` simulated from their extracted
 layouts and `lna_bias`, `lo_amp`, `lo_driver`, `gain_step` and the coils from
 the schematic with estimated wire loads. The typical column is the tt corner,
 the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the three
@@ -125,13 +125,13 @@ of the reference, fed from a PMOS mirror.
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
 | I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.0 deg | | |
-| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 90.0 deg | every corner within 0.01 deg |
-| Conversion gain, I | at least 5 dB | 15.1 dB | 13.2 dB | ff_cold, 5.15 GHz |
-| Conversion gain, Q | at least 5 dB | 15.1 dB | 13.2 dB | ff_cold, 5.15 GHz |
+| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 89.9 to 90.1 deg | ss_cold, 5.25 GHz |
+| Conversion gain, I | at least 5 dB | 15.1 dB | 13.3 dB | ff_cold, 5.35 GHz |
+| Conversion gain, Q | at least 5 dB | 15.1 dB | 13.3 dB | ff_cold, 5.35 GHz |
 | DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold |
-| Input P1dB, band centre | at least -21 dBm | -12.8 dBm | -19.3 dBm | ss_cold |
+| Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -19.3 dBm | ss_cold |
 | LO leakage at the RF input | at most -50 dBm | -97.5 dBm | | tt, sample 5 |
 | Supply current, LO buffers included | at most 20 mA | 10.9 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
@@ -139,10 +139,10 @@ of the reference, fed from a PMOS mirror.
 | Start-up from a supply ramp | at most 1000 ns | 216 ns | 260 ns | ss_cold |
 | vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.26 V to 0.33 V | ss_hot, ff_cold |
 | Operating point, receive and sleep, without a failed stepping or the transient fallback (own row) | 1 | 1 | 1 | every corner |
-| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.3 dBm | -10.4 dBm | ss_cold |
-| Model against transistors, conversion gain at band centre | at most 1 dB | 0.11 dB | 0.42 dB | ss_hot |
-| Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 15.0 dB | 13.3 dB | ff_cold |
-| Image rejection, band centre, 8 mismatch samples (own row, image_rejection, pending) | at least 30 dB | 25.8 to 57.6 dB | 25.8 dB | tt, sample 4 (missed, and 27.0 dB in sample 3) |
+| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.4 dBm | -10.4 dBm | ss_cold |
+| Model against transistors, conversion gain at band centre | at most 1 dB | 0.20 dB | 0.35 dB | ss_cold |
+| Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold |
+| Image rejection, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 26.1 to 63.7 dB | 26.1 dB | tt, sample 4 (missed, and 27.1 dB in sample 3) |
 | IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.4 dBm | ss_cold |
 | Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.021 uA | 0.024 uA | ss_hot |
 | Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.28 uA | ff_cold, 85 C |
@@ -257,36 +257,33 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 406 s (ss_hot) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
-and the three configurations with their planted faults) at commit ac45f2c took
-32 min 28 s on the wall and 180.1 CPU minutes (10706 s user and 97 s system) on
-this project's 8-core machine, with nothing else running, and ended with 382
-passed, 0 failed, SIGNOFF OPEN for the front end (the image rejection row, in
-`signoff/pending`) and SIGNOFF PASS for `lna_core` and `mixer_quad`. The budget
-for everything that CI runs with the modes is 140 CPU minutes, and this run is
-over it by 40 minutes; it stands in `signoff/pending`. About 30 minutes of it
-are the new benches (sleep, wake, gain_step, compression_low and the model's
-low-gain runs), and the rest is the sleep devices' cost in every transient. An
-earlier run at commit 2932b70, with one footer under the three LO stages, took
-184.3 CPU minutes and ended SIGNOFF FAIL on the buffer loop's phase margin
-(design notes, Sleep mode). Before the modes the whole `.ci/run` took 96.6 to
-100.3 CPU minutes in three clean-clone runs (commits 2c63865, 9319b1e and
-945c536). The levers not yet taken are a looser tolerance in the conversion
-deck (reltol 3e-4 took about a fifth off one run, and its effect on the image
-rejection samples was not checked), trapezoidal integration in the compression
-deck once the model bench runs it on the model, and fewer sleep devices.
+and the three configurations with their planted faults) at commit 31f72c0 took
+24 min 15 s on the wall and 136.0 CPU minutes (8075 s user and 84 s system) on
+this project's 8-core machine, with nothing else running, and ended with 384
+passed, 0 failed, SIGNOFF OPEN for the front end (the image rejection row, out
+of reach and in `signoff/pending`) and SIGNOFF PASS for `lna_core` and
+`mixer_quad`. The budget for everything that CI runs with the modes is 140 CPU
+minutes. The run at commit ac45f2c, the first with the modes, took 180.1 CPU
+minutes, and one at commit 42c383a, with the conversion, compression, noise and
+low-gain compression decks changed, 147.2; the model bench's runs and the
+compression record's settling made up the rest (design notes, CPU budget with
+the modes). One figure of this kind wanders by a few per cent from run to run.
+Before the modes the whole `.ci/run` took 96.6 to 100.3 CPU minutes in three
+clean-clone runs (commits 2c63865, 9319b1e and 945c536).
 
-The CPU times are user time of one `signoff sim signoff/frontend.toml BENCH
---corner tt --at frf=5.25e9` (the corner named otherwise), with lna_core and
-mixer_quad extracted, on this project's 8-core machine with other runs beside
-it; the conversion, start-up and leakage benches' were measured again with KLU
-at commit 5212551, the conversion bench's with nothing else running. Those of
-the benches before the modes are from before the sleep devices. Each sleep
-device adds a PSP instance to every transient, and the modes make each
-transient of the front end about a fifth dearer: in runs side by side the
-conversion bench at tt took 91.8 s with a footer a stage against 74.8 s at
-commit acacd98. The sleep, wake, gain_step and compression_low times were
-measured on the tree of commit b782e7d, with two to four runs beside each. The tolerances and records behind them were each checked at the bench's worst
-corner (design notes, CPU budget of the mended chain). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
+The CPU times in the table are user time of one `signoff sim
+signoff/frontend.toml BENCH --corner tt --at frf=5.25e9` (the corner named
+otherwise), with lna_core and mixer_quad extracted, on this project's 8-core
+machine. The conversion bench's was measured alone at commit 42c383a, and the
+noise, compression, compression_low and model benches' on the same tree with
+two to five runs beside them; in the CI run a conversion run took 65 s and a
+noise run 63 s, about a tenth more than alone. The op, match, leakage, stability, startup, sleep, wake and gain_step
+times are from before this round, the sleep, wake and gain_step ones measured
+on the tree of commit b782e7d. The sleep footers cost about 5 % of a
+conversion run (58.8 s against 61.7 s without them, four runs side by side).
+The tolerances and records behind the times were each checked at the bench's
+worst corner (design notes, CPU budget of the mended chain and CPU budget with
+the modes). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
 At tt and 5.25 GHz on the extracted core a 250 ns record at a 5 MHz IF read
 15.72 dB against 15.63 dB at 20 MHz (both with the 240 ohm tank resistors of
 that time), so the baseband pole costs less than 0.1 dB at 20 MHz.
@@ -360,17 +357,19 @@ draws its plots, outside CI (see the datasheet).
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. Five items stand there: the switching transient with seeded noise
+prints. Four items stand there: the switching transient with seeded noise
 sources that checks the noise estimate once at tt; the design-review case DR-21,
 which concerns the drawn LO buffer, not drawn yet; the upper bound of the RMS
-I/Q phase error on samples not used for design (2.66 deg against 1.2 deg), a
-design target that `make skew` records rather than a row; and the image
-rejection row, which its 8 fixed samples miss in two samples (25.8 dB) since the
-sleep devices gave them new mismatch draws. The last two are out of reach after
-three recorded attempts, and the front end's `signoff run` ends SIGNOFF OPEN on
-the image rejection row. A fifth item is the CPU budget of 140 minutes, which
-the whole CI run exceeds at 180.1. Every row of the specification, lo_margin and
-every mode row is met at every corner where it is set.
+I/Q phase error on samples not used for design (3.22 deg against 1.2 deg on the
+report seed 2712, where 16 of 64 samples fall under 30 dB of image rejection),
+a design target that `make skew` records rather than a row; and the image
+rejection row, which its 8 fixed samples miss in two samples (26.1 and 27.1 dB)
+since the sleep devices gave them new mismatch draws. The last two are out of
+reach after three recorded attempts, each written up in its own record, which
+the row lists under `out_of_reach`; the front end's `signoff run` ends SIGNOFF
+OPEN on that row. Every row of the specification, lo_margin and every mode row
+is met at every corner where it is set, and everything that CI runs takes 136.0
+of the 140 CPU minutes of its budget.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
