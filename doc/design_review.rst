@@ -266,7 +266,10 @@ that covers it is built.
        recorded attempts and stands in ``signoff/pending`` with its best
        figure. The CI row keeps its 8 fixed samples as a guard.
      - ``make skew SEED=2712 SAMPLES=64``: RMS 2.85 deg, bound 3.34 deg,
-       11 samples under 30 dB; the ``image_rejection`` row at tt.
+       11 samples under 30 dB before the modes; RMS 2.75 deg, bound 3.22 deg,
+       16 samples under 30 dB with the sleep footers. The ``image_rejection``
+       row at tt, which two of its 8 samples now miss; it lists the records of
+       the three attempts under ``out_of_reach``.
    * - DR-24
      - A 25 % duty chain could not pass the start-up figure, whose ready
        condition asked every driver output for 45 to 55 % duty.

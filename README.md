@@ -173,24 +173,24 @@ still converts (17.8 dB) with the record's floor at -35 dB and the I/Q phase at
 
 The image rejection row does not hold. The kit draws each device's mismatch
 from one random sequence in netlist order, so the sleep devices gave the row's 8
-fixed samples new draws, and two of them now fall under 30 dB: 25.8 dB in
-sample 4 and 27.0 dB in sample 3, with 31.1 to 57.6 dB in the other six (31.1 to
+fixed samples new draws, and two of them now fall under 30 dB: 26.1 dB in
+sample 4 and 27.1 dB in sample 3, with 30.7 to 63.7 dB in the other six (31.1 to
 46.6 dB before the modes, on which samples the LO chain had been chosen). On 64
 samples of a seed written down before its first run and used for no design
 choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt, 5.25 GHz), the I/Q
-phase error about 90 deg read an RMS of 2.85 deg before the modes (commit
-407a4bb), whose one-sided 95 % upper bound is 3.34 deg, with 11 of the 64
-samples under 30 dB, and an RMS of 2.27 deg (bound 2.66 deg, 5 samples under
-30 dB) with the sleep devices of commit b782e7d, whose single footer under the
-three LO stages was later split (design notes, Sleep mode). The final footers
-were not run on that seed. All 8 fixed samples thus hold only by chance. The I
+phase error about 90 deg reads an RMS of 2.75 deg with the final footers (the
+circuits and conversion deck of commit 31f72c0), whose one-sided 95 % upper
+bound is 3.22 deg, with 16 of the 64 samples under 30 dB; before the modes
+(commit 407a4bb) it read 2.85 deg, bound 3.34 deg, 11 samples under 30 dB. All
+8 fixed samples thus hold only by chance, about one time in five to ten. The I
 and Q gains stay within 0.06 dB of each other, so the phase sets the image
 rejection. The design target, a bound of at most 1.2 deg (30 dB at three times
 it), is out of reach after three recorded attempts (a 25 % duty LO from gates,
 25 % conduction from series switches, and a 50 % chain sized against the kit's
-L mismatch), and both it and the image rejection row stand in `signoff/pending`
-with these figures (design notes, I/Q balance on samples not used for design,
-and I/Q balance with the sleep devices).
+L mismatch), each written up in its own record that the row lists under
+`out_of_reach`, and both it and the image rejection row stand in
+`signoff/pending` with these figures (design notes, I/Q balance on samples not
+used for design, and I/Q balance with the sleep devices).
 
 The conversion bench also prints the LNA gain in place with the LO running
 (`lna_gain_db`, 17.2 dB at tt and band centre, 15.7 dB at ff_cold), the quad
@@ -240,20 +240,20 @@ the LO 20 MHz below it. The noise bench puts the LO 5 MHz below it and reads G_c
 from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 5.25 GHz.
 
-| Bench | What it runs | Runs in CI | CPU per run, extracted core |
+| Bench | What it runs | Runs in CI | Longest run in the CI run of 31f72c0 |
 |---|---|---|---|
-| op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 3 s |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 60 s |
-| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 59 s (ss_hot) |
+| op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 1 s (ff_cold) |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 89 s (a mismatch sample at tt; 65 s on average) |
+| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 73 s (ss_cold, 5.35 GHz) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q (high gain only) | 4, and 4 in low gain | 2 s |
-| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 306 to 337 s (the four corners side by side) |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 8 s a sample |
+| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 309 s (tt) |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 16 s (a sample; 12 s on average) |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
-| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 175 s (ss_cold) |
-| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model) | 4, and 1 for the tank fault | about 230 s (ss_cold), most of it the reference |
-| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 34 s (tt) |
-| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 236 s (ss_cold) |
-| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 141 s (tt) |
+| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 285 s (ff_cold) |
+| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model) | 4, and 1 for the tank fault | 285 s (tt, with the low-gain runs) |
+| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 45 s (ff_cold) |
+| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 260 s (tt) |
+| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 163 s (ff_cold) |
 | compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 406 s (ss_hot) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
@@ -265,25 +265,21 @@ of reach and in `signoff/pending`) and SIGNOFF PASS for `lna_core` and
 `mixer_quad`. The budget for everything that CI runs with the modes is 140 CPU
 minutes. The run at commit ac45f2c, the first with the modes, took 180.1 CPU
 minutes, and one at commit 42c383a, with the conversion, compression, noise and
-low-gain compression decks changed, 147.2; the model bench's runs and the
-compression record's settling made up the rest (design notes, CPU budget with
-the modes). One figure of this kind wanders by a few per cent from run to run.
+low-gain compression decks changed, 147.2; this run adds klu in the model
+bench's LNA block run, trapezoidal integration in its model runs and 20 ns of
+compression settling (design notes, CPU budget with the modes). One figure of this kind wanders by a few per cent from run to run.
 Before the modes the whole `.ci/run` took 96.6 to 100.3 CPU minutes in three
 clean-clone runs (commits 2c63865, 9319b1e and 945c536).
 
-The CPU times in the table are user time of one `signoff sim
-signoff/frontend.toml BENCH --corner tt --at frf=5.25e9` (the corner named
-otherwise), with lna_core and mixer_quad extracted, on this project's 8-core
-machine. The conversion bench's was measured alone at commit 42c383a, and the
-noise, compression, compression_low and model benches' on the same tree with
-two to five runs beside them; in the CI run a conversion run took 65 s and a
-noise run 63 s, about a tenth more than alone. The op, match, leakage, stability, startup, sleep, wake and gain_step
-times are from before this round, the sleep, wake and gain_step ones measured
-on the tree of commit b782e7d. The sleep footers cost about 5 % of a
-conversion run (58.8 s against 61.7 s without them, four runs side by side).
-The tolerances and records behind the times were each checked at the bench's
-worst corner (design notes, CPU budget of the mended chain and CPU budget with
-the modes). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
+The times in the table are the longest single run of each bench in the CI run
+of commit 31f72c0, from the start of its deck to the end of its log (the model
+bench from its first file to its last), each run one ngspice thread beside up
+to seven others; a run alone takes about a tenth less (the conversion bench at
+tt 60 s alone against 65 s on average in that run). The sleep footers cost
+about 5 % of a conversion run (58.8 s against 61.7 s without them, four runs
+side by side). The tolerances and records behind the times were each checked
+at the bench's worst corner (design notes, CPU budget of the mended chain and
+CPU budget with the modes). The conversion bench reads the gain at a 20 MHz IF to keep its record short.
 At tt and 5.25 GHz on the extracted core a 250 ns record at a 5 MHz IF read
 15.72 dB against 15.63 dB at 20 MHz (both with the 240 ohm tank resistors of
 that time), so the baseband pole costs less than 0.1 dB at 20 MHz.
