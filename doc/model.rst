@@ -192,7 +192,10 @@ order:
 The model runs use the benches' own fixture with ``circuit/frontend.spice`` left
 out and a ``frontend`` subcircuit around the OSDI device in its place. The
 two-tone sweep of the model runs at reltol 1e-3, which moved its products at
--80 dBc by 0.1 dB against 1e-4 and halves its time.
+-80 dBc by 0.1 dB against 1e-4 and halves its time, with trapezoidal integration,
+which took about a quarter off and moved the IIP3 by under 0.02 dB. Every model
+run uses the Sparse solver, since with KLU the compression record on the model
+stopped on a time step too small; the transistor decks use KLU.
 
 Conversion gain is the mean of the two tones' I gains against e/2 over one whole
 period of the spacing. In low gain it is the one tone's I gain against e/2 over
@@ -237,11 +240,11 @@ datasheet's two-tone plot reads.
 Results
 -------
 
-From the ``signoff run signoff/frontend.toml`` of the final design (finished
-2026-12-24 21:59 UTC at commit 727b308), with ``lna_core`` and ``mixer_quad``
-extracted and the other leaves from their schematics. The transistor columns come
-from the switching chain on transistors, the model columns from the model with
-that corner's fitted parameters.
+From the ``signoff run signoff/frontend.toml`` inside the clean-clone ``.ci/run``
+at commit 31f72c0 (2026-12-25), with ``lna_core`` and ``mixer_quad`` extracted
+and the other leaves, the sleep devices and the gain step from their schematics.
+The transistor columns come from the switching chain on transistors, the model
+columns from the model with that corner's fitted parameters.
 
 .. list-table::
    :header-rows: 1
@@ -256,47 +259,48 @@ that corner's fitted parameters.
      - IIP3, model, single point
      - P1dB, model
    * - tt
-     - 14.98 dB
-     - 14.88 dB
-     - 0.09 dB
-     - -5.1 dBm
-     - -1.5 dBm
-     - -66.9 dBc
-     - -4.1 dBm
-     - -14.7 dBm
+     - 15.00 dB
+     - 14.79 dB
+     - 0.20 dB
+     - -5.4 dBm
+     - -1.1 dBm
+     - -67.8 dBc
+     - -4.3 dBm
+     - -14.8 dBm
    * - ss_cold
-     - 17.30 dB
+     - 17.28 dB
      - 16.93 dB
-     - 0.36 dB
-     - -10.3 dBm
-     - -9.2 dBm
-     - -51.7 dBc
-     - -10.5 dBm
-     - -19.9 dBm
+     - 0.35 dB
+     - -10.4 dBm
+     - -9.6 dBm
+     - -50.8 dBc
+     - -10.8 dBm
+     - -20.2 dBm
    * - ss_hot
-     - 16.44 dB
-     - 15.98 dB
-     - 0.46 dB
-     - -8.7 dBm
-     - -8.0 dBm
-     - -53.9 dBc
+     - 16.38 dB
+     - 16.05 dB
+     - 0.33 dB
+     - -9.0 dBm
      - -8.9 dBm
-     - -18.2 dBm
+     - -52.3 dBc
+     - -9.6 dBm
+     - -19.0 dBm
    * - ff_cold
-     - 13.04 dB
-     - 13.36 dB
-     - 0.32 dB
-     - -2.2 dBm
-     - -1.3 dBm
-     - -67.5 dBc
-     - -1.0 dBm
-     - -12.0 dBm
+     - 13.29 dB
+     - 13.53 dB
+     - 0.24 dB
+     - -2.6 dBm
+     - -0.7 dBm
+     - -68.7 dBc
+     - -1.5 dBm
+     - -12.5 dBm
 
-The fitted slopes of the sweeps lie between 0.985 and 0.986 for the tone and
-2.986 and 3.021 for the product. The LNA's third-order term runs from -3.5/V^2
-(ff_cold) to -7.4/V^2 (ss_hot), 29 to 80 degrees off the real axis, and the
-switch fit misses by at most 8 % (ss_cold). The model bench took 234 s of CPU at
-ss_cold in a ``signoff sim`` of its own, most of it the transistor reference.
+The fitted slopes of the sweeps lie between 0.985 and 0.987 for the tone and
+2.986 and 3.014 for the product. The LNA's third-order term runs from -4.2/V^2
+(ff_cold) to -6.8/V^2 (ss_hot), 47 to 77 degrees off the real axis, and the
+switch fit misses by at most 8 % (ss_cold). The model bench took 239 s at
+ss_cold in that run (from its first file to its last), most of it the
+transistor reference.
 
 With the mode pins
 ~~~~~~~~~~~~~~~~~~
