@@ -1485,14 +1485,23 @@ The whole clean-clone ``.ci/run`` then took, with nothing else running on the
      - the model bench's block and model runs, 20 ns of compression settling
      - 136.0 min
      - 24 min 15 s
+   * - 4eadb25
+     - none to the simulated files or configurations; documents, plots and
+       three tests
+     - 113.3 min
+     - 20 min 51 s
 
 In the run of 31f72c0 the spec runs took, summed over each bench's runs (wall
 time of each run, one thread each): conversion 1569 s for 24 runs, compression
 1214 s, startup 1084 s, model about 994 s for four corners and 194 s for the
 tank fault, noise 753 s for 12 runs, gain_step 602 s, wake 504 s,
-compression_low 406 s, leakage 235 s for 20 samples and sleep 206 s. Both CI
-runs ended with 384 passed and 0 failed, the front end SIGNOFF OPEN on the image
-rejection row alone. At 42c383a that row's ``out_of_reach`` key named the three
+compression_low 406 s, leakage 235 s for 20 samples and sleep 206 s. In the
+run of 4eadb25, the same work, each bench's runs took up to 28 % less (conversion
+1377 s, compression 941 s, startup 804 s; noise 750 s, as before), and values.csv held the same figures
+to the digit, so the CPU figure of a whole run wanders by up to a fifth on this
+machine. The runs of 42c383a and 31f72c0 ended with 384 passed and 0 failed,
+that of 4eadb25 with 387 (three new tests), each with the front end SIGNOFF OPEN
+on the image rejection row alone. At 42c383a that row's ``out_of_reach`` key named the three
 attempts in words, where signoff reads the paths of their records, so the row
 stood there as a check that could not run, still pending; at 31f72c0 it names
 the three records and reads as unmet and out of reach.

@@ -267,7 +267,13 @@ minutes. The run at commit ac45f2c, the first with the modes, took 180.1 CPU
 minutes, and one at commit 42c383a, with the conversion, compression, noise and
 low-gain compression decks changed, 147.2; this run adds klu in the model
 bench's LNA block run, trapezoidal integration in its model runs and 20 ns of
-compression settling (design notes, CPU budget with the modes). One figure of this kind wanders by a few per cent from run to run.
+compression settling (design notes, CPU budget with the modes). A second
+clean-clone run at commit 4eadb25, whose simulated files and configurations
+are those of 31f72c0 (the commits between change documents, plots and one test
+file), took 113.3 CPU minutes (6724 s user and 73 s system) and 20 min 51 s on
+the wall, with 387 passed (three more tests), 0 failed and every figure of the
+front end's values equal to the digit. One figure of this kind thus wanders by
+up to a fifth between runs of the same work on this machine.
 Before the modes the whole `.ci/run` took 96.6 to 100.3 CPU minutes in three
 clean-clone runs (commits 2c63865, 9319b1e and 945c536).
 
