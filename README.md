@@ -370,8 +370,9 @@ since the sleep devices gave them new mismatch draws. The last two are out of
 reach after three recorded attempts, each written up in its own record, which
 the row lists under `out_of_reach`; the front end's `signoff run` ends SIGNOFF
 OPEN on that row. Every row of the specification, lo_margin and every mode row
-is met at every corner where it is set, and everything that CI runs takes 136.0
-of the 140 CPU minutes of its budget.
+is met at every corner where it is set, and everything that CI runs took 136.0
+and 113.3 CPU minutes in two clean-clone runs of the same work, against a budget
+of 140.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
