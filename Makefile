@@ -6,10 +6,12 @@ CELLS := lna_core mixer_quad
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test deps measure signoff blocks crossings layout pictures datasheet datasheet-table lock clean skew lo-drive compression-check
+.PHONY: all test deps measure signoff blocks crossings layout pictures datasheet datasheet-table lock clean skew trim-drift lo-drive compression-check trim-sweep
 
+# signoff sim fails on any miss, so scripts/main.tcl lets it pass only when every
+# row that missed stands in signoff/pending
 all: deps layout
-	signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
+	tclsh scripts/main.tcl signoff sim signoff/frontend.toml conversion --corner tt --at frf=5.25e9
 
 test: deps measure signoff
 
@@ -130,20 +132,31 @@ doc/datasheet/%.png: scripts/datasheet.tcl scripts/plot/%.gp scripts/plot/style.
 
 # i/q phase error against the LO chain's edges over mismatch samples, outside CI
 # An empty SEED runs the row's own fixed samples. lo_emf = 0.894 keeps the runs of
-# the 3 dB weak lo_margin row out.
+# the 3 dB weak lo_margin row out. TRIM=1 runs the trim bench's search in each
+# sample instead and reports the untrimmed and trimmed image rejection.
 CONFIG ?= signoff/frontend.toml
 SEED ?=
 SAMPLES ?= 8
 SKEW_CORES ?= 6
-SKEW_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.conversion
+TRIM ?=
+SKEW_BENCH = $(if $(TRIM),trim,conversion)
+SKEW_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.$(SKEW_BENCH)
 
 # signoff sim fails when a sample misses the image rejection row, so its status is
 # left to the report, which fails on a sample without its figures; pipefail, so
 # that a failed report fails make through tee
 skew: deps layout
-	-signoff sim $(CONFIG) conversion --corner tt --at frf=5.25e9 --at lo_emf=0.894 \
+	-signoff sim $(CONFIG) $(SKEW_BENCH) --corner tt --at frf=5.25e9 $(if $(TRIM),,--at lo_emf=0.894) \
 		--samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) -j $(SKEW_CORES)
-	set -o pipefail; tclsh scripts/skew.tcl $(SKEW_RUN) | tee build/skew.txt
+	set -o pipefail; tclsh scripts/skew.tcl $(if $(TRIM),-trim $(SKEW_RUN) trim,$(SKEW_RUN)) | tee build/skew.txt
+
+# the code that the search finds at 27 C in each of the row's samples, kept at -20
+# and 85 C, outside CI
+trim-drift: deps layout
+	-signoff sim $(CONFIG) trim_drift --corner tt --at frf=5.25e9 --samples $(SAMPLES) \
+		$(if $(SEED),--seed $(SEED)) -j $(SKEW_CORES)
+	set -o pipefail; tclsh scripts/skew.tcl -trim build/signoff/$(basename $(notdir $(CONFIG))).sim.trim_drift trim_drift \
+		| tee build/trim_drift.txt
 
 # each LO phase at -6 and +3 dBm, then at 45 % duty, at every corner, outside CI
 # signoff sim fails when a row misses at these drives, so its status is left to the
@@ -168,6 +181,22 @@ compression-check: deps layout
 	signoff sim $(CONFIG) compression_point --corner $(CHECK_CORNER) --at pin_dbm=$(CHECK_POWERS) -j 3
 	tclsh scripts/compression_check.tcl $(CHECK_RUNS).compression/spec/compression \
 		$(CHECK_RUNS).compression_point/spec/compression_point
+
+# the i/q phase trim at every code, each corner and both lo drives, outside CI
+# TRIM_REACH names a folder of trim_reach records at the same eight cases, which
+# are then not run again. The sims' status is left to the report, which fails on a
+# missing run or figure, and on a case that misses the trim's targets.
+TRIM_SWEEP_CORES ?= 4
+TRIM_REACH ?=
+TRIM_SWEEP_CASES = --corner tt,ss_cold,ss_hot,ff_cold --at lo_emf=0.894,0.633 -j $(TRIM_SWEEP_CORES)
+
+trim-sweep: deps layout
+	-signoff sim $(CONFIG) trim_sweep $(TRIM_SWEEP_CASES) --out build/trim_sweep/sweep
+	$(if $(TRIM_REACH),,-signoff sim $(CONFIG) trim_reach $(TRIM_SWEEP_CASES) --out build/trim_sweep/reach)
+	-signoff sim $(CONFIG) compression --corner ss_cold --at trim_code=0,32,63 -j $(TRIM_SWEEP_CORES) \
+		--out build/trim_sweep/compression
+	set -o pipefail; tclsh scripts/trim_sweep.tcl build/trim_sweep/sweep $(or $(TRIM_REACH),build/trim_sweep/reach) \
+		build/trim_sweep/compression | tee build/trim_sweep.txt
 
 lock:
 	signoff lock

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {wave dft rf iq gate noise compression startup contributions loop} {
+foreach library {wave dft rf iq gate noise compression startup contributions loop trim} {
     source [file join $root meas $library.tcl]
 }
 
@@ -69,5 +69,32 @@ proc main {body} {
     if {[catch {uplevel #0 $body} message]} {
         puts stderr "measurement failed: $message"
         exit 1
+    }
+}
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# ngspice in batch mode, failing on any error, aborted analysis or missing output
+proc simulate {deck outputs} {
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
+    set text [wave::text $log]
+    foreach pattern {{Error} {aborted} {Timestep too small} {no simulations run}} {
+        if {[string first $pattern $text] >= 0} {
+            error "[file tail $deck]: ngspice reports '$pattern', see $log"
+        }
+    }
+    if {$status} {
+        error "[file tail $deck]: ngspice failed: $message"
+    }
+    foreach output $outputs {
+        if {![file exists [run_file $output]]} {
+            error "[file tail $deck]: no $output"
+        }
     }
 }

@@ -46,8 +46,18 @@ rsn emfn rfn {rsource} temp=-10.15
 ven en 0 pwl(0 {(1-asleep)*vdd} {wake} {(1-asleep)*vdd} {wake+100p} {vdd})
 vgain gain_low 0 {gain_low*vdd}
 
+* i/q phase trim code, static cmos levels, 0 to 63 with 32 at the centre
+.param trim_code=32
+vtrim0 trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3 trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim4 trim4 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+vtrim5 trim5 0 {vdd*(floor(trim_code/32)-2*floor(trim_code/64))}
+
 * device under test and its baseband loads
-xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low frontend
+xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low
++ trim0 trim1 trim2 trim3 trim4 trim5 frontend
 xload_ip bbip 0 cap_cmim w=44.72u l=44.72u
 xload_in bbin 0 cap_cmim w=44.72u l=44.72u
 xload_qp bbqp 0 cap_cmim w=44.72u l=44.72u

@@ -1,3 +1,5 @@
+package require math::statistics
+
 namespace eval stats {
     variable min_samples 3
     variable chains {0 90 180 270}
@@ -56,79 +58,8 @@ proc stats::summary {values} {
         rms $rms bound [rms_bound $rms $count]]
 }
 
-# log of the gamma function for x > 0, Lanczos with g = 7
-proc stats::log_gamma {x} {
-    if {![wave::number $x] || $x <= 0} {
-        error "stats: log_gamma needs a positive number: '$x'"
-    }
-    if {$x < 0.5} {
-        return [expr {[log_gamma [expr {$x + 1.0}]] - log($x)}]
-    }
-    set coefficients {
-        0.99999999999980993 676.5203681218851 -1259.1392167224028
-        771.32342877765313 -176.61502916214059 12.507343278686905
-        -0.13857109526572012 9.9843695780195716e-6 1.5056327351493116e-7
-    }
-    set z [expr {$x - 1.0}]
-    set sum [lindex $coefficients 0]
-    for {set i 1} {$i < 9} {incr i} {
-        set sum [expr {$sum + [lindex $coefficients $i] / ($z + $i)}]
-    }
-    set t [expr {$z + 7.5}]
-    return [expr {0.5 * log(2.0 * acos(-1)) + ($z + 0.5) * log($t) - $t + log($sum)}]
-}
-
-# regularised lower incomplete gamma P(a, x): the series below a + 1, the
-# continued fraction (modified Lentz) above
-proc stats::gamma_p {a x} {
-    if {$a <= 0 || $x < 0} {
-        error "stats: gamma_p needs a > 0 and x >= 0: $a $x"
-    }
-    if {$x == 0} {
-        return 0.0
-    }
-    set scale [expr {exp($a * log($x) - $x - [log_gamma $a])}]
-
-    if {$x < $a + 1.0} {
-        set term [expr {1.0 / $a}]
-        set sum $term
-        for {set n 1} {$n < 1000} {incr n} {
-            set term [expr {$term * $x / ($a + $n)}]
-            set sum [expr {$sum + $term}]
-            if {abs($term) < abs($sum) * 1e-16} {
-                return [expr {$sum * $scale}]
-            }
-        }
-        error "stats: gamma_p series does not converge at a = $a, x = $x"
-    }
-
-    set tiny 1e-300
-    set b [expr {$x + 1.0 - $a}]
-    set c [expr {1.0 / $tiny}]
-    set d [expr {1.0 / $b}]
-    set fraction $d
-    for {set n 1} {$n < 1000} {incr n} {
-        set an [expr {-$n * ($n - $a)}]
-        set b [expr {$b + 2.0}]
-        set d [expr {$an * $d + $b}]
-        if {abs($d) < $tiny} {
-            set d $tiny
-        }
-        set c [expr {$b + $an / $c}]
-        if {abs($c) < $tiny} {
-            set c $tiny
-        }
-        set d [expr {1.0 / $d}]
-        set step [expr {$d * $c}]
-        set fraction [expr {$fraction * $step}]
-        if {abs($step - 1.0) < 1e-16} {
-            return [expr {1.0 - $scale * $fraction}]
-        }
-    }
-    error "stats: gamma_p fraction does not converge at a = $a, x = $x"
-}
-
-# x with P(chi-square with dof degrees of freedom < x) = p, by bisection
+# x with P(chi-square with dof degrees of freedom < x) = p, by bisection on the
+# cdf of tcllib, which holds about 9 digits down to p = 1e-9
 proc stats::chi2_quantile {p dof} {
     if {![wave::number $p] || $p <= 0 || $p >= 1} {
         error "stats: a quantile needs 0 < p < 1: '$p'"
@@ -136,15 +67,17 @@ proc stats::chi2_quantile {p dof} {
     if {![string is integer -strict $dof] || $dof < 1} {
         error "stats: degrees of freedom must be a positive whole number: '$dof'"
     }
-    set a [expr {$dof / 2.0}]
+
     set low 0.0
     set high [expr {$dof + 10.0 * sqrt(2.0 * $dof) + 10.0}]
-    while {[gamma_p $a [expr {$high / 2.0}]] < $p} {
+    for {set n 0} {$n < 100 && [::math::statistics::cdf-chisquare $dof $high] < $p} {incr n} {
+        set low $high
         set high [expr {2.0 * $high}]
     }
+
     for {set n 0} {$n < 200 && $high - $low > 1e-13 * $high} {incr n} {
         set middle [expr {0.5 * ($low + $high)}]
-        if {[gamma_p $a [expr {$middle / 2.0}]] < $p} {
+        if {[::math::statistics::cdf-chisquare $dof $middle] < $p} {
             set low $middle
         } else {
             set high $middle

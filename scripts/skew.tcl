@@ -9,6 +9,9 @@ namespace eval skew {
     variable header {node chain rise_deg fall_deg}
     variable min_samples 3
     variable min_rejection_db 30.0
+    variable trim_figures {image_rejection_db trim_code image_rejection_trimmed_db residual_deg readings}
+    variable min_trimmed_db 40.0
+    variable min_drift_db 35.0
 }
 
 # node -> chain -> {rise fall} from an edges.txt, every row exactly once
@@ -207,9 +210,102 @@ proc skew::report {run} {
     return [join $lines \n]
 }
 
+# sample number -> figures of each RUN/spec/BENCH/*sample*/command.log of the trim
+# bench, with the drift figures where the bench ran them
+proc skew::trim_samples {run bench} {
+    variable trim_figures
+    variable min_samples
+    set folders [glob -nocomplain -types d [file join $run spec $bench *sample*]]
+    if {[llength $folders] < $min_samples} {
+        error "[llength $folders] samples in [file join $run spec $bench], the report needs $min_samples or more"
+    }
+    set result [dict create]
+    foreach folder $folders {
+        if {![regexp {_sample_(\d+)$} $folder -> sample]} {
+            error "$folder names no sample number"
+        }
+        set path [file join $folder command.log]
+        set values [wave::figures $path]
+        foreach name $trim_figures {
+            if {![dict exists $values $name]} {
+                error "$path has no $name"
+            }
+        }
+        dict set result [scan $sample %d] $values
+    }
+    return [lsort -integer -stride 2 -index 0 $result]
+}
+
+# untrimmed and trimmed image rejection a sample, the least of each, and the
+# bound of the rms residual phase error
+proc skew::trim_report {run {bench trim}} {
+    variable min_rejection_db
+    variable min_trimmed_db
+    variable min_drift_db
+    set samples [trim_samples $run $bench]
+    set drift [expr {[dict exists [lindex $samples 1] image_rejection_cold_db]}]
+
+    set format "%-8s %22s %6s %20s %14s"
+    set header [list sample untrimmed_rejection_db code trimmed_rejection_db residual_deg]
+    if {$drift} {
+        append format " %18s %17s"
+        lappend header rejection_cold_db rejection_hot_db
+    }
+    set lines [list [format $format {*}$header]]
+    set untrimmed {}
+    set trimmed {}
+    set residuals {}
+    set cold {}
+    set hot {}
+    dict for {sample values} $samples {
+        set row [list $sample [format %.2f [dict get $values image_rejection_db]] \
+            [format %d [expr {int([dict get $values trim_code])}]] \
+            [format %.2f [dict get $values image_rejection_trimmed_db]] [format %.3f [dict get $values residual_deg]]]
+        lappend untrimmed [dict get $values image_rejection_db]
+        lappend trimmed [dict get $values image_rejection_trimmed_db]
+        lappend residuals [dict get $values residual_deg]
+        if {$drift} {
+            foreach name {cold hot} {
+                if {![dict exists $values image_rejection_${name}_db]} {
+                    error "sample $sample has no image_rejection_${name}_db"
+                }
+                lappend $name [dict get $values image_rejection_${name}_db]
+                lappend row [format %.2f [dict get $values image_rejection_${name}_db]]
+            }
+        }
+        lappend lines [format $format {*}$row]
+    }
+
+    set residual [stats::summary $residuals]
+    lassign [rejection $untrimmed] least under
+    set trimmed_under [llength [lmap value $trimmed {expr {$value < $min_trimmed_db ? $value : [continue]}}]]
+    lappend lines "" \
+        [format "untrimmed image rejection: least %.2f dB, %d samples under %g dB" $least $under $min_rejection_db] \
+        [format "trimmed image rejection: least %.2f dB, %d samples under %g dB" \
+            [tcl::mathfunc::min {*}$trimmed] $trimmed_under $min_trimmed_db] \
+        [format "residual phase error over %d samples: mean %.3f deg, rms %.3f deg, 95 %% upper bound of the rms %.3f deg" \
+            [dict get $residual count] [dict get $residual mean] [dict get $residual rms] [dict get $residual bound]]
+    if {$drift} {
+        foreach name {cold hot} temp {-20 85} {
+            set values [set $name]
+            set count [llength [lmap value $values {expr {$value < $min_drift_db ? $value : [continue]}}]]
+            lappend lines [format "code kept at %s C: least %.2f dB, %d samples under %g dB" \
+                $temp [tcl::mathfunc::min {*}$values] $count $min_drift_db]
+        }
+    }
+    return [join $lines \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] == 3 && [lindex $argv 0] eq "-trim"} {
+        if {[catch {puts [skew::trim_report [lindex $argv 1] [lindex $argv 2]]} message]} {
+            puts stderr "skew: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/skew.tcl RUN_FOLDER"
+        puts stderr "usage: tclsh scripts/skew.tcl RUN_FOLDER, or -trim RUN_FOLDER BENCH"
         exit 1
     }
     if {[catch {puts [skew::report [lindex $argv 0]]} message]} {

@@ -340,4 +340,78 @@ test model-7.4 {a record without its output fails} -body {
     model::tone_gain [tone_record 0.05 0.02 5.25e9 5.23e9 "time v(emf_v) v(frf_hz) v(flo_hz)"]
 } -returnCodes error -match glob -result {*vi*}
 
+# lo record of a q-wired bank at three codes: a sine at the source and a limited
+# gate, delayed by its code's delay, each until the end of that code's part
+proc trim_record {delays {stops {2e-9 3e-9 4e-9}} {gate_swing 0.6} {name trim.txt}} {
+    set flo 5e9
+    set columns "time v(emf) v(gate) v(flo_hz) v(lo_emf_v) v(lo_edge_s) v(centre_stop_s) v(lowest_stop_s) v(highest_stop_s)"
+    set rows {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        set delay [lindex $delays end]
+        foreach stop $stops value $delays {
+            if {$t <= $stop} {
+                set delay $value
+                break
+            }
+        }
+        set gate [expr {0.6 + $gate_swing * tanh(sin(2 * $::pi * $flo * ($t - $delay)) / 0.1)}]
+        lappend rows [list $t [expr {0.447 * sin(2 * $::pi * $flo * $t)}] $gate $flo 0.894 20e-12 {*}$stops]
+    }
+    return [wave::read [write_table $name $columns $rows]]
+}
+
+test model-8.1 {a known delay per code comes back} -body {
+    set fit [model::code_delay [trim_record {45e-12 40e-12 50.8e-12}] 0 63]
+    list [near [expr {[dict get $fit delay] / (10.8e-12 / 63)}] 1.0 1e-3] \
+        [near [dict get $fit lowest] 40e-12 0.05e-12] [near [dict get $fit highest] 50.8e-12 0.05e-12]
+} -result {ok ok ok}
+test model-8.2 {a gate that leads its source gives the same step} -body {
+    set fit [model::code_delay [trim_record {-70e-12 -75e-12 -64.2e-12}] 0 63]
+    near [expr {[dict get $fit delay] / (10.8e-12 / 63)}] 1.0 1e-3
+} -result ok
+test model-8.3 {delays either side of half a period} -body {
+    # 95 ps and 105 ps lie either side of the 100 ps wrap at 5 ghz
+    set fit [model::code_delay [trim_record {100e-12 95e-12 105e-12}] 0 63]
+    near [expr {[dict get $fit delay] / (10e-12 / 63)}] 1.0 1e-3
+} -result ok
+test model-8.4 {a delay that falls with the code fails} -body {
+    model::code_delay [trim_record {45e-12 50.8e-12 40e-12}] 0 63
+} -returnCodes error -match glob -result {*delay falls by 10.8 ps from code 0 to code 63*}
+test model-8.5 {codes given the wrong way round fail} -body {
+    model::code_delay [trim_record {45e-12 40e-12 50.8e-12}] 63 0
+} -returnCodes error -match glob -result {*not above the lowest*}
+test model-8.6 {parts shorter than three periods fail} -body {
+    model::code_delay [trim_record {45e-12 40e-12 50.8e-12} {2e-9 2.4e-9 4e-9}] 0 63
+} -returnCodes error -match glob -result {*no three periods*}
+test model-8.7 {a gate that does not switch fails} -body {
+    model::code_delay [trim_record {45e-12 40e-12 50.8e-12} {2e-9 3e-9 4e-9} 0.0] 0 63
+} -returnCodes error -match glob -result {*gate carries*}
+test model-8.8 {a record without the ends of its codes fails} -body {
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend rows [list [expr {$k * 1e-12}] 0 0 5e9 0.894 20e-12 2e-9]
+    }
+    set path [write_table noends.txt "time v(emf) v(gate) v(flo_hz) v(lo_emf_v) v(lo_edge_s) v(centre_stop_s)" $rows]
+    model::code_delay [wave::read $path] 0 63
+} -returnCodes error -match glob -result {*lowest_stop_s*}
+test model-8.9 {a garbled record fails} -body {
+    set path [file join $folder garbled.txt]
+    set channel [open $path w]
+    puts $channel "time v(emf) v(gate) v(flo_hz)"
+    puts $channel "0 0 0 5e9"
+    puts $channel "1e-12 0 ** 5e9"
+    close $channel
+    model::code_delay [wave::read $path] 0 63
+} -returnCodes error -match glob -result {*non-numeric*}
+test model-8.10 {the lo fit reads the centre code alone} -body {
+    set data [trim_record {45e-12 40e-12 50.8e-12}]
+    set centre [model::until $data 2e-9]
+    list [near [lindex [wave::column $centre time] end] 2e-9 1e-15] [llength [wave::column $centre v(gate)]] \
+        [near [model::gate_delay $centre 2e-9] 45e-12 0.05e-12]
+} -result {ok 2001 ok}
+test model-8.11 {a stop before the record fails} -body {
+    model::until [trim_record {45e-12 40e-12 50.8e-12}] -1e-9
+} -returnCodes error -match glob -result {*no record before*}
+
 cleanupTests

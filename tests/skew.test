@@ -100,7 +100,7 @@ test skew-3.7 {a gate skew without spread} -body {
 test skew-3.8 {no argument} -body {
     set status [catch {exec tclsh [file join $::root scripts skew.tcl]} output]
     list $status $output
-} -result {1 {usage: tclsh scripts/skew.tcl RUN_FOLDER}}
+} -result {1 {usage: tclsh scripts/skew.tcl RUN_FOLDER, or -trim RUN_FOLDER BENCH}}
 
 test skew-3.9 {a missing edges.txt} -body {
     run skew_no_edges
@@ -146,5 +146,32 @@ test skew-4.7 {an unknown chain} -body {
 test skew-4.8 {an empty file} -body {
     skew::read_edges [case empty.txt]
 } -returnCodes error -match glob -result {*empty.txt is empty}
+
+# trim bench: three samples, residuals +0.3, -0.4 and +0.2 deg, rms 0.311 deg,
+# whose 95 % bound from 3 degrees of freedom is 0.908 deg
+test skew-5.1 {trim samples in number order} -body {
+    dict keys [skew::trim_samples [case trim_three] trim]
+} -result {1 2 10}
+test skew-5.2 {trim report of known samples} -body {
+    lrange [split [skew::trim_report [case trim_three]] \n] end-2 end
+} -result {{untrimmed image rejection: least 25.60 dB, 1 samples under 30 dB} {trimmed image rejection: least 42.50 dB, 0 samples under 40 dB} {residual phase error over 3 samples: mean 0.033 deg, rms 0.311 deg, 95 % upper bound of the rms 0.908 deg}}
+test skew-5.3 {a sample row} -body {
+    lindex [split [skew::trim_report [case trim_three]] \n] 2
+} -result {2                         31.20     28                42.50         -0.400}
+test skew-5.4 {drift, the least at each end whichever sample holds it} -body {
+    lrange [split [skew::trim_report [case trim_drift] trim_drift] \n] end-1 end
+} -result {{code kept at -20 C: least 36.00 dB, 0 samples under 35 dB} {code kept at 85 C: least 34.00 dB, 1 samples under 35 dB}}
+test skew-5.5 {a sample without its trimmed figure} -body {
+    skew::trim_report [case trim_missing]
+} -returnCodes error -match glob -result {*sample_2/command.log has no image_rejection_trimmed_db}
+test skew-5.6 {a garbled figure} -body {
+    skew::trim_report [case trim_garbled]
+} -returnCodes error -match glob -result {*sample_2/command.log line 2 is not a figure: image_rejection_trimmed_db = nan}
+test skew-5.7 {too few samples} -body {
+    skew::trim_report [case trim_three] trim_drift
+} -returnCodes error -match glob -result {0 samples in *, the report needs 3 or more}
+test skew-5.8 {the report fails through its exit status} -body {
+    catch {exec tclsh [file join $::root scripts skew.tcl] -trim [case trim_missing] trim}
+} -result 1
 
 cleanupTests

@@ -54,12 +54,6 @@ test stats-3.2 {5 % quantiles with 10, 32 and 64} -body {
 test stats-3.3 {95 % quantiles with 1 and 10} -body {
     digits 3 [lmap dof {1 10} {stats::chi2_quantile 0.95 $dof}]
 } -result {3.841 18.307}
-test stats-3.4 {incomplete gamma against 1 - exp(-x) and erf(1)} -body {
-    digits 6 [list [stats::gamma_p 1 2] [stats::gamma_p 1 5] [stats::gamma_p 0.5 1]]
-} -result {0.864665 0.993262 0.842701}
-test stats-3.5 {log gamma of 1/2 and 10} -body {
-    digits 6 [list [stats::log_gamma 0.5] [stats::log_gamma 10]]
-} -result {0.572365 12.801827}
 test stats-3.6 {a probability out of range} -body {
     stats::chi2_quantile 1.5 4
 } -returnCodes error -result {stats: a quantile needs 0 < p < 1: '1.5'}

@@ -20,7 +20,9 @@ vsn2 tonen 0 sin(0 {-emf/2} {frf+spacing/2})
 rsp emfp rfp 50
 rsn emfn rfn 50
 
-xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low frontend
+* trim at its centre code, 32
+xfe vdd 0 rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low
++ 0 0 0 0 0 vdd frontend
 xload_ip bbip 0 cap_cmim w=44.72u l=44.72u
 xload_in bbin 0 cap_cmim w=44.72u l=44.72u
 xload_qp bbqp 0 cap_cmim w=44.72u l=44.72u
