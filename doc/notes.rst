@@ -1514,3 +1514,11 @@ against 74.8 s compared runs with different neighbours. Eight conversion runs
 side by side took 56.7 s each against 60.1 s for one alone, so the CPU figure of
 a run depends little on how many run beside it, except beside long runs on the
 sparse solver, where the same run took 76 s.
+
+I/Q phase trim
+--------------
+
+The trimmed I/Q balance is reported on ``--seed 8803``, written here before its
+first run and used for no design choice: ``make skew TRIM=1 SEED=8803
+SAMPLES=32`` (extracted core, tt, 5.25 GHz). The trim was sized without mismatch,
+and the search was tried on the image_rejection row's 8 fixed samples.
