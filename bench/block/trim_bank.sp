@@ -1,4 +1,4 @@
-phase trim bank, switched capacitance of a q-wired and an i-wired bank at every code
+phase trim banks, capacitance at one port of a q bank and an i bank at every code
 .include ../../circuit/phase_trim.spice
 .include ../../circuit/trim_complement.spice
 
@@ -14,11 +14,14 @@ vtrim4 trim4 0 0
 vtrim5 trim5 0 0
 xcode trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdd 0 trim_complement
 
-* each port at the lo port's dc, 0 v, driven for its admittance
+* each pair of ports at the lo ports' dc, 0 v, driven in antiphase for the
+* admittance of one port
 vport_q port_q 0 dc 0 ac 1
+vport_qn port_qn 0 dc 0 ac 1 180
 vport_i port_i 0 dc 0 ac 1
-xbank_q port_q trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 0 vdd vdd 0 phase_trim
-xbank_i port_i trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 vdd 0 phase_trim
+vport_in port_in 0 dc 0 ac 1 180
+xbank_q port_q port_qn trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 0 vdd vdd 0 phase_trim
+xbank_i port_i port_in trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 vdd 0 phase_trim
 vflo flo_hz 0 {flo}
 
 .control
