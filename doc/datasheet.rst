@@ -29,13 +29,15 @@ Block diagram
                          | tank Ld, Cex, Rd    |        |      (lo90, lo270)
                          +---------------------+        +-- Rb to vcm
 
-   lo0, lo90, lo180, lo270 --> lo_amp --> lo_driver --> quad gates (one chain per phase)
+   lo0, lo90, lo180, lo270 --+--> lo_amp --> lo_driver --> quad gates (one chain per phase)
+                             |
+                             +--- phase_trim (I pair, Q pair) <-- trim_complement <-- trim0 .. trim5
 
 Each baseband output is bled to vcm through about 1 Mohm, which holds it there
 while the LO is idle. ``lna_core`` (input pair and cascodes) and ``mixer_quad``
-are drawn and extracted. ``lna_bias``, ``lo_amp``, ``lo_driver`` and
-``gain_step`` are schematics with estimated wire loads, and the coils are lumped with a Q of 10 at
-5.25 GHz.
+are drawn and extracted. ``lna_bias``, ``lo_amp``, ``lo_driver``,
+``gain_step``, ``phase_trim`` and ``trim_complement`` are schematics with
+estimated wire loads, and the coils are lumped with a Q of 10 at 5.25 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +69,14 @@ are drawn and extracted. ``lna_bias``, ``lo_amp``, ``lo_driver`` and
        pulled to vss
    * - ``gain_step``
      - one 60 um PMOS across the LNA tank, on in low gain
+   * - ``phase_trim``
+     - on each antiphase pair of LO ports: MIMs of 1 to 32 units (2.85 fF a
+       unit at tt) and a fixed unit from each port to a bottom plate, one NMOS
+       between the two plates of each weight, the off plates held at vdd
+       through 100 kohm
+   * - ``trim_complement``
+     - six inverters, the complement of the trim code for the I bank and the
+       Q bank's holds
 
 Pins
 ----
@@ -102,6 +112,10 @@ Pins
    * - gain_low
      - in
      - high: low gain; low: high gain; static CMOS level
+   * - trim0 .. trim5
+     - in
+     - I/Q phase trim code, 0 to 63, trim5 the most significant; 32 is the
+       centre; static CMOS levels
 
 The baseband outputs sit at vcm, which ``lna_bias`` makes with a divider from
 vdd (about 2 kohm Thevenin), so the common mode follows the supply. The filter

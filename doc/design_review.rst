@@ -8,7 +8,8 @@ model work before it started added R-13 to R-17. A review of the built front
 end added DR-16 to DR-22; DR-18 to DR-20 concern the modes, and DR-21 the drawn
 LO chain, which is not built yet and stands in ``signoff/pending``. A review of
 the I/Q balance on mismatch samples that no design choice used added DR-23 to
-DR-29. Each case below is covered by a
+DR-29, and a review of the I/Q phase trim before it was built added DR-30 to
+DR-35. Each case below is covered by a
 bench or a run of the project, or is listed in ``signoff/pending`` until the part
 that covers it is built.
 
@@ -319,3 +320,59 @@ that covers it is built.
      - The chain kept its 50 % gates, so each baseband output still conducts for
        the whole period and the estimate's arithmetic is unchanged.
      - The noise rows at every corner.
+   * - DR-30
+     - A trim on a node inside the LO chain needs about 1 fF a step, under the
+       smallest MIM that the kit's generator draws, and switches in series with
+       larger units leave their off capacitance on the node.
+     - high
+     - The trim sits on the LO ports, where a step is about 6 fF of I/Q
+       difference. The unit is a 2 um MIM, the generator's smallest, with a 1 um
+       switch; the banks' standing load with every unit off is 18 fF a port at
+       tt.
+     - ``trim_bank`` (block run of a Q and an I bank at every code); the
+       ``lo_margin`` and ``ip1db`` rows at the centre code, and ``make
+       trim-sweep`` at the lowest and highest codes.
+   * - DR-31
+     - The delay per femtofarad spreads by 1.6 over corners and drives, so five
+       bits may not give both the step and the reach.
+     - medium
+     - Six bits: the step is sized where the delay per code is largest and the
+       reach where it is least.
+     - ``iq_trim_reach`` at ss_hot with each phase 3 dB weak, the least of the
+       eight cases; ``make trim-sweep`` (every code, four corners, both drives,
+       largest step and the sign of every step).
+   * - DR-32
+     - A small switch between a swinging node and a capacitor follows one edge
+       only, and a floating bottom plate can forward-bias its junction.
+     - medium
+     - Each switch sits between the bottom plate and vss; an off plate is held
+       high from the complementary control, so the LO swing keeps it above vss
+       and the hold carries no DC in either state.
+     - ``trim_bank``; the conversion record at every code of ``make
+       trim-sweep``, whose I and Q gains stay within 0.1 dB.
+   * - DR-33
+     - The search of 2 or 3 records in each of 8 samples, the reach row and the
+       trim's devices in every transient break the CPU budget.
+     - medium
+     - One command bench a sample reads the centre code for the untrimmed row
+       and searches from it, so the untrimmed row's 8 conversion runs go; the
+       reach row switches its three codes inside one record; at the centre code
+       every bank unit is off, so the trim adds little load to the other benches.
+     - The README's CPU figure from two clean-clone runs.
+   * - DR-34
+     - With the Q banks on the code and the I banks on its complement, the centre
+       code leaves half a step between them.
+     - low
+     - The decoder puts the units on one side only: from code 32 up the Q banks
+       take code - 32 units, below it the I banks take 32 - code with the fixed
+       unit, and at code 32 all four banks rest alike with every unit off.
+     - ``trim_bank`` (Q minus I at code 32 is 0.002 fF at tt); the conversion
+       bench at the centre code reads 90.0 deg at every corner (``function``).
+   * - DR-35
+     - A capacitor on a node inside the chain is no delay where the chain is
+       weakest, so a search there finds no code or the wrong one.
+     - high
+     - The trim sits on the LO input ports, where the 50 ohm source and the
+       bank make a delay that the limiting chain passes on at every swing.
+     - ``iq_trim_reach`` with the LO 3 dB weak; ``make trim-sweep`` at both
+       drives.

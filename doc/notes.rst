@@ -1518,6 +1518,96 @@ sparse solver, where the same run took 76 s.
 I/Q phase trim
 --------------
 
+The trim is a switched-capacitor bank on each antiphase pair of LO ports, lo0
+with lo180 (I) and lo90 with lo270 (Q). With the 50 ohm LO source the bank's
+capacitance delays the LO fundamental by about R C, and the limiting chain
+passes that delay on at any swing (DR-35). Each weight is a MIM from each port
+to its own bottom plate and one NMOS between the two plates. The plates swing in
+antiphase, so the switch sits at a virtual ground, and its gate and the code
+lines carry no LO. An off pair of plates is held at vdd through 100 kohm rhigh
+resistors to the complementary control, so the LO swing keeps both plates above
+vss, and no resistor carries DC in either state (DR-32). The Q bank follows the
+code and the I bank its complement plus a fixed unit, so Q minus I is
+2 code - 64 units and code 32 loads the four ports alike (DR-34). A unit is
+2.85 fF at tt, half a 2 um MIM: the LSB and the fixed unit each put a 2 um MIM
+in series with the port MIM to vss, which halves the part that the switch
+changes.
+
+The weights were sized with the ``trim_bank`` block bench, an AC run at 5.25
+GHz of a Q and an I bank at every code (about 3 CPU seconds). The holds' rhigh
+resistors add about 2.6 fF of fixed capacitance to every plate, which does not
+scale with the weight, so each MIM below the MSB was enlarged until its switched
+capacitance is its share of the MSB's at tt (2.07 um for the LSB and the fixed
+unit, 2.205, 3.02, 4.2 and 5.805 um for the 2 to 16 unit weights):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit
+     - Q minus I at code 32
+     - Smallest and largest step, in steps of two units
+     - One port at code 32
+   * - tt
+     - 2.85 fF
+     - 0.17 fF (0.06 unit)
+     - 0.996 to 1.055
+     - 122.6 fF
+   * - ss_cold
+     - 3.14 fF
+     - 0.13 fF (0.04 unit)
+     - 0.979 to 1.033
+     - 133.2 fF
+   * - ss_hot
+     - 3.13 fF
+     - 0.34 fF (0.11 unit)
+     - 0.965 to 1.071
+     - 133.0 fF
+   * - ff_cold
+     - 2.56 fF
+     - 0.31 fF (0.12 unit)
+     - 0.973 to 1.124
+     - 111.7 fF
+
+The conversion bench at tt and band centre, no mismatch, reads 90.07 deg at
+the centre code with the LO at 0 dBm and 89.95 deg with each phase 3 dB weak
+(89.995 and 89.994 deg without the trim), with the gains 0.12 dB and 0.05 dB from
+the untrimmed front end's.
+
+Four designs failed before this one, each run at tt and band centre on the
+extracted core:
+
+- Single-ended banks, one a port, with the plates held through 100 kohm rhigh
+  resistors and the LSB as two 2 um MIMs in series. The resistors' fixed
+  capacitance left the small weights short (the LSB at a third of its share,
+  the 2 unit weight at 77 %), so the centre code put 10 fF more on the Q ports
+  than on the I ports, and the conversion bench read 91.45 deg at the centre
+  code. Holding the plates through a diode-connected NMOS and enlarging the small
+  weights brought that to 3.4 and then 0.9 fF.
+- The same banks shared their code lines. The off plates' swing coupled through
+  the switches' overlap onto lines that the four banks share, whose drivers
+  differ (the pins on one side, the complement's inverters on the other), so the
+  fixed unit read 1.76 fF with the other weights off and 2.97 fF with them on. A
+  20 kohm and MIM filter at each switch gate brought the centre to 0.05 fF, and
+  the differential bank removes the coupling at its source.
+- An offset-binary decoder, with the Q banks taking code - 32 units above code
+  32 and the I banks 32 - code below it, so that every unit is off at code 32
+  and the centre is exact by construction (0.002 fF) with 18 fF a port. Its 62
+  gates made every transient dearer: the conversion bench with each phase 3 dB
+  weak took 161 CPU seconds with the decoder alone and 182 with its banks,
+  against 128 without a trim, in runs side by side. The unlike drivers of its I
+  and Q control lines also moved the centre code's I/Q phase with the weak LO to
+  89.35 deg with diode holds and 90.66 deg with resistor holds.
+- ``trtol=14`` in the conversion deck took 16 % off a run but moved the I/Q
+  phase at the centre code by 0.16 deg. It was not taken.
+
+The trim makes each transient of the front end dearer. The conversion bench at
+tt took 313 CPU seconds for its two runs (0 dBm and the weak LO) with the trim
+against 245 without it, side by side, about 28 % more. Single-ended banks on the
+four ports cost about as much (104.7 against 88.0 seconds a run), and a lumped
+115 fF MIM on each port about 30 % more, so most of the cost is the ports'
+capacitance and the banks' devices rather than their arrangement.
+
 The trimmed I/Q balance is reported on ``--seed 8803``, written here before its
 first run and used for no design choice: ``make skew TRIM=1 SEED=8803
 SAMPLES=32`` (extracted core, tt, 5.25 GHz). The trim was sized without mismatch,

@@ -6,7 +6,8 @@ differential cascode LNA with inductive source degeneration drives two
 double-balanced passive NMOS quads, I and Q, through coupling capacitors. The
 quads carry no DC current, so their switches put no flicker noise on the
 direct-conversion baseband. Self-biased inverter buffers square up the four LO
-phases that the system supplies, and a current mirror sets the LNA bias from a
+phases that the system supplies, a switched-capacitor bank on each LO port trims
+the I/Q phase from a static code, and a current mirror sets the LNA bias from a
 supplied reference current. The coils are lumped with a Q of 10 at 5.25 GHz and
 sit outside the core, which holds the LNA transistors and both quads.
 
@@ -14,7 +15,8 @@ sit outside the core, which holds the LNA transistors and both quads.
  rfp, rfn -- Cin -- Lg -- lna_core (M1 + Cgs + Ls, M2) -- Ld || Cex || Rd to vdd -- Cc --+-- quad I (lo0, lo180) -- bbip, bbin
  (100 ohm                                                                               +-- quad Q (lo90, lo270) -- bbqp, bbqn
   differential)     lna_bias: ibias -- mirror -- Rg to each gate, vcas, vcm             +-- Rb to vcm
- lo0, lo90, lo180, lo270 -- lo_amp -- lo_driver -- quad gates            (3 pF and a 1 Mohm bleed to vcm on each output)
+ lo0, lo90, lo180, lo270 -+- lo_amp -- lo_driver -- quad gates           (3 pF and a 1 Mohm bleed to vcm on each output)
+                           +- phase_trim (trim0 .. trim5 through trim_decoder)
 ```
 
 ## Blocks
@@ -36,19 +38,22 @@ them by the level above.
 | `lo_driver` | one inverter (8 um NMOS, 14 um PMOS) that drives one gate pair of a quad, and a 1 um PMOS that holds its input at vdd in sleep |
 | `lna_bias` | diode-connected mirror (100 uA sets about 3.1 mA in each input device) with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider; in sleep the mirror's diode connection and the divider open and the mirror gate is pulled to vss |
 | `gain_step` | one 60 um PMOS across the tank, from dp to dn, on in low gain |
+| `phase_trim` | on one LO port, used four times: 2 um to 8.2 um MIMs of 1, 2, 4, 8 and 16 units (5.7 fF a unit) and a fixed unit, each switched at its bottom plate to vss by an NMOS of 1 um a unit behind a 20 kohm and MIM gate filter, the off plate held high from the complementary control |
+| `trim_decoder` | the trim code to the banks' controls: from code 32 up the Q banks take code - 32 units, below it the I banks take 32 - code, and at code 32 every unit is off |
 | `coil` | ideal inductor with its series loss for Q = 10 at 5.25 GHz |
 | `lna` | `lna_core`, Lg = 4.8 nH, Ls = 0.2 nH, 80 fF gate-source MIMs, Ld = 2.5 nH with 0.27 pF and 177 ohm across it, `gain_step` across the tank, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm to vcm |
-| `frontend` | `lna`, `lna_bias`, four `lo_amp` and `lo_driver` pairs, two `mixer_quad`, and a 1 Mohm rhigh bleed from each baseband output to vcm |
+| `frontend` | `lna`, `lna_bias`, four `lo_amp` and `lo_driver` pairs, two `mixer_quad`, a 1 Mohm rhigh bleed from each baseband output to vcm, four `phase_trim` banks and the `trim_decoder` |
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | rfp, rfn | in | RF input, 100 ohm differential, DC at 0 V outside the IP |
 | ibias | in | reference current into the bias mirror, 100 uA |
-| lo0, lo90, lo180, lo270 | in | four-phase LO, each 0 dBm from 50 ohm (-5 dBm to at least +3 dBm accepted), 50 % duty |
+| lo0, lo90, lo180, lo270 | in | four-phase LO, each 0 dBm from 50 ohm (-6 dBm to +3 dBm accepted, `make lo-drive`), 50 % duty |
 | bbip, bbin, bbqp, bbqn | out | I and Q baseband, each loaded by 3 pF |
 | en | in | high: receive; low: sleep; static CMOS level |
 | gain_low | in | high: low gain; low: high gain; static CMOS level |
+| trim0 .. trim5 | in | I/Q phase trim code, 0 to 63, trim5 the most significant; 32 is the centre, and the I/Q phase rises with the code; static CMOS levels |
 
 The quad nodes and the baseband outputs sit at vcm, which `lna_bias` makes with
 an rppd divider from vdd (about 2 kohm Thevenin, decoupled by a MIM). vcm is 0.30
@@ -62,13 +67,15 @@ integrator's top level.
 ## Modes
 
 Two static CMOS pins set the mode. Each block makes its own inverted copy of a
-pin where it needs one.
+pin where it needs one. The trim code is static in every mode and draws no
+current, since its inverters are static and its hold resistors carry no DC; every
+bench of the modes runs at the centre code, 32.
 
-| Mode | en | gain_low | Supply current at tt | Conversion gain at tt, band centre |
-|---|---|---|---|---|
-| Receive, high gain | high | low | 10.9 mA, LO running | 15.1 dB |
-| Receive, low gain | high | high | 10.9 mA, LO running | -0.7 dB |
-| Sleep | low | either | 0.02 uA with the LO idle, reference included | none |
+| Mode | en | gain_low | trim0 .. trim5 | Supply current at tt | Conversion gain at tt, band centre |
+|---|---|---|---|---|---|
+| Receive, high gain | high | low | any | 10.9 mA, LO running | 15.1 dB |
+| Receive, low gain | high | high | any | 10.9 mA, LO running | -0.7 dB |
+| Sleep | low | either | any | 0.02 uA with the LO idle, reference included | none |
 
 In sleep both LNA halves are off, the mirror's diode connection and the vcm
 divider are open, a footer under each `lo_amp_core` stage opens its path to vss,
@@ -87,6 +94,22 @@ keeps the match (S11 -10.2 dB or better), and the input P1dB rises to the input
 pair's own limit, -4.6 dBm at ss_hot and above -3 dBm at tt and ff_cold. The
 design notes (Sleep mode, Low-gain mode) give the choices and every run behind
 these figures.
+
+## I/Q phase trim
+
+Each antiphase pair of LO ports carries a `phase_trim` bank, whose capacitance
+with the 50 ohm LO source delays that pair's LO fundamental. The Q bank follows
+the code on trim0 .. trim5 and the I bank its complement plus a fixed unit, so the
+Q ports carry 2 code - 64 units more than the I ports (2.85 fF a unit at tt) and
+code 32 loads all four ports alike. The I/Q phase rises with the code, by about
+1 deg a code at tt and 0.5 deg a code at ss_hot with each LO phase 3 dB weak. The
+system finds the code once, at power-up or test, with a loopback tone; the
+`trim` bench does the same from the baseband in each mismatch sample. It reads
+the image rejection at code 32, which is the `image_rejection` row's figure,
+predicts a code from the design's 0.99 deg a code, reads there, and where the
+residual still exceeds half a step reads once more at the code that the two
+readings predict, and keeps the best reading. Step and reach scale with the LO
+source impedance, so the figures here hold for 50 ohm.
 
 ## Layout
 
@@ -349,8 +372,9 @@ make test
 
 Both install the Debian packages that the project uses (tcl, tcllib, patch,
 gnuplot-nox) where they are missing, through `make deps`. `make` runs the
-conversion bench at tt and band centre and prints its figures. `make test` runs
-the tests of the measurement procedures, draws the layouts, and then `signoff
+conversion bench at tt and band centre and prints its figures, and ends with
+status 0 when every row that the run misses stands in `signoff/pending`, and
+fails otherwise. `make test` runs the tests of the measurement procedures, draws the layouts, and then `signoff
 run` on each configuration in `signoff/`, prints `signoff/pending`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs make where it is missing
 and runs `make test`. `make datasheet` runs the sweeps of the datasheet and
