@@ -2,33 +2,6 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join $root meas deck.tcl]
 source [file join $root meas model.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-# ngspice in batch mode, failing on any error, aborted analysis or missing output
-proc simulate {deck outputs} {
-    set log [file rootname $deck].log
-    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
-    set text [wave::text $log]
-    foreach pattern {{Error} {aborted} {Timestep too small} {no simulations run}} {
-        if {[string first $pattern $text] >= 0} {
-            error "[file tail $deck]: ngspice reports '$pattern', see $log"
-        }
-    }
-    if {$status} {
-        error "[file tail $deck]: ngspice failed: $message"
-    }
-    foreach output $outputs {
-        if {![file exists [run_file $output]]} {
-            error "[file tail $deck]: no $output"
-        }
-    }
-}
-
 proc transistors {name outputs {overrides {}} {target ""}} {
     if {$target eq ""} {
         set target $name
@@ -57,7 +30,8 @@ proc model_run {name body parameters outputs {overrides {}}} {
     dict for {key value} $parameters {
         append card [format " %s=%.6g" $key $value]
     }
-    set ports "vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low"
+    set ports "vdd vss rfp rfn ibias lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn en gain_low\
+        trim0 trim1 trim2 trim3 trim4 trim5"
     set prologue [list .control "pre_osdi [run_file frontend.osdi]" .endc $card \
         ".subckt frontend $ports" "nmodel $ports frontend_model" ".ends frontend"]
     # Sparse for the model: with klu, which the transistor decks ask for, its
@@ -86,6 +60,18 @@ proc two_tone {path} {
         im3_dbc [expr {-$rejection}]]
 }
 
+# i/q phase of a record at the lowest code, then at the highest
+proc trim_phases {data} {
+    set time [wave::column $data time]
+    set fif [expr {[first $data v(frf_hz)] - [first $data v(flo_hz)]}]
+    set phases [dict create]
+    foreach end {low high} column {v(lowest_start_s) v(highest_start_s)} {
+        set reading [trim::reading $time [wave::column $data vi] [wave::column $data vq] $fif [first $data $column]]
+        dict set phases $end [iq::phase [dict get $reading phase_i] [dict get $reading phase_q]]
+    }
+    return $phases
+}
+
 main {
     set temp [setting SIGNOFF_TEMP]
     set typical [expr {[setting SIGNOFF_CORNER] eq "tt"}]
@@ -111,9 +97,20 @@ main {
     set rt_low [model::tank_low [dict get $lna values] [dict get $low values]]
     set switch [model::switch [wave::read [run_file switch.txt]] $supply $vcm $temp]
     set lo_data [wave::read [run_file lo.txt]]
-    set lo [model::lo $lo_data]
+    set centre [model::until $lo_data [first $lo_data v(centre_stop_s)]]
+    set lo [model::lo $centre]
     set rlo 10e3
-    set drive [model::drive $lo_data $lo $switch $vcm $temp [expr {$rlo / ($rlo + 50.0)}]]
+    set drive [model::drive $centre $lo $switch $vcm $temp [expr {$rlo / ($rlo + 50.0)}]]
+    set trim [model::code_delay $lo_data $trim::lowest $trim::highest]
+
+    # the model's trim shift is exact only while the threshold crossing stays on the
+    # port's edge
+    set edge [first $lo_data v(lo_edge_s)]
+    set slope [expr {[first $lo_data v(lo_emf_v)] * $rlo / ($rlo + 50.0) / $edge}]
+    set shift [expr {max($trim::centre - $trim::lowest, $trim::highest - $trim::centre) * [dict get $trim delay]}]
+    if {$shift + abs([dict get $lo vth]) / $slope >= $edge / 2.0} {
+        error [format "model: a trim shift of %.2f ps leaves the lo edge" [expr {1e12 * $shift}]]
+    }
 
     set parameters [dict get $lna values]
     dict set parameters a3 [dict get $cubic a3]
@@ -126,6 +123,7 @@ main {
         dict set parameters $name [dict get $lo $name]
     }
     dict set parameters vhigh [dict get $drive vhigh]
+    dict set parameters code_delay [dict get $trim delay]
     dict set parameters vstep 0.01
     dict set parameters rlo $rlo
     dict set parameters rref [expr {[value $op reference] / 100e-6}]
@@ -144,6 +142,7 @@ main {
     report lo_duty_pct [expr {100.0 * [dict get $lo duty]}]
     report lo_gate_high_v [dict get $lo vhigh]
     report model_gate_high_v [dict get $drive vhigh]
+    report lo_code_delay_fs [expr {1e15 * [dict get $trim delay]}]
     set channel [open [run_file parameters.txt] w]
     dict for {key value} $parameters {
         puts $channel "$key $value"
@@ -162,6 +161,12 @@ main {
     transistors chain {chain.txt}
     set reference [two_tone [run_file chain.txt]]
 
+    # at tt, the i/q phase at the lowest and highest codes in one record
+    if {$typical} {
+        set path [variant chain_phase phase {phase.txt} {}]
+        set phase_transistor [trim_phases [wave::read $path]]
+    }
+
     # the model, compiled for this run
     set status [catch {exec openvaf [file join $root model frontend.va] -o [run_file frontend.osdi] 2>@1} message]
     if {$status || ![file exists [run_file frontend.osdi]]} {
@@ -171,6 +176,8 @@ main {
     set model [two_tone [model_run model_chain $tones $parameters {tones.txt}]]
     if {$typical} {
         set low_model [model::tone_gain [wave::read [model_run model_low $tones $parameters {tones.txt} $single]]]
+        set phase_model [trim_phases [wave::read [model_run model_phase [file join $root bench model phase.sp] \
+            $parameters {phase.txt}]]]
     }
 
     # the model's own compression point, then tones 5 and 6 mhz above the lo
@@ -211,5 +218,9 @@ main {
         report gain_low_transistor_db $low_reference
         report gain_low_model_db $low_model
         report gain_low_error_db [expr {abs($low_model - $low_reference)}]
+        foreach end {low high} {
+            report iq_phase_${end}_transistor_deg [dict get $phase_transistor $end]
+            report iq_phase_${end}_model_deg [dict get $phase_model $end]
+        }
     }
 }

@@ -597,6 +597,64 @@ hand. The following were not simulated:
 - a switching transient with seeded noise sources that checks the estimate,
   which is still open in ``signoff/pending``.
 
+I/Q phase trim
+--------------
+
+A bank of switched MIMs on each antiphase pair of LO ports delays that pair's
+LO fundamental with the 50 ohm LO source. The Q bank follows the code on
+trim0 .. trim5 and the I bank its complement plus a fixed unit, so the I/Q phase
+rises with the code and code 32 loads all four ports alike. The system sets the
+code once, at power-up or test, from a loopback tone. Step and reach scale with
+the LO source impedance; the figures below hold for 50 ohm. They come from the
+schematic of the LO chain and the banks with the extracted core, without
+mismatch, at band centre: the ``trim_reach`` record at codes 32, 0 and 63 at the
+four corners and both LO drives (``signoff sim signoff/frontend.toml trim_reach
+--corner tt,ss_cold,ss_hot,ff_cold --at lo_emf=0.894,0.633``, circuits of commit
+594c3cb).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO of each phase
+     - I/Q phase at codes 0, 32 and 63
+     - Reach down and up
+   * - tt
+     - 0 dBm
+     - 58.9, 90.07 and 120.2 deg
+     - 31.2 and 30.1 deg
+   * - tt
+     - 3 dB weak
+     - 60.9, 89.95 and 118.3 deg
+     - 29.1 and 28.4 deg
+   * - ss_cold
+     - 0 dBm
+     - 61.6, 89.89 and 117.9 deg
+     - 28.3 and 28.0 deg
+   * - ss_cold
+     - 3 dB weak
+     - 73.5, 90.15 and 106.2 deg
+     - 16.7 and 16.0 deg
+   * - ss_hot
+     - 0 dBm
+     - 64.6, 89.94 and 114.7 deg
+     - 25.3 and 24.8 deg
+   * - ss_hot
+     - 3 dB weak
+     - 72.7, 90.11 and 106.8 deg
+     - 17.4 and 16.7 deg
+   * - ff_cold
+     - 0 dBm
+     - 60.8, 90.02 and 118.3 deg
+     - 29.2 and 28.3 deg
+   * - ff_cold
+     - 3 dB weak
+     - 59.3, 90.05 and 119.8 deg
+     - 30.8 and 29.8 deg
+
+The ``iq_trim_reach`` row holds the least of these, 16.0 deg at ss_cold with the
+weak LO, to at least 12 deg.
+
 Characteristic curves
 ---------------------
 

@@ -7,9 +7,9 @@ each corner from short block runs on transistors, simulates it in the benches'
 own fixture (the real LO sources behind 50 ohm, the 50 ohm source resistors and
 the 3 pF ``cap_cmim`` loads) and compares it with a two-tone run of the whole
 chain on transistors, and at tt also with a one-tone run in low gain. The model
-is continuous in time. Its LO drive and its mode pins are smooth functions of
-the port voltages, so it needs none of the event operators that OpenVAF does not
-support.
+is continuous in time. Its LO drive, its mode pins and its trim code are smooth
+functions of the port voltages, so it needs none of the event operators that
+OpenVAF does not support.
 
 .. list-table::
    :header-rows: 1
@@ -31,6 +31,8 @@ support.
      - high to receive, low to sleep
    * - gain_low
      - high for low gain
+   * - trim0 .. trim5
+     - I/Q phase trim code, static, trim5 the most significant, 32 at the centre
 
 Equations
 ---------
@@ -59,9 +61,15 @@ or vdd.
    * - Coupling and quad bias
      - ``cc`` from the tank node to the quad node, ``rb`` from the quad node to
        awake ``vcm``, and ``cq`` from the quad node to vss
+   * - Trim code
+     - code = sum of 2^k b_k over k = 0 to 5, b_k = (1 + tanh((V(trim k) - V(vdd) / 2) / 2 vstep)) / 2
+   * - Trim shift
+     - each LO port is shifted by D = ``code_delay`` (code - 32) on lo90 and
+       lo270 and by -D on lo0 and lo180, as V(lo) - D dV(lo)/dt
    * - LO drive
-     - each gate follows awake [vlow + (vhigh - vlow)(1 + tanh((V(lo) - vth) / 2 vstep)) / 2]
-       through one time constant ``tau``, and each LO port is ``rlo`` to vss
+     - each gate follows awake [vlow + (vhigh - vlow)(1 + tanh((v - vth) / 2 vstep)) / 2]
+       through one time constant ``tau``, v the shifted port, and each LO port is
+       ``rlo`` to vss
    * - Switches
      - EKV channel, I = 2 n beta (m Ut)^2 [F(vp - V(b)) - F(vp - V(a))] from a
        to b, F(x) = ln^2(1 + exp(x / 2 m Ut)), vp = (V(g) - vt0) / n, for the
@@ -113,7 +121,12 @@ Parameters
        of the gate swing and vcm +- 0.3 V
    * - vlow, vth, tau, vhigh
      - one ``lo_amp`` and ``lo_driver`` driving two switch gates of a quad from
-       the fixture's LO source (``bench/model/lo.sp``)
+       the fixture's LO source, with a ``phase_trim`` bank across its port and
+       an antiphase one, wired as the Q bank, at the centre code
+       (``bench/model/lo.sp``)
+   * - code_delay
+     - the same run at codes 0 and 63: the move of the gate's delay between
+       them over 63
    * - vcm, rref
      - the operating point of the held-off run
 
@@ -148,6 +161,44 @@ weaker on average than the real ones, and the model's conversion gain 0.75 to
 model's own gate waveform gives the fitted switch the same mean conductance
 over an LO period, at vcm, as the driver's gate does.
 
+The trim
+--------
+
+The Q bank, across lo90 and lo270, loads its ports with ``code`` units, and the
+I bank, across lo0 and lo180, its ports with 64 - code, so each port's delay
+moves by ``code_delay`` a code, the Q ports' up and the I ports' down. The model
+shifts the Q ports by D = ``code_delay`` (code - 32) and the I ports by -D from
+the centre code, where the LO drive was fitted. Each port's shift is
+V(lo) - D dV(lo)/dt, held on an internal node ahead of the gate's threshold. On
+the fixture's trapezoid this is exact while the threshold crossing stays on the
+edge, that is while |D| stays below half the edge (10 ps) less vth over the
+edge's slope, and the bench fails if the largest shift, at code 0, leaves that
+room. For a sine at 5.2 GHz the shift's phase is atan(omega D) in place of
+omega D, so at code 0 at tt each port moves by 9.91 in place of 10.01 degrees
+(1 % short).
+
+The other two forms that a continuous-time model allows did worse. A
+first-order all-pass, (1 - s T / 2) / (1 + s T / 2), can only delay, so each
+port would carry T = ``code_delay`` times its bank's units, 32 units at the
+centre code. From the centre to code 0 it moves the I/Q lag at 5.2 GHz by
+19.82 in place of 20.02 degrees on a sine, the same as the shift, but on the
+fixture's trapezoid its first step the wrong way at each corner leaves 19.02
+degrees (5 % short). These figures come from a step-by-step calculation of the gate
+equation alone with the model's tt parameters from the run below. A change of
+``tau`` would have to move the gate's half-swing crossing by 5.3 ps, which takes
+7.7 ps on its 15.7 ps, and so would change the edge and the switches' mean
+conductance with the code.
+
+``code_delay`` is the move of the delay of the gate's fundamental behind the
+source's, each over the last three LO periods of its code, from code 0 to code
+63, over 63. The block's bank is wired as the Q bank, across the chain's port
+and an antiphase port of its own, which drives a second ``lo_amp`` and
+``lo_driver`` onto the quad's other gate pair. The run holds code 32 for 20 ns,
+for the fit of the LO drive, then code 0 for 10 ns and code 63 for 20 ns. A unit
+turned on conducts only once its plates have discharged through their 100 kohm
+holds, which at tt took about 10 ns, so code 63 comes last and longest. The
+bench fails unless the delay rises with the code.
+
 The bench
 ---------
 
@@ -166,7 +217,8 @@ order:
    * - ``bench/model/switch.sp``
      - the switch sweep
    * - ``bench/model/lo.sp``
-     - 20 ns of one LO chain at 5.225 GHz, the last three periods read
+     - one LO chain and its antiphase at 5.225 GHz, 20 ns at code 32, then 10 ns
+       at code 0 and 20 ns at code 63, the last three periods of each read
    * - ``bench/model/lna.sp``
      - the held-off AC runs in low gain
    * - ``bench/model/lna.sp``
@@ -179,10 +231,17 @@ order:
      - the transistor reference: the whole chain switching, tones 20 and 30 MHz
        above a 5.225 GHz LO at -35 dBm each, 30 ns of settling and one 100 ns
        period of the tone spacing
+   * - ``bench/model/phase.sp``
+     - at tt only, the trim's ends: the whole chain switching, one tone at
+       5.25 GHz and -40 dBm, 40 MHz above the LO, code 0 from the operating point,
+       read over one 25 ns period of the difference after 20 ns, then code 63
+       from 45 ns, read after 15 ns more
    * - ``bench/model/tones.sp``
      - the model at the reference's stimulus, for its gain
    * - ``bench/model/tones.sp``
      - at tt only, the model at the low-gain reference's stimulus
+   * - ``bench/model/phase.sp``
+     - at tt only, the model at the trim's ends
    * - ``bench/compression.sp``
      - the model in the compression bench's stepped record, for its P1dB
    * - ``bench/model/tones.sp``
@@ -207,6 +266,12 @@ and then meets the two lines refitted with slopes of exactly 1 and 3.
 The bench exits non-zero when a simulation reports an error or leaves no
 output, or when a fit fails.
 
+The trim's ends are read 40 MHz above the LO, so that a period of the difference
+takes 25 ns and the record 85 ns. In a run with the tone 20 MHz above the LO and
+50 ns windows, on the same circuits at tt, the transistors' phases read 0.12
+degrees lower at code 0 and 0.29 degrees higher at code 63, the model's 0.25 and
+0.28 degrees, and the record took 269 s of CPU in place of 187 s.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 72
@@ -230,6 +295,12 @@ output, or when a fit fails.
    * - ``gain_low_transistor_db``, ``gain_low_model_db``, ``gain_low_error_db``
      - at tt only, the low-gain conversion gains on transistors and of the
        model, and their difference
+   * - ``iq_phase_low_transistor_deg``, ``iq_phase_low_model_deg``
+     - at tt only, the I/Q phase at code 0 on transistors and of the model
+   * - ``iq_phase_high_transistor_deg``, ``iq_phase_high_model_deg``
+     - the same at code 63
+   * - ``lo_code_delay_fs``
+     - the fitted ``code_delay``
    * - ``lna_*``, ``tank_*``, ``switch_*``, ``lo_*``, ``model_gate_high_v``
      - fitted parameters and the fits' checks
 
@@ -381,6 +452,66 @@ The same working trees at the other corners, each in a ``signoff sim`` of its ow
      - 0.28 dB
      - -2.6 dBm
 
+With the phase trim
+~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/frontend.toml model --corner tt`` and ``--corner
+ss_cold`` on the working tree of commit 3151e09 (2026-12-25), with the
+differential ``phase_trim`` banks, ``lna_core`` and ``mixer_quad`` extracted and
+the other leaves, the banks and ``trim_complement`` from their schematics. The
+delay per code comes from the schematic of the LO chain with its bank, the
+transistor columns from the switching chain, and the model columns from the
+model with that corner's fitted parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, tt
+     - Transistors
+     - Model
+   * - Delay per code (``lo_code_delay_fs``)
+     - 167.1 fs
+     -
+   * - I/Q phase, code 0
+     - 59.10 deg
+     - 60.32 deg
+   * - I/Q phase, code 63
+     - 119.85 deg
+     - 116.96 deg
+   * - Conversion gain, high gain, two tones
+     - 14.88 dB
+     - 14.78 dB
+   * - Gain error (row model_agreement)
+     -
+     - 0.10 dB
+   * - Conversion gain, low gain, one tone at 5.25 GHz
+     - -0.72 dB
+     - -0.74 dB
+   * - IIP3 (row iip3)
+     -
+     - -5.3 dBm
+
+At ss_cold the delay per code was 201.5 fs, the largest shift 6.4 ps, the gains
+17.32 dB on transistors and 16.92 dB for the model (0.40 dB, row model_agreement)
+and the model's IIP3 -10.6 dBm (row iip3).
+
+At the record's 5.21 GHz LO the bank's delays alone move the I/Q phase by 20.0
+degrees from the centre to code 0 and by 19.4 degrees to code 63. At the
+baseband both the transistors and the model move about half as far again, since
+the I and Q quads share the quad nodes and their overlapping gate pairs share
+the current by their timing. The transistors' two ends lie 60.8 degrees apart,
+the model's 56.6.
+
+The bench took 836 s of CPU at tt in that run (``/usr/bin/time``). The bench of
+commit 3151e09 without the trim's runs took 500 s on the same circuits up to its
+first model run, where its ports no longer matched the fixture, and its model
+runs took about 77 s at commit eef7b14, about 577 s in all. The trim's runs
+added about 222 s: 187 s for the transistors' record at both ends of the code,
+2 s for the model's record, and 33 s on the LO block, which took 38 s against
+5 s before. The machine was shared, and the two-tone reference took 210 to 294 s
+in the three runs on these circuits.
+
 Limits of the model
 -------------------
 
@@ -396,6 +527,15 @@ and these runs carry no mismatch. At tt and ff_cold the
 transistors' product lies 70 to 80 dB below the tones, close to the record's
 numerical floor, so their intercept there is a rough figure. The model holds no
 memory at the tone spacing, so the LNA's product is carried by its size alone.
+
+The model's I/Q phase moves unevenly with the trim: from 90 degrees at the
+centre it moves 29.7 degrees down to code 0 and 27.0 up to code 63 at tt, so it
+reads 1.2 degrees high at code 0 and 2.9 degrees low at code 63. Its gates rise
+and fall through one time constant, while the driver's edge is nearly
+symmetric. In runs of the model's phase deck with the tt parameters of the run
+above, the model read 90.02 and 89.99 degrees with ``code_delay`` at 0, and
+58.03 and 119.17 degrees with ``tau`` cut to 2 ps. The model's shift is also
+linear in the code, while the bank's delay is not.
 
 The model fault
 ---------------

@@ -537,6 +537,72 @@ proc model::lo {data} {
         vth [expr {(0.5 - $duty) * $emf * $period / (2.0 * $edge)}] duty $duty rise $rise]
 }
 
+# The record up to stop, every column cut where its time passes stop
+proc model::until {data stop} {
+    set time [wave::column $data time]
+    set count 0
+    foreach t $time {
+        if {$t > $stop + 1e-6 * abs($stop)} {
+            break
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "model: no record before $stop s"
+    }
+    set cut [dict create]
+    dict for {name values} $data {
+        dict set cut $name [lrange $values 0 [expr {$count - 1}]]
+    }
+    return $cut
+}
+
+# Delay of the gate's fundamental behind the lo source's, over the last three
+# lo periods before stop
+proc model::gate_delay {data stop} {
+    set time [wave::column $data time]
+    set flo [lindex [wave::column $data v(flo_hz)] 0]
+    if {![wave::number $flo] || $flo <= 0} {
+        error "model: lo frequency $flo Hz"
+    }
+    set start [expr {$stop - 3.0 / $flo}]
+    lassign [dft::bin $time [wave::column $data v(emf)] $flo $start 3] source_amplitude source_phase
+    lassign [dft::bin $time [wave::column $data v(gate)] $flo $start 3] gate_amplitude gate_phase
+    if {!($gate_amplitude >= 0.1 * $source_amplitude)} {
+        error [format "model: the gate carries %.3g V of the lo before %g s" $gate_amplitude $stop]
+    }
+    set lag [expr {fmod($source_phase - $gate_phase + 540.0, 360.0) - 180.0}]
+    return [expr {$lag / 360.0 / $flo}]
+}
+
+# Delay of the gate per trim code, from a q-wired bank at the lowest and highest
+# codes, each read before the end of its part of the record. The bank loads the
+# port more at the higher code, so the delay must rise.
+proc model::code_delay {data lowest highest} {
+    set centre_stop [lindex [wave::column $data v(centre_stop_s)] 0]
+    set lowest_stop [lindex [wave::column $data v(lowest_stop_s)] 0]
+    set highest_stop [lindex [wave::column $data v(highest_stop_s)] 0]
+    set flo [lindex [wave::column $data v(flo_hz)] 0]
+    if {![wave::number $flo] || $flo <= 0} {
+        error "model: lo frequency $flo Hz"
+    }
+    set period [expr {1.0 / $flo}]
+    if {!($centre_stop <= $lowest_stop - 3.0 * $period && $lowest_stop <= $highest_stop - 3.0 * $period)} {
+        error "model: the codes' parts of the lo record, ending at $centre_stop, $lowest_stop and $highest_stop s, leave no three periods to each"
+    }
+    if {!([string is integer -strict $lowest] && [string is integer -strict $highest] && $highest > $lowest)} {
+        error "model: codes $lowest and $highest, not a lower and a higher whole code"
+    }
+    set low [gate_delay $data $lowest_stop]
+    set high [gate_delay $data $highest_stop]
+    set move [expr {$high - $low - $period * round(($high - $low) / $period)}]
+    if {$move <= 0} {
+        error [format "model: the gate's delay falls by %.3g ps from code %d to code %d" \
+            [expr {-1e12 * $move}] $lowest $highest]
+    }
+    return [dict create delay [expr {$move / double($highest - $lowest)}] lowest $low highest $high]
+}
+
 # Mean channel conductance over the last three lo periods of a gate waveform
 proc model::mean_conductance {time gate period switch vcm ut} {
     set stop [lindex $time end]

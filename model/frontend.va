@@ -1,10 +1,14 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn, en, gain_low);
+module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn, en, gain_low,
+        trim0, trim1, trim2, trim3, trim4, trim5);
     inout vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn, en, gain_low;
+    inout trim0, trim1, trim2, trim3, trim4, trim5;
     electrical vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, bbqp, bbqn, en, gain_low;
+    electrical trim0, trim1, trim2, trim3, trim4, trim5;
     electrical xp, xn, yp, yn, dp, dn, mp, mn, g0, g90, g180, g270;
+    electrical s0, s90, s180, s270;
     branch (xp, yp) input_p;
     branch (xn, yn) input_n;
     branch (dp, vdd) coil_p;
@@ -46,7 +50,11 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
     parameter real rlo = 10k from (0:inf);
     parameter real rref = 5k from (0:inf);
 
+    // i/q phase trim, delay of a port per code
+    parameter real code_delay = 0 from [0:inf);
+
     real vin, ilna, ut, charge, awake, low, bias;
+    real code, shift;
     real vp0, vp90, vp180, vp270;
 
     analog function real channel;
@@ -78,6 +86,14 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
         low = gate(V(gain_low, vss), 1, 0, V(vdd, vss) / 2, vstep);
         bias = awake * vcm;
 
+        // trim code, static levels against half the supply
+        code = gate(V(trim0, vss), 1, 0, V(vdd, vss) / 2, vstep)
+            + 2 * gate(V(trim1, vss), 1, 0, V(vdd, vss) / 2, vstep)
+            + 4 * gate(V(trim2, vss), 1, 0, V(vdd, vss) / 2, vstep)
+            + 8 * gate(V(trim3, vss), 1, 0, V(vdd, vss) / 2, vstep)
+            + 16 * gate(V(trim4, vss), 1, 0, V(vdd, vss) / 2, vstep)
+            + 32 * gate(V(trim5, vss), 1, 0, V(vdd, vss) / 2, vstep);
+
         // input match
         I(rfp, xp) <+ V(rfp, xp) / rin;
         V(input_p) <+ lin * ddt(I(input_p));
@@ -107,16 +123,27 @@ module frontend(vdd, vss, rfp, rfn, ibias, lo0, lo90, lo180, lo270, bbip, bbin, 
         I(mp, vss) <+ (V(mp, vss) - bias) / rb + cq * ddt(V(mp, vss));
         I(mn, vss) <+ (V(mn, vss) - bias) / rb + cq * ddt(V(mn, vss));
 
-        // lo drive, each gate follows its port with one time constant and is held
-        // at vss in sleep
+        // The q bank loads its ports with code units and the i bank its ports with
+        // 64 - code, so each port's delay moves by code_delay a code, the q ports'
+        // up and the i ports' down. The model shifts each port from the centre
+        // code, as the port less the shift times its slope, held on s. This is
+        // exact while the threshold crossing stays on the port's edge.
+        shift = code_delay * (code - 32);
+        I(s0, vss) <+ V(s0, vss) + shift * ddt(V(lo0, vss));
+        I(s90, vss) <+ V(s90, vss) - shift * ddt(V(lo90, vss));
+        I(s180, vss) <+ V(s180, vss) + shift * ddt(V(lo180, vss));
+        I(s270, vss) <+ V(s270, vss) - shift * ddt(V(lo270, vss));
+
+        // lo drive, each gate follows its shifted port with one time constant and
+        // is held at vss in sleep
         I(lo0, vss) <+ V(lo0, vss) / rlo;
         I(lo90, vss) <+ V(lo90, vss) / rlo;
         I(lo180, vss) <+ V(lo180, vss) / rlo;
         I(lo270, vss) <+ V(lo270, vss) / rlo;
-        I(g0, vss) <+ V(g0, vss) - awake * gate(V(lo0, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g0, vss));
-        I(g90, vss) <+ V(g90, vss) - awake * gate(V(lo90, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g90, vss));
-        I(g180, vss) <+ V(g180, vss) - awake * gate(V(lo180, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g180, vss));
-        I(g270, vss) <+ V(g270, vss) - awake * gate(V(lo270, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g270, vss));
+        I(g0, vss) <+ V(g0, vss) - awake * gate(V(lo0, vss) - V(s0, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g0, vss));
+        I(g90, vss) <+ V(g90, vss) - awake * gate(V(lo90, vss) - V(s90, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g90, vss));
+        I(g180, vss) <+ V(g180, vss) - awake * gate(V(lo180, vss) - V(s180, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g180, vss));
+        I(g270, vss) <+ V(g270, vss) - awake * gate(V(lo270, vss) - V(s270, vss), vhigh, vlow, vth, vstep) + tau * ddt(V(g270, vss));
 
         // quads, channel current from each end's inversion
         vp0 = (V(g0, vss) - vt0) / n;

@@ -367,7 +367,7 @@ test model-8.1 {a known delay per code comes back} -body {
         [near [dict get $fit lowest] 40e-12 0.05e-12] [near [dict get $fit highest] 50.8e-12 0.05e-12]
 } -result {ok ok ok}
 test model-8.2 {a gate that leads its source gives the same step} -body {
-    set fit [model::code_delay [trim_record {-70e-12 -75e-12 -64.2e-12}] 0 63]
+    set fit [model::code_delay [trim_record {-68e-12 -73.8e-12 -63e-12}] 0 63]
     near [expr {[dict get $fit delay] / (10.8e-12 / 63)}] 1.0 1e-3
 } -result ok
 test model-8.3 {delays either side of half a period} -body {
@@ -378,9 +378,9 @@ test model-8.3 {delays either side of half a period} -body {
 test model-8.4 {a delay that falls with the code fails} -body {
     model::code_delay [trim_record {45e-12 50.8e-12 40e-12}] 0 63
 } -returnCodes error -match glob -result {*delay falls by 10.8 ps from code 0 to code 63*}
-test model-8.5 {codes given the wrong way round fail} -body {
+test model-8.5 {codes the wrong way round fail} -body {
     model::code_delay [trim_record {45e-12 40e-12 50.8e-12}] 63 0
-} -returnCodes error -match glob -result {*not above the lowest*}
+} -returnCodes error -match glob -result {*not a lower and a higher whole code*}
 test model-8.6 {parts shorter than three periods fail} -body {
     model::code_delay [trim_record {45e-12 40e-12 50.8e-12} {2e-9 2.4e-9 4e-9}] 0 63
 } -returnCodes error -match glob -result {*no three periods*}
@@ -405,8 +405,7 @@ test model-8.9 {a garbled record fails} -body {
     model::code_delay [wave::read $path] 0 63
 } -returnCodes error -match glob -result {*non-numeric*}
 test model-8.10 {the lo fit reads the centre code alone} -body {
-    set data [trim_record {45e-12 40e-12 50.8e-12}]
-    set centre [model::until $data 2e-9]
+    set centre [model::until [trim_record {45e-12 40e-12 50.8e-12}] 2e-9]
     list [near [lindex [wave::column $centre time] end] 2e-9 1e-15] [llength [wave::column $centre v(gate)]] \
         [near [model::gate_delay $centre 2e-9] 45e-12 0.05e-12]
 } -result {ok 2001 ok}
