@@ -14,16 +14,18 @@ vemf emf_v 0 {emf}
 * the conversion bench's integration and tolerances
 .options method=trap klu reltol=3e-4
 
-* Code 32 from the operating point, then code 0 from 70 ns and code 63 from 135
-* ns, each read over one if period after 15 ns. Against separate records the
-* phases agreed within 0.02 deg at tt.
+* Code 32 from the operating point, then code 0 from 70 ns and code 63 from 160
+* ns, each read over one if period after 40 ns. The 32-unit weight's plates settle
+* through their 100 kohm holds in about 30 ns at ss_cold, and after 15 ns the
+* moves to codes 0 and 63 read 1.2 and 0.9 deg short of separate records there
+* with the lo at 0 dBm.
 .control
 save bbip bbin bbqp bbqn emf_v frf_hz flo_hz
 stop when time > 70n
-tran 5p 200n 0 10p
+tran 5p 250n 0 10p
 alter vtrim5 dc = 0
 delete all
-stop when time > 135n
+stop when time > 160n
 resume
 alter vtrim0 dc = $&supply_level
 alter vtrim1 dc = $&supply_level

@@ -8,7 +8,7 @@ main {
 
     # windows of the centre, lowest and highest codes, as the deck switches them
     set phases {}
-    foreach name {centre lowest highest} start {20e-9 85e-9 150e-9} {
+    foreach name {centre lowest highest} start {20e-9 110e-9 200e-9} {
         set reading [trim::reading $time [wave::column $data vi] [wave::column $data vq] $fif $start]
         dict with reading {
             report gain_i_${name}_db [rf::gain_db $amplitude_i $emf]

@@ -653,7 +653,36 @@ four corners and both LO drives (``signoff sim signoff/frontend.toml trim_reach
      - 30.8 and 29.8 deg
 
 The ``iq_trim_reach`` row holds the least of these, 16.0 deg at ss_cold with the
-weak LO, to at least 12 deg.
+weak LO, to at least 12 deg. These records read each end 15 ns after the code
+switched, which at the slow corners leaves each move up to 1.2 deg short; the
+record now waits 40 ns. The step is about 1 deg a code at tt and 0.5 deg a code
+at the slow corners with the weak LO, and at most 1.28 deg of baseband phase
+(``make trim-sweep``, ff_cold with the weak LO), over the 1.2 deg target, which
+is listed in ``signoff/pending``. Every step moves the phase the same way.
+
+With the code found by a search at 27 C, under mismatch at tt and band centre:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Image rejection after the search, least of 32 samples of a seed that no
+       design choice used
+     - 47.1 dB (untrimmed 26.2 dB)
+     - ``make skew TRIM=1 SEED=8803 SAMPLES=32``
+   * - One-sided 95 % upper bound of the RMS residual I/Q phase error
+     - 0.37 deg (RMS 0.30 deg)
+     - the same
+   * - Image rejection with the code found at 27 C kept at -20 C and 85 C, least
+       of the image_rejection row's 8 samples
+     - 47.0 dB at -20 C, 49.1 dB at 85 C
+     - ``make trim-drift``
+
+A search once at power-up or test therefore holds the image rejection over the
+temperature range. Both runs come from the schematic of the LO chain and banks
+with the extracted core (circuits of commit 594c3cb).
 
 Characteristic curves
 ---------------------

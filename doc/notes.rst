@@ -1612,3 +1612,190 @@ The trimmed I/Q balance is reported on ``--seed 8803``, written here before its
 first run and used for no design choice: ``make skew TRIM=1 SEED=8803
 SAMPLES=32`` (extracted core, tt, 5.25 GHz). The trim was sized without mismatch,
 and the search was tried on the image_rejection row's 8 fixed samples.
+
+The report run on that seed (``make skew TRIM=1 SEED=8803 SAMPLES=32``, circuits
+of commit 594c3cb, extracted core, tt, 5.25 GHz) found codes 26 to 36 with 1.9
+readings a sample on average:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Seed 8803, 32 samples
+     - Target
+   * - Untrimmed image rejection, least
+     - 26.2 dB, 3 samples under 30 dB
+     -
+   * - Trimmed image rejection, least
+     - 47.1 dB, no sample under 40 dB
+     - at least 40 dB
+   * - RMS residual phase error about 90 deg
+     - 0.295 deg (mean 0.037 deg)
+     -
+   * - One-sided 95 % upper bound of that RMS
+     - 0.373 deg
+     - at most 0.5 deg
+
+The residual is set by the step, about 1 deg a code at tt, whose quantisation
+alone gives an RMS of 0.28 deg; the largest residual is 0.50 deg, about half a
+step. The image_rejection row's 8 samples, on the same circuits, read 26.1 to
+55.2 dB untrimmed and 50.5 to 59.6 dB after the search (``signoff sim
+signoff/frontend.toml trim --corner tt``, design slope 0.99 deg a code).
+
+The code found at 27 C was kept and run at -20 and 85 C in the same eight samples
+(``make trim-drift``, the row's fixed samples, tt process, circuits of commit
+594c3cb): the image rejection stays at 47.0 dB or more at -20 C and 49.1 dB or
+more at 85 C, against 50.5 dB or more at 27 C, so a search once at power-up or
+test is enough over the temperature range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed
+     - Code
+     - Trimmed at 27 C
+     - At -20 C
+     - At 85 C
+   * - 1
+     - 55.05 dB
+     - 32
+     - 55.05 dB
+     - 51.21 dB
+     - 64.56 dB
+   * - 2
+     - 51.41 dB
+     - 32
+     - 51.41 dB
+     - 50.84 dB
+     - 50.00 dB
+   * - 3
+     - 27.36 dB
+     - 27
+     - 57.12 dB
+     - 52.55 dB
+     - 71.74 dB
+   * - 4
+     - 26.11 dB
+     - 38
+     - 59.59 dB
+     - 48.80 dB
+     - 53.26 dB
+   * - 5
+     - 34.82 dB
+     - 30
+     - 53.87 dB
+     - 57.68 dB
+     - 49.06 dB
+   * - 6
+     - 55.15 dB
+     - 32
+     - 55.15 dB
+     - 52.26 dB
+     - 58.28 dB
+   * - 7
+     - 38.29 dB
+     - 34
+     - 50.51 dB
+     - 47.00 dB
+     - 53.20 dB
+   * - 8
+     - 31.24 dB
+     - 29
+     - 57.56 dB
+     - 64.12 dB
+     - 50.94 dB
+
+``make trim-sweep`` (circuits of commit 3151e09, which 594c3cb keeps) stepped
+the code through all 64 values inside one record of the whole front end with the
+RF source at zero, at the four corners and both drives, and read the quad gates'
+I/Q skew at each code. It took 16 to 20 CPU minutes a case, because a weight
+turned off charges its plates through the 100 kohm holds (up to 31 ns for the
+32-unit weight at ss_cold), and each code is held for 4 ns plus 1.25 ns for
+every unit of the largest weight that it flips; against a longer record 59 codes
+at tt and 58 at ss_cold agreed within 0.02 deg. The baseband step is the largest
+gate-skew step times the ratio of the baseband move to the gate-skew move between
+codes 0 and 63, from the ``trim_reach`` record of the same case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO
+     - Gate skew at codes 0 and 63
+     - Ratio
+     - Gate-skew steps, least and largest
+     - Largest baseband step
+     - Every step one way
+   * - tt
+     - 0 dBm
+     - -20.36 and 19.66 deg
+     - 1.531
+     - 0.374 and 0.842 deg
+     - 1.289 deg
+     - yes
+   * - ss_cold
+     - 0 dBm
+     - -24.65 and 23.85 deg
+     - 1.161
+     - 0.604 and 0.841 deg
+     - 0.976 deg
+     - yes
+   * - ss_hot
+     - 0 dBm
+     - -22.76 and 22.05 deg
+     - 1.118
+     - 0.632 and 0.781 deg
+     - 0.873 deg
+     - yes
+   * - ff_cold
+     - 0 dBm
+     - -18.14 and 17.52 deg
+     - 1.611
+     - 0.479 and 0.694 deg
+     - 1.118 deg
+     - yes
+   * - tt
+     - 3 dB weak
+     - -18.49 and 17.87 deg
+     - 1.581
+     - 0.395 and 0.639 deg
+     - 1.010 deg
+     - yes
+   * - ss_cold
+     - 3 dB weak
+     - -24.24 and 23.51 deg
+     - 0.685
+     - 0.515 and 0.888 deg
+     - 0.608 deg
+     - yes
+   * - ss_hot
+     - 3 dB weak
+     - -21.72 and 21.05 deg
+     - 0.797
+     - 0.502 and 0.729 deg
+     - 0.582 deg
+     - yes
+   * - ff_cold
+     - 3 dB weak
+     - -18.29 and 17.76 deg
+     - 1.679
+     - 0.444 and 0.761 deg
+     - 1.278 deg
+     - yes
+
+The step target of 1.2 deg is missed in two cases: 1.29 deg at tt with the LO at
+0 dBm, where the reading of code 53 wanders by about 0.1 deg from one window to
+the next and a longer record gives 1.13 deg, and 1.28 deg at ff_cold with the
+weak LO, where the 8-unit weight reads heavy against the smaller ones (the steps
+into codes 8 and 56 are about 0.75 deg at the gates, those into 16 and 48 about
+0.45 deg). The second is a miss of the design, which a unit a little smaller, or
+the 8-unit weight sized at ff_cold rather than tt, would mend; it stands in
+``signoff/pending`` as ``iq_trim_step``. The searched samples above are not held
+back by it, since the search keeps the best reading within a step either way.
+The ``trim_reach`` record of that run read each end 15 ns after its switch, which
+at ss_cold with the LO at 0 dBm left the moves to codes 0 and 63 1.2 and 0.9 deg
+short of separate records; the record now waits 40 ns, and the reaches above
+read low by up to that much at the slow corners. The ss_cold compression at
+codes 0, 32 and 63 read -19.89, -19.52 and -19.00 dBm, all above the
+specification's -21 dBm.

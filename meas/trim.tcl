@@ -140,24 +140,65 @@ proc trim::gates {times gates level period start stop} {
     return [list $skew [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties]]
 }
 
-# {code skew duty_min duty_max} at every code of a sweep record: code 0 read from
-# lead, and each later code one dwell of settle and the window after the one before
-proc trim::sweep {times gates level period lead settle periods} {
+# code -> {first last}: the times of the first and the last sample of each code
+# of a sweep record, every code of the trim held once, in one run of samples
+proc trim::segments {times codes} {
     variable lowest
     variable highest
-    foreach name {level period lead settle periods} {
+    if {[llength $times] != [llength $codes] || [llength $times] < 2} {
+        error "trim: need matching time and code lists of two or more"
+    }
+    set segments [dict create]
+    set previous {}
+    foreach t $times code $codes {
+        if {![wave::number $code] || $code != floor($code)} {
+            error "trim: code '$code' at $t s is not a whole number"
+        }
+        set code [expr {int($code)}]
+        if {$code < $lowest || $code > $highest} {
+            error "trim: code $code at $t s is outside $lowest to $highest"
+        }
+        if {$code ne $previous} {
+            if {[dict exists $segments $code]} {
+                error "trim: code $code returns at $t s"
+            }
+            dict set segments $code [list $t $t]
+            set previous $code
+        } else {
+            dict set segments $code [list [lindex [dict get $segments $code] 0] $t]
+        }
+    }
+    for {set code $lowest} {$code <= $highest} {incr code} {
+        if {![dict exists $segments $code]} {
+            error "trim: the record never holds code $code"
+        }
+    }
+    return $segments
+}
+
+# {code skew duty_min duty_max} at every code of a sweep record, each read over
+# the last periods lo periods that the record holds the code
+proc trim::sweep {times codes gates level period periods} {
+    variable lowest
+    variable highest
+    foreach name {level period periods} {
         if {![wave::number [set $name]]} {
             error "trim: $name is not a finite number: '[set $name]'"
         }
     }
-    if {$period <= 0 || $settle < 0 || $periods < 2} {
-        error "trim: a period of $period s, a settling time of $settle s and $periods periods make no windows"
+    if {$period <= 0 || $periods < 2} {
+        error "trim: a period of $period s and $periods periods make no window"
     }
     set window [expr {$periods * $period}]
+    set segments [segments $times $codes]
     set rows {}
     for {set code $lowest} {$code <= $highest} {incr code} {
-        set start [expr {$lead + ($code - $lowest) * ($settle + $window)}]
-        if {[catch {gates $times $gates $level $period $start [expr {$start + $window}]} reading]} {
+        lassign [dict get $segments $code] first last
+        if {$last - $first < $window} {
+            error [format "trim: code %d is held for %.3f ns, less than its window of %.3f ns" \
+                $code [expr {1e9 * ($last - $first)}] [expr {1e9 * $window}]]
+        }
+        if {[catch {gates $times $gates $level $period [expr {$last - $window}] $last} reading]} {
             regsub {^trim: } $reading {} reading
             error "trim: code $code: $reading"
         }

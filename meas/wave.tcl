@@ -172,3 +172,28 @@ proc wave::at {times values t} {
     }
     error "wave: time $t lies after the record"
 }
+
+# Settings of a run folder from the words of its name after the corner, NAME
+# VALUE in turn. A parameter's name can hold underscores, its value cannot.
+proc wave::run_settings {path words} {
+    set settings [dict create]
+    set names {}
+    foreach word $words {
+        if {[number $word] && [llength $names] > 0} {
+            set parameter [join $names _]
+            if {[dict exists $settings $parameter]} {
+                error "$path sets $parameter twice"
+            }
+            dict set settings $parameter $word
+            set names {}
+        } elseif {[regexp {^[A-Za-z][A-Za-z0-9]*$} $word]} {
+            lappend names $word
+        } else {
+            error "$path has '$word' where a parameter's name or value belongs"
+        }
+    }
+    if {[llength $names] > 0} {
+        error "$path ends in [join $names _] without a value"
+    }
+    return $settings
+}

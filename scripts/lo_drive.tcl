@@ -19,27 +19,7 @@ proc lo_drive::folder {path} {
         error "$path names no corner of $corners"
     }
 
-    # a parameter's name can hold underscores, its value cannot
-    set settings [dict create]
-    set words {}
-    foreach word [lrange [split [string range $name $start end] _] 1 end] {
-        if {[wave::number $word] && [llength $words] > 0} {
-            set parameter [join $words _]
-            if {[dict exists $settings $parameter]} {
-                error "$path sets $parameter twice"
-            }
-            dict set settings $parameter $word
-            set words {}
-        } elseif {[regexp {^[A-Za-z][A-Za-z0-9]*$} $word]} {
-            lappend words $word
-        } else {
-            error "$path has '$word' where a parameter's name or value belongs"
-        }
-    }
-    if {[llength $words] > 0} {
-        error "$path ends in [join $words _] without a value"
-    }
-    return [list $corner $settings]
+    return [list $corner [wave::run_settings $path [lrange [split [string range $name $start end] _] 1 end]]]
 }
 
 proc lo_drive::verdict {values} {

@@ -1,5 +1,5 @@
 set meas [file join [file dirname [file dirname [file normalize [info script]]]] meas]
-foreach library {wave iq gate trim} {
+foreach library {wave iq trim} {
     source [file join $meas $library.tcl]
 }
 
@@ -27,27 +27,7 @@ proc trim_sweep::folder {path} {
         error "$path names no corner of $corners"
     }
 
-    # a parameter's name can hold underscores, its value cannot
-    set settings [dict create]
-    set words {}
-    foreach word [lrange [split [string range $name [string length $corner] end] _] 1 end] {
-        if {[wave::number $word] && [llength $words] > 0} {
-            set parameter [join $words _]
-            if {[dict exists $settings $parameter]} {
-                error "$path sets $parameter twice"
-            }
-            dict set settings $parameter $word
-            set words {}
-        } elseif {[regexp {^[A-Za-z][A-Za-z0-9]*$} $word]} {
-            lappend words $word
-        } else {
-            error "$path has '$word' where a parameter's name or value belongs"
-        }
-    }
-    if {[llength $words] > 0} {
-        error "$path ends in [join $words _] without a value"
-    }
-    return [list $corner $settings]
+    return [list $corner [wave::run_settings $path [lrange [split [string range $name [string length $corner] end] _] 1 end]]]
 }
 
 # the one run folder of bench in set at corner whose settings hold wanted, a

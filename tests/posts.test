@@ -219,14 +219,14 @@ test posts-2.4 {op: a log with no operating point fails} -body {
 # the trim reach record: the q phase at 90 deg over the centre code's window, 61
 # deg over the lowest code's and 120 deg over the highest's, with I at 40 mV and
 # Q at 20 mV
-proc write_reach {folder lowest highest {stop 200e-9}} {
+proc write_reach {folder lowest highest {stop 250e-9}} {
     set pi [expr {acos(-1)}]
     set channel [open [file join $folder trim_reach.txt] w]
     puts $channel "time vi vq v(emf_v) v(frf_hz) v(flo_hz)"
     set count [expr {int(round($stop / 20e-12))}]
     for {set n 0} {$n <= $count} {incr n} {
         set t [expr {$n * 20e-12}]
-        set phase [expr {$t < 80e-9 ? 90.0 : ($t < 145e-9 ? $lowest : $highest)}]
+        set phase [expr {$t < 90e-9 ? 90.0 : ($t < 180e-9 ? $lowest : $highest)}]
         set vi [expr {0.04 * cos(2 * $pi * 20e6 * $t)}]
         set vq [expr {0.02 * cos(2 * $pi * 20e6 * $t + $phase * $pi / 180)}]
         puts $channel [format "%.6e %.6e %.6e 0.02 5.25e9 5.23e9" $t $vi $vq]
@@ -246,7 +246,7 @@ test posts-8.2 {trim_reach: both ends on one side read negative} -body {
     list $status [figure $output reach_deg]
 } -result {0 -5.00}
 test posts-8.3 {trim_reach: a record that stops before the highest code's window fails} -body {
-    write_reach $folder 61.0 120.0 180e-9
+    write_reach $folder 61.0 120.0 230e-9
     lindex [run_post trim_reach.tcl $folder] 0
 } -result 1
 

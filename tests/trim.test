@@ -95,7 +95,7 @@ proc quad {stop late {extra {0 0 0 0}} {moves {}}} {
     set period 200e-12
     set edge 20e-12
     set times {}
-    set values {{} {} {} {}}
+    lassign {} column0 column1 column2 column3
     for {set n 0} {$n * 4e-12 <= $stop} {incr n} {
         set t [expr {$n * 4e-12}]
         set shift 0.0
@@ -119,10 +119,10 @@ proc quad {stop late {extra {0 0 0 0}} {moves {}}} {
             } else {
                 set x 0.0
             }
-            lset values $k [list {*}[lindex $values $k] $x]
+            lappend column$k $x
         }
     }
-    return [list $times $values]
+    return [list $times [list $column0 $column1 $column2 $column3]]
 }
 
 proc gates {late {extra {0 0 0 0}} {start 0.3e-9} {stop 1.1e-9}} {
@@ -155,39 +155,55 @@ test trim-4.7 {a gate that never crosses the level} -body {
     trim::gates $times [lreplace $values 2 2 [lrepeat [llength $times] 0.3]] 0.6 200e-12 0.3e-9 1.1e-9
 } -returnCodes error -match glob -result {*fewer than two whole pulses*}
 
-# A sweep record with lead 0.3 ns, settle 0.1 ns and 3 periods, the q gates 1 ps
-# later at each code, so 1.8 deg a code at 0.36 ns a code. The first two periods
-# after each switch carry the previous code's timing, so a window read early
-# gives the wrong code.
-proc record {{stop {}} {settle 0.1e-9}} {
-    set dwell [expr {$settle + 0.6e-9}]
+# A sweep record of 1 ns a code, the q gates 1 ps later at each code, so 1.8 deg
+# a code. Each code takes its timing 0.4 ns after it starts, so a window read
+# early gives the code before.
+proc record {{last 63} {hold 1e-9}} {
     set moves {}
-    for {set code 1} {$code <= 63} {incr code} {
-        lappend moves [expr {0.3e-9 + $code * $dwell - $settle}] 1.0
+    for {set code 1} {$code <= $last} {incr code} {
+        lappend moves [expr {$code * 1e-9 + 0.4e-9}] 1.0
     }
-    if {$stop eq ""} {
-        set stop [expr {0.3e-9 + 63 * $dwell + 0.61e-9}]
-    }
-    return [quad $stop {0 -32 0 -32} {0 0 0 0} $moves]
+    set stop [expr {$last * 1e-9 + $hold}]
+    lassign [quad $stop {0 -32 0 -32} {0 0 0 0} $moves] times values
+    set codes [lmap t $times {expr {min($last, int(floor($t / 1e-9 + 1e-9)))}}]
+    return [list $times $codes $values]
+}
+
+proc sweep {times codes values} {
+    return [trim::sweep $times $codes $values 0.6 200e-12 3]
 }
 
 test trim-5.1 {every code in order, and the skew at the lowest, centre and highest codes} -body {
-    lassign [record] times values
-    set rows [trim::sweep $times $values 0.6 200e-12 0.3e-9 0.1e-9 3]
+    set rows [sweep {*}[record]]
     list [llength $rows] [lsort -unique [lmap row $rows {expr {[lindex $row 0] - [lsearch -exact $rows $row]}}]] \
         {*}[lmap code {0 32 63} {format %.3f [lindex $rows $code 1]}]
 } -result {64 0 -57.600 0.000 55.800}
-test trim-5.2 {a record that stops inside the last window} -body {
-    lassign [record 44.5e-9] times values
-    trim::sweep $times $values 0.6 200e-12 0.3e-9 0.1e-9 3
-} -returnCodes error -result {trim: code 63: window 4.44e-8 to 4.5e-8 does not lie inside the record}
-test trim-5.3 {a garbled settling time} -body {
-    lassign [record] times values
-    trim::sweep $times $values 0.6 200e-12 0.3e-9 abc 3
-} -returnCodes error -result {trim: settle is not a finite number: 'abc'}
-test trim-5.4 {a window of one period} -body {
-    trim::sweep {0 1e-9} {{0 0} {0 0} {0 0} {0 0}} 0.6 200e-12 0.3e-9 0.1e-9 1
-} -returnCodes error -match glob -result {*make no windows}
+test trim-5.2 {the segments of a record} -body {
+    lassign [record] times codes
+    set segments [trim::segments $times $codes]
+    list [dict size $segments] [lmap code {0 1 63} {lmap t [dict get $segments $code] {format %.3f [expr {$t * 1e9}]}}]
+} -result {64 {{0.000 0.996} {1.000 1.996} {63.000 64.000}}}
+test trim-5.3 {a record that ends at code 62} -body {
+    sweep {*}[record 62]
+} -returnCodes error -result {trim: the record never holds code 63}
+test trim-5.4 {a record that holds code 63 for less than three periods} -body {
+    sweep {*}[record 63 0.5e-9]
+} -returnCodes error -result {trim: code 63 is held for 0.500 ns, less than its window of 0.600 ns}
+test trim-5.5 {a code that returns} -body {
+    trim::segments {0 1 2 3 4} {0 1 2 1 3}
+} -returnCodes error -result {trim: code 1 returns at 3 s}
+test trim-5.6 {a code between two codes and one past the highest} -body {
+    list [catch {trim::segments {0 1 2} {0 0.5 1}} message] $message \
+        [catch {trim::segments {0 1 2} {0 1 64}} message] $message
+} -result {1 {trim: code '0.5' at 1 s is not a whole number} 1 {trim: code 64 at 2 s is outside 0 to 63}}
+test trim-5.7 {a garbled window} -body {
+    lassign [record] times codes values
+    trim::sweep $times $codes $values 0.6 200e-12 abc
+} -returnCodes error -result {trim: periods is not a finite number: 'abc'}
+test trim-5.8 {a window of one period} -body {
+    lassign [record] times codes values
+    trim::sweep $times $codes $values 0.6 200e-12 1
+} -returnCodes error -result {trim: a period of 200e-12 s and 1 periods make no window}
 
 proc steps {skews} {
     set steps [trim::steps $skews]

@@ -9,17 +9,26 @@ vsp emfp 0 0
 vsn emfn 0 0
 
 * code schedule
-* Code 0 from the operating point, read after lead; each later code switched in
-* at the end of the window before, and read after settle over periods lo periods.
-.param lead=20n
-.param settle=2n
-.param periods=4
+* Codes 0 to 63 in turn, code 0 from the operating point, each read over the last
+* periods lo periods before the next code. A change that flips the code's bits up
+* to weight w waits settle plus w times settle_unit: the plates of the banks'
+* weights settle through their 100 kohm holds, and the lo chains' coupled stages
+* re-centre behind them. In records that held each code for 8 ns plus 0.75 ns a
+* unit, the skew came within 0.02 deg of its last reading there after 4.2, 5.2,
+* 11, 14, 18 and 31 ns at ss_cold for weights 1 to 32, and sooner at tt. Against
+* those records this schedule read 59 codes at tt and 58 at ss_cold within 0.02
+* deg and the others within 0.04 deg, but for codes 53 and 55 at tt, whose
+* readings wander by 0.1 deg from one window to the next, and code 32 at tt,
+* which those records held 12 ns less than this schedule (0.18 deg).
+.param lead=15n
+.param settle=4n
+.param settle_unit=1.25n
+.param periods=3
 .csparam supply_level={vdd}
 .csparam lead_s={lead}
 .csparam settle_s={settle}
+.csparam settle_unit_s={settle_unit}
 .csparam window_s={periods*tlo}
-vlead lead_time 0 {lead}
-vsettle settle_time 0 {settle}
 vperiods period_count 0 {periods}
 
 * the conversion bench's integration and tolerances
@@ -27,37 +36,43 @@ vperiods period_count 0 {periods}
 
 .control
 set num_threads=1
-save xfe.gate0 xfe.gate90 xfe.gate180 xfe.gate270 vdd flo_hz lead_time settle_time period_count
-let dwell = settle_s + window_s
-let tstop = lead_s + 63 * dwell + window_s + 10p
-let code = 0
-while code < 64
-  let level = (floor(const.code / 1) - 2 * floor(const.code / 2)) * supply_level
+save xfe.gate0 xfe.gate90 xfe.gate180 xfe.gate270 vdd trim0 trim1 trim2 trim3 trim4 trim5 flo_hz period_count
+let tstop = lead_s + 64 * window_s + 63 * settle_s + 192 * settle_unit_s + 10p
+let finish = lead_s + window_s
+let weight = 1
+let index = 0
+while index < 64
+  let level = (floor(const.index / 1) - 2 * floor(const.index / 2)) * supply_level
   alter vtrim0 dc = $&level
-  let level = (floor(const.code / 2) - 2 * floor(const.code / 4)) * supply_level
+  let level = (floor(const.index / 2) - 2 * floor(const.index / 4)) * supply_level
   alter vtrim1 dc = $&level
-  let level = (floor(const.code / 4) - 2 * floor(const.code / 8)) * supply_level
+  let level = (floor(const.index / 4) - 2 * floor(const.index / 8)) * supply_level
   alter vtrim2 dc = $&level
-  let level = (floor(const.code / 8) - 2 * floor(const.code / 16)) * supply_level
+  let level = (floor(const.index / 8) - 2 * floor(const.index / 16)) * supply_level
   alter vtrim3 dc = $&level
-  let level = (floor(const.code / 16) - 2 * floor(const.code / 32)) * supply_level
+  let level = (floor(const.index / 16) - 2 * floor(const.index / 32)) * supply_level
   alter vtrim4 dc = $&level
-  let level = (floor(const.code / 32) - 2 * floor(const.code / 64)) * supply_level
+  let level = (floor(const.index / 32) - 2 * floor(const.index / 64)) * supply_level
   alter vtrim5 dc = $&level
 
-  if const.code > 0
+  if const.index > 0
     delete all
   end
-  if const.code < 63
-    let next = lead_s + (const.code + 1) * dwell - settle_s
-    stop when time > $&next
+  if const.index < 63
+    stop when time > $&const.finish
   end
-  if const.code = 0
+  if const.index = 0
     tran 5p $&tstop 0 10p
   else
     resume
   end
-  let code = const.code + 1
+
+  let index = const.index + 1
+  let weight = 1
+  while floor(const.index / (2 * const.weight)) * 2 * const.weight = const.index
+    let weight = const.weight * 2
+  end
+  let finish = const.finish + settle_s + const.weight * settle_unit_s + window_s
 end
 
 let gate0 = v(xfe.gate0)
@@ -65,8 +80,9 @@ let gate90 = v(xfe.gate90)
 let gate180 = v(xfe.gate180)
 let gate270 = v(xfe.gate270)
 let supply = v(vdd)
+let code = floor((v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5)) / supply + 0.5)
 set wr_vecnames
 set wr_singlescale
-wrdata gates.txt gate0 gate90 gate180 gate270 supply v(flo_hz) v(lead_time) v(settle_time) v(period_count)
+wrdata gates.txt gate0 gate90 gate180 gate270 supply code v(flo_hz) v(period_count)
 .endc
 .end

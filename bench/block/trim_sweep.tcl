@@ -6,8 +6,7 @@ main {
     set period [expr {1.0 / [first $data v(flo_hz)]}]
     set level [expr {0.5 * [first $data supply]}]
     set gates [lmap name {gate0 gate90 gate180 gate270} {wave::column $data $name}]
-    set rows [trim::sweep $time $gates $level $period [first $data v(lead_time)] \
-        [first $data v(settle_time)] [first $data v(period_count)]]
+    set rows [trim::sweep $time [wave::column $data code] $gates $level $period [first $data v(period_count)]]
 
     # one row a code
     set lines [list "code gate_skew_deg duty_min_pct duty_max_pct"]

@@ -111,6 +111,23 @@ residual still exceeds half a step reads once more at the code that the two
 readings predict, and keeps the best reading. Step and reach scale with the LO
 source impedance, so the figures here hold for 50 ohm.
 
+| Figure (schematic LO chain and banks, extracted core, band centre) | Value | Run |
+|---|---|---|
+| Reach either side of code 32, least of four corners and both drives | 16.0 deg (ss_cold, each phase 3 dB weak) | `trim_reach` at every corner and drive, commit 594c3cb |
+| Step, tt and ff_cold / slow corners with the weak LO | about 1.0 / 0.5 deg a code | the same |
+| Largest step, every code, four corners and both drives (target 1.2 deg, pending) | 1.28 deg (ff_cold, weak LO), every step one way | `make trim-sweep`, commit 3151e09 |
+| I/Q phase at code 32, no mismatch | 89.89 to 90.15 deg | the same |
+| Trimmed image rejection, 32 samples of seed 8803, least | 47.1 dB (untrimmed 26.2 dB) | `make skew TRIM=1 SEED=8803 SAMPLES=32` |
+| 95 % upper bound of the RMS residual phase error, same samples | 0.37 deg (target 0.5 deg) | the same |
+| Code found at 27 C kept at -20 and 85 C, least of the row's 8 samples | 47.0 and 49.1 dB | `make trim-drift` |
+
+The banks add about a quarter to the CPU time of every transient of the front
+end (design notes, I/Q phase trim). `make trim-sweep` runs every code at the
+four corners and both drives in a short LO block run and prints the largest step
+and the sign of every step, with the baseband figures at codes 0, 32 and 63;
+`make skew TRIM=1` runs the search over any seed, and `make trim-drift` keeps
+each sample's code at both ends of the temperature range.
+
 ## Layout
 
 `layout/lna_core.tcl` and `layout/mixer_quad.tcl` are Magic Tcl scripts that
@@ -247,8 +264,15 @@ from block runs on the extracted core (the LNA with the quads held off through
 their drivers, one switch swept at DC, one LO chain), runs the whole chain on
 transistors with two tones 20 and 30 MHz above the LO as the reference for the
 gain, and sweeps the model with tones 5 and 6 MHz above the LO for its IIP3.
-Model of the front end (`doc/model.rst`) gives the equations, the fits and the
-results at each corner. A planted fault, `tests/faults/long_tank_resistors.patch`,
+The model takes the trim pins: it shifts its Q ports' LO by the chain's delay
+per code times (code - 32) and its I ports' by the same the other way, with the
+delay per code fitted from the LO block run at codes 0 and 63 (167 fs a code at
+tt). At tt the bench also runs one transistor record switched from code 0 to
+code 63 and prints the I/Q phase at both ends beside the model's, a figure of
+the project's own: 59.1 and 119.9 deg on transistors, 60.3 and 117.0 deg from
+the model (the model bench at tt on the circuits of commit 3151e09; doc/model.rst,
+Trim). Model of the front end (`doc/model.rst`) gives the equations, the fits and
+the results at each corner. A planted fault, `tests/faults/long_tank_resistors.patch`,
 draws the tank resistors ten times too long, and the iip3 row must miss.
 
 ## Testbenches
