@@ -73,7 +73,7 @@ bench of the modes runs at the centre code, 32.
 
 | Mode | en | gain_low | trim0 .. trim5 | Supply current at tt | Conversion gain at tt, band centre |
 |---|---|---|---|---|---|
-| Receive, high gain | high | low | any | 10.9 mA, LO running | 15.1 dB |
+| Receive, high gain | high | low | any | 10.9 mA, LO running | 14.9 dB |
 | Receive, low gain | high | high | any | 10.9 mA, LO running | -0.7 dB |
 | Sleep | low | either | any | 0.02 uA with the LO idle, reference included | none |
 
@@ -113,7 +113,7 @@ source impedance, so the figures here hold for 50 ohm.
 
 | Figure (schematic LO chain and banks, extracted core, band centre) | Value | Run |
 |---|---|---|
-| Reach either side of code 32, least of four corners and both drives | 16.0 deg (ss_cold, each phase 3 dB weak) | `trim_reach` at every corner and drive, commit 594c3cb |
+| Reach either side of code 32, least of four corners and both drives | 16.0 deg (ss_cold, each phase 3 dB weak; 17.9 deg with the record's 40 ns settling in the CI run of 50c80c4) | `trim_reach` at every corner and drive, commit 594c3cb, 15 ns settling |
 | Step, tt and ff_cold / slow corners with the weak LO | about 1.0 / 0.5 deg a code | the same |
 | Largest step, every code, four corners and both drives (target 1.2 deg, pending) | 1.28 deg (ff_cold, weak LO), every step one way | `make trim-sweep`, commit 3151e09 |
 | I/Q phase at code 32, no mismatch | 89.89 to 90.15 deg | the same |
@@ -152,41 +152,44 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit 31f72c0 (2026-12-25, spec runs finished
-16:26 UTC), with `lna_core` and `mixer_quad` simulated from their extracted
-layouts and `lna_bias`, `lo_amp`, `lo_driver`, `gain_step` and the coils from
-the schematic with estimated wire loads. The typical column is the tt corner,
+the `.ci/run` on a clean clone at commit 50c80c4 (2026-12-25), with `lna_core`
+and `mixer_quad` simulated from their extracted layouts and `lna_bias`,
+`lo_amp`, `lo_driver`, `gain_step`, `phase_trim`, `trim_complement` and the
+coils from the schematic with estimated wire loads. Every bench runs at the
+centre trim code, 32, and the image rejection rows come from the trim bench. The typical column is the tt corner,
 the worst column the worst of tt, ss_cold, ss_hot and ff_cold over the three
 band points. The noise figure is an estimate from `.noise` with the quads held.
 Leakage is the worst of 20 fixed-seed mismatch samples at tt, and the image
-rejection the worst of 8 at tt. The sleep figures count the current of vdd and
+rejection, untrimmed and trimmed, the worst of 8 at tt. The sleep figures count the current of vdd and
 of the reference, fed from a PMOS mirror.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.0 deg | | |
-| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.0 deg | 89.9 to 90.1 deg | ss_cold, 5.25 GHz |
-| Conversion gain, I | at least 5 dB | 15.1 dB | 13.3 dB | ff_cold, 5.35 GHz |
-| Conversion gain, Q | at least 5 dB | 15.1 dB | 13.3 dB | ff_cold, 5.35 GHz |
+| I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.1 deg | | |
+| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.1 deg | 89.9 to 90.1 deg | ss_cold and tt, 5.15 GHz |
+| Conversion gain, I | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold, 5.35 GHz |
+| Conversion gain, Q | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold, 5.35 GHz |
 | DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold |
-| Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -19.3 dBm | ss_cold |
-| LO leakage at the RF input | at most -50 dBm | -97.5 dBm | | tt, sample 5 |
+| Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -19.5 dBm | ss_cold |
+| LO leakage at the RF input | at most -50 dBm | -97.7 dBm | | tt, sample 5 |
 | Supply current, LO buffers included | at most 20 mA | 10.9 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
 | lo_amp loop phase margin | at least 45 deg | 88.4 deg | 83.4 deg | ff_cold |
-| Start-up from a supply ramp | at most 1000 ns | 216 ns | 260 ns | ss_cold |
+| Start-up from a supply ramp | at most 1000 ns | 217 ns | 262 ns | ss_cold |
 | vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.26 V to 0.33 V | ss_hot, ff_cold |
 | Operating point, receive and sleep, without a failed stepping or the transient fallback (own row) | 1 | 1 | 1 | every corner |
-| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.4 dBm | -10.4 dBm | ss_cold |
-| Model against transistors, conversion gain at band centre | at most 1 dB | 0.20 dB | 0.35 dB | ss_cold |
+| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.3 dBm | -10.6 dBm | ss_cold |
+| Model against transistors, conversion gain at band centre | at most 1 dB | 0.10 dB | 0.40 dB | ss_cold |
 | Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold |
-| Image rejection, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 26.1 to 63.7 dB | 26.1 dB | tt, sample 4 (missed, and 27.1 dB in sample 3) |
-| IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.4 dBm | ss_cold |
-| Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.021 uA | 0.024 uA | ss_hot |
-| Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.28 uA | ff_cold, 85 C |
-| Highest quad gate in sleep, LO idle and running (own row, sleep_hold) | at most 0.1 V | 0.4 mV | 0.5 mV | ss_hot |
+| Image rejection at the centre trim code, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 26.1 to 55.2 dB | 26.1 dB | tt, sample 4 (missed, and 27.4 dB in sample 3) |
+| Image rejection after the trim search, the same 8 samples (own row, image_rejection_trimmed) | at least 40 dB | 50.5 to 59.6 dB | 50.5 dB | tt, sample 7 |
+| Trim reach either side of code 32, band centre (own row, iq_trim_reach) | at least 12 deg | | 17.9 deg | ss_cold, each LO phase 3 dB weak, the least of eight cases |
+| IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.6 dBm | ss_cold |
+| Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.022 uA | 0.025 uA | ff_cold |
+| Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.29 uA | ff_cold, 85 C |
+| Highest quad gate in sleep, LO idle and running (own row, sleep_hold) | at most 0.1 V | 0.3 mV | 0.4 mV | ss_hot |
 | Wake from en rising to ready (own row, wake_time) | at most 500 ns | 202 ns | 227 ns | ss_cold |
 | Gain step, high minus low gain, band centre (own row, gain_step) | 12 to 20 dB | 15.7 dB | 14.8 dB to 16.8 dB | ss_hot, ff_cold |
 | I/Q phase in low gain, band centre (own row, function_low_gain) | 80 to 100 deg | 90.0 deg | 89.9 deg | ss_cold |
@@ -287,45 +290,49 @@ the LO 20 MHz below it. The noise bench puts the LO 5 MHz below it and reads G_c
 from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 5.25 GHz.
 
-| Bench | What it runs | Runs in CI | Longest run in the CI run of 31f72c0 |
+| Bench | What it runs | Runs in CI | Longest run in the CI run of 50c80c4 |
 |---|---|---|---|
 | op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 1 s (ff_cold) |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 8 mismatch samples, 1 for the Q-phase fault | 89 s (a mismatch sample at tt; 65 s on average) |
-| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 73 s (ss_cold, 5.35 GHz) |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 1 for the Q-phase fault | 197 s (ff_cold, weak LO) |
+| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 267 s (ff_cold, 5.35 GHz) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q (high gain only) | 4, and 4 in low gain | 2 s |
-| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 309 s (tt) |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 16 s (a sample; 12 s on average) |
+| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 684 s (ff_cold) |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 39 s (a sample) |
 | stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
-| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 285 s (ff_cold) |
-| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model) | 4, and 1 for the tank fault | 285 s (tt, with the low-gain runs) |
-| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 45 s (ff_cold) |
-| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 260 s (tt) |
-| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 163 s (ff_cold) |
-| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 406 s (ss_hot) |
+| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 564 s (ss_cold) |
+| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model), and at tt an 85 ns transistor record switched from code 0 to 63 | 4, and 1 for the tank fault | 768 s (tt, with the low-gain and trim runs) |
+| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 95 s (ff_cold) |
+| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 441 s (tt) |
+| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 274 s (ff_cold) |
+| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 705 s (ss_hot) |
+| trim | command bench: in each mismatch sample the conversion record at code 32 (the untrimmed image rejection), at the code that the design's 0.97 deg a code predicts, and where the residual exceeds half a step at the code that the two readings predict; the best reading is the trimmed figure | 8 samples | 368 s (sample 7, three readings) |
+| trim_reach | the conversion record from code 32, switched to code 0 at 70 ns and to 63 at 160 ns, each read over one IF period after 40 ns (250 ns) | 1 (ss_cold, weak LO), 1 for the trim fault | 393 s (ss_cold) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
-and the three configurations with their planted faults) at commit 31f72c0 took
-24 min 15 s on the wall and 136.0 CPU minutes (8075 s user and 84 s system) on
-this project's 8-core machine, with nothing else running, and ended with 384
-passed, 0 failed, SIGNOFF OPEN for the front end (the image rejection row, out
-of reach and in `signoff/pending`) and SIGNOFF PASS for `lna_core` and
-`mixer_quad`. The budget for everything that CI runs with the modes is 140 CPU
-minutes. The run at commit ac45f2c, the first with the modes, took 180.1 CPU
-minutes, and one at commit 42c383a, with the conversion, compression, noise and
-low-gain compression decks changed, 147.2; this run adds klu in the model
-bench's LNA block run, trapezoidal integration in its model runs and 20 ns of
-compression settling (design notes, CPU budget with the modes). A second
-clean-clone run at commit 4eadb25, whose simulated files and configurations
-are those of 31f72c0 (the commits between change documents, plots and one test
-file), took 113.3 CPU minutes (6724 s user and 73 s system) and 20 min 51 s on
-the wall, with 387 passed (three more tests), 0 failed and every figure of the
-front end's values equal to the digit. One figure of this kind thus wanders by
-up to a fifth between runs of the same work on this machine.
-Before the modes the whole `.ci/run` took 96.6 to 100.3 CPU minutes in three
-clean-clone runs (commits 2c63865, 9319b1e and 945c536).
+and the three configurations with their planted faults) at commit 50c80c4 took
+53 min 41 s on the wall and 295.9 CPU minutes (17655 s user and 99 s system) on
+this project's 8-core machine, and ended with 492 passed, 0 failed, SIGNOFF OPEN
+for the front end (the untrimmed image rejection row, out of reach and in
+`signoff/pending`) and SIGNOFF PASS for `lna_core` and `mixer_quad`. It started
+while the last run of the clean clone of commit b3cdb20 was finishing (its
+low-gain compression record, then its faults), so it had company for about its
+first 20 minutes. That earlier run, whose simulated files differ only in the
+`trim_reach` record's 15 ns settling, ran beside the trimmed skew report, the
+drift run and the trim sweep and took 312.9 CPU minutes and 72 min on the wall,
+with 488 passed, 0 failed and the same verdicts. The budget for everything that
+CI runs with the trim is 150 CPU minutes, and it is missed: the trim's banks make
+every transient of the front end about a quarter dearer (design notes, I/Q phase
+trim), the search adds about 1.9 conversion records a sample against one before,
+and the model bench adds a transistor record at tt. The miss stands in
+`signoff/pending` as `ci_cpu_budget`. Part of the rise is this machine's:
+here the conversion deck of the front end without the trim took 82 to 128 CPU
+seconds at tt in runs side by side, against 60 to 65 s in the CI run of 31f72c0,
+and every bench's longest run reads about twice its earlier figure, while side
+by side the trim added 28 % to a conversion run. The modes' work had taken 136.0 and 113.3
+CPU minutes in two clean-clone runs (commits 31f72c0 and 4eadb25).
 
 The times in the table are the longest single run of each bench in the CI run
-of commit 31f72c0, from the start of its deck to the end of its log (the model
+of commit 50c80c4, from the start of its deck to the end of its log (the model
 bench from its first file to its last), each run one ngspice thread beside up
 to seven others; a run alone takes about a tenth less (the conversion bench at
 tt 60 s alone against 65 s on average in that run). The sleep footers cost
@@ -407,20 +414,23 @@ draws its plots, outside CI (see the datasheet).
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. Four items stand there: the switching transient with seeded noise
+prints. Six items stand there: the switching transient with seeded noise
 sources that checks the noise estimate once at tt; the design-review case DR-21,
-which concerns the drawn LO buffer, not drawn yet; the upper bound of the RMS
-I/Q phase error on samples not used for design (3.22 deg against 1.2 deg on the
-report seed 2712, where 16 of 64 samples fall under 30 dB of image rejection),
-a design target that `make skew` records rather than a row; and the image
-rejection row, which its 8 fixed samples miss in two samples (26.1 and 27.1 dB)
-since the sleep devices gave them new mismatch draws. The last two are out of
-reach after three recorded attempts, each written up in its own record, which
-the row lists under `out_of_reach`; the front end's `signoff run` ends SIGNOFF
-OPEN on that row. Every row of the specification, lo_margin and every mode row
-is met at every corner where it is set, and everything that CI runs took 136.0
-and 113.3 CPU minutes in two clean-clone runs of the same work, against a budget
-of 140.
+which concerns the drawn LO buffer, not drawn yet; the upper bound of the
+untrimmed RMS I/Q phase error on samples not used for design (3.22 deg against
+1.2 deg on the report seed 2712), a design target that `make skew` records
+rather than a row; the untrimmed image rejection row, which its 8 fixed samples
+miss in two samples (26.1 and 27.4 dB at the centre trim code); the trim's step,
+at most 1.28 deg of baseband phase against a 1.2 deg target (`make trim-sweep`,
+ff_cold with the weak LO); and the CPU budget, 295.9 and 312.9 CPU minutes in two
+clean-clone runs against 150. The untrimmed bound and row are out of reach after
+three recorded attempts, each written up in its own record, which the row lists
+under `out_of_reach`; the front end's `signoff run` ends SIGNOFF OPEN on that
+row. After the trim search every one of the row's samples holds 50.5 dB or more
+(`image_rejection_trimmed`), and on 32 samples of an unused seed the trimmed
+image rejection holds 47.1 dB and the residual's bound is 0.37 deg. Every row of
+the specification, lo_margin, every mode row and both trim rows are met at every
+corner where they are set.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
