@@ -1799,3 +1799,22 @@ short of separate records; the record now waits 40 ns, and the reaches above
 read low by up to that much at the slow corners. The ss_cold compression at
 codes 0, 32 and 63 read -19.89, -19.52 and -19.00 dBm, all above the
 specification's -21 dBm.
+
+CPU budget with the trim
+------------------------
+
+The clean-clone ``.ci/run`` of commit 50c80c4 took 295.9 CPU minutes (53 min 41 s
+on the wall) and that of commit b3cdb20, beside the trimmed skew report, the drift
+run and the trim sweep, 312.9, against a budget of 150. Both ended green with
+SIGNOFF OPEN for the front end on the untrimmed image rejection row alone. Three
+causes add up: the banks make every transient of the front end about a quarter
+dearer (313 against 245 CPU seconds for two conversion runs side by side), the
+search reads 1.9 conversion records a sample where the untrimmed row read one,
+and the model bench adds a transistor record at tt. This machine also ran the
+pre-trim conversion deck at 82 to 128 CPU seconds against the 60 to 65 s of the
+run of 31f72c0, and every bench's longest run reads about twice its earlier
+figure, so the two budgets' runs are not on the same footing. Not tried yet:
+fewer devices in the banks' holds (their 28 rhigh resistors cost about as much
+as transistors in ngspice), the search's later codes inside the first record,
+and the model's trim record at a shorter settling. The miss stands in
+``signoff/pending`` as ``ci_cpu_budget``.
