@@ -198,6 +198,13 @@ trim-sweep: deps layout
 	set -o pipefail; tclsh scripts/trim_sweep.tcl build/trim_sweep/sweep $(or $(TRIM_REACH),build/trim_sweep/reach) \
 		build/trim_sweep/compression | tee build/trim_sweep.txt
 
+# the gate skew against code of the last make trim-sweep, for the datasheet
+doc/datasheet/trim.png: build/trim_sweep.txt scripts/plot/trim.gp scripts/plot/style.gp
+	mkdir -p build/datasheet/plot doc/datasheet
+	awk '/^gate skew at every code/ {found = 1; next} found && NF' $< > build/datasheet/plot/trim.txt
+	test -s build/datasheet/plot/trim.txt
+	gnuplot -e "data = 'build/datasheet/plot/trim.txt'; output = '$@'" scripts/plot/trim.gp
+
 lock:
 	signoff lock
 

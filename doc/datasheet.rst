@@ -680,6 +680,15 @@ With the code found by a search at 27 C, under mismatch at tt and band centre:
      - 47.0 dB at -20 C, 49.1 dB at 85 C
      - ``make trim-drift``
 
+.. figure:: datasheet/trim.png
+
+   Quad gate I/Q skew at the LO against the trim code, four corners, LO at 0 dBm
+   (solid, lo_emf 0.894) and each phase 3 dB weak (dashed, 0.633); ``make
+   trim-sweep`` on the circuits of commit 3151e09, schematic LO chain and banks
+   with the extracted core, no mismatch. The baseband I/Q phase follows the gate
+   skew by 0.7 to 1.7 times, the ratio of the two moves between codes 0 and 63
+   (design notes, I/Q phase trim). Drawn by ``make doc/datasheet/trim.png``.
+
 A search once at power-up or test therefore holds the image rejection over the
 temperature range. Both runs come from the schematic of the LO chain and banks
 with the extracted core (circuits of commit 594c3cb).
