@@ -1,18 +1,11 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc gate_timing {data time flo start stop} {
-    set level [expr {0.5 * [first $data supply]}]
-    set period [expr {1.0 / $flo}]
-    set duties {}
-    foreach name {gate0 gate90 gate180 gate270} {
-        set pulses [gate::pulses $time [wave::column $data $name] $level $period $start $stop]
-        lappend duties [gate::duty $pulses $period]
-        set centre($name) [gate::phase $pulses $period]
-    }
-    set skew [gate::skew [gate::pair $centre(gate0) $centre(gate180)] \
-        [gate::pair $centre(gate90) $centre(gate270)]]
-    report gate_duty_min_pct [expr {100.0 * [tcl::mathfunc::min {*}$duties]}]
-    report gate_duty_max_pct [expr {100.0 * [tcl::mathfunc::max {*}$duties]}]
+    set gates [lmap name {gate0 gate90 gate180 gate270} {wave::column $data $name}]
+    lassign [gate::timing $time $gates [expr {0.5 * [first $data supply]}] [expr {1.0 / $flo}] $start $stop] \
+        skew duty_min duty_max
+    report gate_duty_min_pct [expr {100.0 * $duty_min}]
+    report gate_duty_max_pct [expr {100.0 * $duty_max}]
     report gate_skew_deg $skew
 }
 

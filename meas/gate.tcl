@@ -122,6 +122,24 @@ proc gate::skew {phase_i phase_q} {
     return [iq::wrap [expr {$phase_q - $phase_i - 90.0}]]
 }
 
+# {skew duty_min duty_max} of the quad gates gate0 gate90 gate180 gate270 over
+# start to stop: the i/q gate skew in deg at the lo and the least and largest duty
+proc gate::timing {times gates level period start stop} {
+    if {[llength $gates] != 4} {
+        error "gate: need the four quad gates, not [llength $gates]"
+    }
+    set duties {}
+    set phases {}
+    foreach values $gates {
+        set pulses [pulses $times $values $level $period $start $stop]
+        lappend duties [duty $pulses $period]
+        lappend phases [phase $pulses $period]
+    }
+    lassign $phases gate0 gate90 gate180 gate270
+    return [list [skew [pair $gate0 $gate180] [pair $gate90 $gate270]] \
+        [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties]]
+}
+
 # {rise fall}: phase in degrees, [0, 360) from t = 0, of the rising and of the
 # falling crossings of level between start and stop, each the mean over the
 # window's crossings of that direction

@@ -50,11 +50,11 @@ proc trim::search {reader slope} {
     variable centre
     set readings [dict create]
     set code $centre
-    set error [read $reader $code readings]
+    set error [take $reader $code readings]
     set next [predict $code $error $slope]
     if {$next != $code} {
         set previous $error
-        set error [read $reader $next readings]
+        set error [take $reader $next readings]
         if {abs($error) > abs($slope) / 2.0} {
             set measured [expr {($error - $previous) / double($next - $code)}]
 
@@ -68,7 +68,7 @@ proc trim::search {reader slope} {
                 set next [predict $code [expr {$error > 0 ? abs($measured) : -abs($measured)}] $measured]
             }
             if {![dict exists $readings $next]} {
-                read $reader $next readings
+                take $reader $next readings
             }
         }
     }
@@ -85,7 +85,7 @@ proc trim::search {reader slope} {
         residual_deg [lindex [dict get $readings $best] 0]]
 }
 
-proc trim::read {reader code readings_name} {
+proc trim::take {reader code readings_name} {
     upvar 1 $readings_name readings
     set reading [{*}$reader $code]
     if {[llength $reading] != 2} {
@@ -119,25 +119,15 @@ proc trim::span {times start stop} {
     return [list $first $last]
 }
 
-# {skew duty_min duty_max} of the quad gates gate0 gate90 gate180 gate270 over
-# start to stop: the i/q gate skew in deg at the lo, positive for a late q pair,
-# and the least and largest duty of the four
+# {skew duty_min duty_max} of the quad gates over start to stop, read from the
+# samples of that window alone
 proc trim::gates {times gates level period start stop} {
     if {[llength $gates] != 4} {
         error "trim: need the four quad gates, not [llength $gates]"
     }
     lassign [span $times $start $stop] first last
-    set times [lrange $times $first $last]
-    set duties {}
-    set phases {}
-    foreach values $gates {
-        set pulses [gate::pulses $times [lrange $values $first $last] $level $period $start $stop]
-        lappend duties [gate::duty $pulses $period]
-        lappend phases [gate::phase $pulses $period]
-    }
-    lassign $phases gate0 gate90 gate180 gate270
-    set skew [gate::skew [gate::pair $gate0 $gate180] [gate::pair $gate90 $gate270]]
-    return [list $skew [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties]]
+    return [gate::timing [lrange $times $first $last] [lmap values $gates {lrange $values $first $last}] \
+        $level $period $start $stop]
 }
 
 # code -> {first last}: the times of the first and the last sample of each code
