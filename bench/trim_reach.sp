@@ -15,10 +15,9 @@ vemf emf_v 0 {emf}
 .options method=trap klu reltol=3e-4
 
 * Code 32 from the operating point, then code 0 from 70 ns and code 63 from 160
-* ns, each read over one if period after 40 ns. The 32-unit weight's plates settle
-* through their 100 kohm holds in about 30 ns at ss_cold, and after 15 ns the
-* moves to codes 0 and 63 read 1.2 and 0.9 deg short of separate records there
-* with the lo at 0 dBm.
+* ns, each read over one if period after 40 ns, while the plates of the flipped
+* weights move between vss and vcm through their 100 kohm holds and the lo chains
+* re-centre behind them.
 .control
 save bbip bbin bbqp bbqn emf_v frf_hz flo_hz
 stop when time > 70n

@@ -50,11 +50,12 @@ xbleed_qn bbqn vcm vss rhigh w=0.5u l=310u b=0
 
 * i/q phase trim on the lo ports, one bank on each antiphase pair
 * The q bank follows the code and the i bank its complement plus the fixed unit,
-* so q minus i is 2 code - 64 units and code 32 loads the four ports alike. The
-* banks come last, so that the devices above keep their mismatch draws.
+* so q minus i is 2 code - 64 units and code 32 loads the four ports alike. Both
+* hold their off plates at vcm. The banks come last, so that the devices above
+* keep their mismatch draws.
 xcode trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdd vss trim_complement
-xtrim_i lo0 lo180 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vdd vss phase_trim
-xtrim_q lo90 lo270 trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vss vdd vdd vss phase_trim
+xtrim_i lo0 lo180 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vcm vss phase_trim
+xtrim_q lo90 lo270 trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vss vcm vcm vss phase_trim
 xtrim0_wires lo0 vdd vss phase_trim_wires
 xtrim180_wires lo180 vdd vss phase_trim_wires
 xtrim90_wires lo90 vdd vss phase_trim_wires

@@ -20,8 +20,10 @@ vport_q port_q 0 dc 0 ac 1
 vport_qn port_qn 0 dc 0 ac 1 180
 vport_i port_i 0 dc 0 ac 1
 vport_in port_in 0 dc 0 ac 1 180
-xbank_q port_q port_qn trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 0 vdd vdd 0 phase_trim
-xbank_i port_i port_in trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 vdd 0 phase_trim
+* the hold level at about vcm
+vhold hold 0 {vdd/4}
+xbank_q port_q port_qn trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 0 hold hold 0 phase_trim
+xbank_i port_i port_in trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 hold 0 phase_trim
 vflo flo_hz 0 {flo}
 
 .control

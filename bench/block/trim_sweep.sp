@@ -11,15 +11,9 @@ vsn emfn 0 0
 * code schedule
 * Codes 0 to 63 in turn, code 0 from the operating point, each read over the last
 * periods lo periods before the next code. A change that flips the code's bits up
-* to weight w waits settle plus w times settle_unit: the plates of the banks'
-* weights settle through their 100 kohm holds, and the lo chains' coupled stages
-* re-centre behind them. In records that held each code for 8 ns plus 0.75 ns a
-* unit, the skew came within 0.02 deg of its last reading there after 4.2, 5.2,
-* 11, 14, 18 and 31 ns at ss_cold for weights 1 to 32, and sooner at tt. Against
-* those records this schedule read 59 codes at tt and 58 at ss_cold within 0.02
-* deg and the others within 0.04 deg, but for codes 53 and 55 at tt, whose
-* readings wander by 0.1 deg from one window to the next, and code 32 at tt,
-* which those records held 12 ns less than this schedule (0.18 deg).
+* to weight w waits settle plus w times settle_unit, while the plates of the
+* flipped weights move between vss and vcm through their 100 kohm holds and the lo
+* chains' coupled stages re-centre behind them.
 .param lead=15n
 .param settle=4n
 .param settle_unit=1.25n

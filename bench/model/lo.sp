@@ -32,7 +32,8 @@ xquad node node gate gaten node node 0 mixer_quad
 
 * The bank is differential, so it needs the antiphase port as on lo90 and lo270.
 * It is wired as the q bank, on pins at the code and off pins at its complement,
-* at the centre code 32 until the deck switches it.
+* at the centre code 32 until the deck switches it, and holds its off plates at
+* the quad's node voltage, as the front end's banks hold them at vcm.
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
@@ -45,7 +46,7 @@ vtrimb2 trimb2 0 {vdd}
 vtrimb3 trimb3 0 {vdd}
 vtrimb4 trimb4 0 {vdd}
 vtrimb5 trimb5 0 0
-xtrim lo lon trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 0 vdd vdd 0 phase_trim
+xtrim lo lon trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 0 node node 0 phase_trim
 xtrim_wires lo vdd 0 phase_trim_wires
 xtrimn_wires lon vdd 0 phase_trim_wires
 
@@ -72,10 +73,11 @@ save emf gate flo_hz lo_emf_v lo_edge_s centre_stop_s lowest_stop_s highest_stop
 
 * Code 32 for 20 ns, since the coupled stages of lo_amp_core settle their bias in
 * about 10 ns at ss_cold, then code 0 for 10 ns and code 63 for 20 ns, and each fit
-* reads the last three periods of its code. A unit turned on waits for its plates
-* to discharge through their 100 kohm holds before its switch conducts, so code
-* 63 comes last and longest: at tt the gate's delay lay 0.04 ps from its final
-* value 10 ns after the switch and 0.001 ps after 20 ns, against a move of 10.5 ps.
+* reads the last three periods of its code. After each switch the plates of the
+* flipped units move between vss and vcm through their 100 kohm holds: the gate's
+* delay lay within 0.002 ps of its final value 10 and 20 ns after the switch to
+* code 63 at tt, against a move of 10.4 ps, and within 0.05 and 0.03 ps at
+* ss_cold, against 12.5 ps.
 stop when time > $&centre_stop
 tran 1p $&highest_stop 0 2p
 alter vtrim5 dc = 0

@@ -14,9 +14,8 @@ vsn emfn 0 sin(0 {-emf/2} {frf})
 vemf emf_v 0 {emf}
 
 * Code 0 from the operating point, read over one period of the difference after
-* 20 ns, then code 63, read 15 ns after the switch. One bank turns its units on
-* at the switch, and a unit turned on waits about 10 ns for its plates to
-* discharge through their holds.
+* 20 ns, then code 63, read 15 ns after the switch, while the plates of the
+* flipped units move between vss and vcm through their holds.
 .param lowest_start=20n
 .param highest_start={lowest_start+1/fif+15n}
 .csparam supply_level={vdd}
