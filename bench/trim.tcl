@@ -2,8 +2,8 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join $root meas deck.tcl]
 
 # design phase per code at tt and band centre, from the trim_reach record
-# (58.9 deg at code 0, 120.2 deg at code 63)
-set slope 0.97
+# (59.3 deg at code 0, 119.8 deg at code 63)
+set slope 0.96
 
 # The conversion record at one code, as its phase error and image rejection. A
 # temperature other than the corner's is set by a later .temp line, which ngspice
