@@ -6,14 +6,7 @@ foreach library {wave dft startup} {
     source [file join $root meas $library.tcl]
 }
 
-proc run_post {script folder} {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $::root bench $script] 2>@1} output]
-    array unset ::env SIGNOFF_DIR
-    array set ::env $saved
-    return [list $status $output]
-}
+source [file join $root tests post.tcl]
 
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)$" $output -> value]} {

@@ -25,14 +25,7 @@ proc write_conversion {folder phase_q {emf 0.02} {fif 5e6} {samples 50000} {skew
     close $channel
 }
 
-proc run_post {script folder} {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $::root bench $script] 2>@1} output]
-    array unset ::env SIGNOFF_DIR
-    array set ::env $saved
-    return [list $status $output]
-}
+source [file join $root tests post.tcl]
 
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)$" $output -> value]} {

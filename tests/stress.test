@@ -87,14 +87,7 @@ proc write_run {folder records} {
     }
 }
 
-proc run_post {folder} {
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $::root bench stress.tcl] 2>@1} output]
-    array unset ::env SIGNOFF_DIR
-    array set ::env $saved
-    return [list $status $output]
-}
+source [file join $root tests post.tcl]
 
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
@@ -113,7 +106,7 @@ test stress-3.1 {post: each group's highest and the worst of all} -body {
         32 [list $quiet {1.2 1.2 0.0 0.0 1.9 0.3 0.6 0.6}] \
         0 [list {1.2 1.2 1.2 0.0 0.3 0.3 -0.5 0.6} $quiet] \
         63 [list $quiet $quiet]]
-    lassign [run_post $folder] status output
+    lassign [run_post stress.tcl $folder] status output
     list $status [figure $output stress_trim_v] [figure $output stress_chain_v] [figure $output stress_v] \
         [regexp {highest: 1.900 V, db of xfe.xtrim.xm at code 32, 4 transistors read} $output]
 } -result {0 1.90 1.70 1.90 1}
@@ -123,14 +116,14 @@ test stress-3.2 {post: the worst in the chain at another code} -body {
         32 [list $quiet $quiet] \
         0 [list {1.2 1.2 1.4 0.0 0.3 0.3 -0.5 0.6} $quiet] \
         63 [list $quiet {1.2 1.2 0.0 0.0 1.7 0.3 0.6 0.6}]]
-    lassign [run_post $folder] status output
+    lassign [run_post stress.tcl $folder] status output
     list $status [figure $output stress_trim_v] [figure $output stress_chain_v] [figure $output stress_v] \
         [regexp {highest: 1.900 V, gd of xfe.xamp.xn at code 0} $output]
 } -result {0 1.70 1.90 1.90 1}
 
 test stress-3.3 {post: a missing code's record fails} -body {
     write_run $folder [dict create 32 [list $quiet $quiet] 0 [list $quiet $quiet]]
-    lassign [run_post $folder] status output
+    lassign [run_post stress.tcl $folder] status output
     list $status [regexp {cannot read .*stress_63.txt} $output]
 } -result {1 1}
 
@@ -143,7 +136,7 @@ test stress-3.4 {post: a record without a terminal's node fails} -body {
     set channel [open $path w]
     puts -nonewline $channel [string map {xfe.gate xfe.other} $text]
     close $channel
-    lassign [run_post $folder] status output
+    lassign [run_post stress.tcl $folder] status output
     list $status [regexp {no node xfe.gate} $output]
 } -result {1 1}
 
