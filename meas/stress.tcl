@@ -8,7 +8,7 @@ namespace eval stress {
 # to the file that names it.
 proc stress::statements {path} {
     set result {}
-    foreach line [split [string tolower [wave::text $path]] \n] {
+    foreach line [split [wave::text $path] \n] {
         set line [string trim [lindex [split $line {;}] 0]]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -17,11 +17,11 @@ proc stress::statements {path} {
             if {[llength $result] == 0} {
                 error "stress: $path begins with a continuation"
             }
-            lset result end "[lindex $result end] [string range $line 1 end]"
+            lset result end "[lindex $result end] [string tolower [string range $line 1 end]]"
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] in {.include .inc}} {
+        if {[string tolower [lindex $words 0]] in {.include .inc}} {
             if {[llength $words] != 2} {
                 error "stress: $path has an include without one file: $line"
             }
@@ -29,7 +29,7 @@ proc stress::statements {path} {
             lappend result {*}[statements [file join [file dirname $path] $name]]
             continue
         }
-        lappend result $line
+        lappend result [string tolower $line]
     }
     return $result
 }
@@ -136,7 +136,7 @@ proc stress::walk {netlist cell prefix map cells resultName} {
             if {$cell in $cells} {
                 lappend result [list $prefix$name $cell {*}$actual]
             }
-        } elseif {[dict exists $netlist $child] && $child ne ""} {
+        } elseif {[dict exists $netlist $child]} {
             set ports [lindex [dict get $netlist $child] 0]
             if {[llength $ports] != [llength $actual]} {
                 error "stress: $prefix$name gives $child [llength $actual] nodes for [llength $ports] ports"

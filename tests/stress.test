@@ -40,6 +40,10 @@ test stress-1.8 {a subcircuit defined twice keeps its first definition} -body {
     stress::devices [file join $cases stress_twice.sp] {top}
 } -result {{xtop.xn top n1 n2 0 0}}
 
+test stress-1.9 {an include keeps the case of its file name, the rest is read in lower case} -body {
+    stress::devices [file join $cases stress_upper.sp] {top}
+} -result {{xtop.xn top n1 n2 0 0}}
+
 test stress-1.7 {a missing netlist fails} -body {
     stress::devices [file join $cases no_such_netlist.sp] {top}
 } -returnCodes error -match glob -result {*cannot read*}
