@@ -38,6 +38,7 @@ main {
         report $figure $highest
     }
     report stress_v [lindex $worst 0]
-    puts [format "highest: %.3f V, %s of %s at code %s, [llength $devices] transistors read" \
-        {*}[lrange $worst 0 0] [lindex $worst 2] [lindex $worst 1] [lindex $worst 3]]
+    lassign $worst volts name pair code
+    puts [format "highest: %.3f V, %s of %s at code %s, %d transistors read" \
+        $volts $pair $name $code [llength $devices]]
 }
