@@ -9,7 +9,7 @@ end added DR-16 to DR-22; DR-18 to DR-20 concern the modes, and DR-21 the drawn
 LO chain, which is not built yet and stands in ``signoff/pending``. A review of
 the I/Q balance on mismatch samples that no design choice used added DR-23 to
 DR-29, and a review of the I/Q phase trim before it was built added DR-30 to
-DR-35. Each case below is covered by a
+DR-35. DR-36 was found on the built trim. Each case below is covered by a
 bench or a run of the project, or is listed in ``signoff/pending`` until the part
 that covers it is built.
 
@@ -327,8 +327,7 @@ that covers it is built.
      - high
      - The trim sits on the LO ports, where a step is about 6 fF of I/Q
        difference. The unit is a 2 um MIM, the generator's smallest, with a 1 um
-       switch; the banks' standing load with every unit off is 18 fF a port at
-       tt.
+       switch; a bank with every unit off loads each port with 34 fF at tt.
      - ``trim_bank`` (block run of a Q and an I bank at every code); the
        ``lo_margin`` and ``ip1db`` rows at the centre code, and ``make
        trim-sweep`` at the lowest and highest codes.
@@ -345,9 +344,10 @@ that covers it is built.
      - A small switch between a swinging node and a capacitor follows one edge
        only, and a floating bottom plate can forward-bias its junction.
      - medium
-     - Each switch sits between the bottom plate and vss; an off plate is held
-       high from the complementary control, so the LO swing keeps it above vss
-       and the hold carries no DC in either state.
+     - Each switch sits between the two bottom plates of its weight, which swing
+       in antiphase about a virtual ground. The plates are held through 100 kohm
+       at vss while the weight is on and at vcm while it is off, so no hold
+       carries DC.
      - ``trim_bank``; the conversion record at every code of ``make
        trim-sweep``, whose I and Q gains stay within 0.1 dB.
    * - DR-33
@@ -356,17 +356,15 @@ that covers it is built.
      - medium
      - One command bench a sample reads the centre code for the untrimmed row
        and searches from it, so the untrimmed row's 8 conversion runs go; the
-       reach row switches its three codes inside one record; at the centre code
-       every bank unit is off, so the trim adds little load to the other benches.
+       reach row switches its three codes inside one record.
      - The README's CPU figure from two clean-clone runs.
    * - DR-34
      - With the Q banks on the code and the I banks on its complement, the centre
        code leaves half a step between them.
      - low
-     - The decoder puts the units on one side only: from code 32 up the Q banks
-       take code - 32 units, below it the I banks take 32 - code with the fixed
-       unit, and at code 32 all four banks rest alike with every unit off.
-     - ``trim_bank`` (Q minus I at code 32 is 0.002 fF at tt); the conversion
+     - The I bank carries one fixed unit that is always on, so the Q ports carry
+       2 code - 64 units more than the I ports and code 32 loads all four alike.
+     - ``trim_bank`` (Q minus I at code 32 is 0.06 unit at tt); the conversion
        bench at the centre code reads 90.0 deg at every corner (``function``).
    * - DR-35
      - A capacitor on a node inside the chain is no delay where the chain is
@@ -376,3 +374,9 @@ that covers it is built.
        bank make a delay that the limiting chain passes on at every swing.
      - ``iq_trim_reach`` with the LO 3 dB weak; ``make trim-sweep`` at both
        drives.
+   * - DR-36
+     - An off switch's plates, held at vdd, ride the LO swing to 1.88 V at
+       ff_cold with +3 dBm, over the kit's 1.6 V rating.
+     - high
+     - Off plates held at vcm, on plates at vss.
+     - ``lo_device_voltage``, every corner, both drives.

@@ -194,10 +194,12 @@ source's, each over the last three LO periods of its code, from code 0 to code
 63, over 63. The block's bank is wired as the Q bank, across the chain's port
 and an antiphase port of its own, which drives a second ``lo_amp`` and
 ``lo_driver`` onto the quad's other gate pair. The run holds code 32 for 20 ns,
-for the fit of the LO drive, then code 0 for 10 ns and code 63 for 20 ns. A unit
-turned on conducts only once its plates have discharged through their 100 kohm
-holds, which at tt took about 10 ns, so code 63 comes last and longest. The
-bench fails unless the delay rises with the code.
+for the fit of the LO drive, then code 0 for 10 ns and code 63 for 20 ns. After
+each switch the plates of the flipped units move between vss and vcm through
+their 100 kohm holds, and 10 ns after the switch to code 63 the gate's delay lay
+within 0.002 ps of its final value at tt and 0.05 ps at ss_cold, against moves
+of 10.4 and 12.5 ps (the deck held at code 63 for 50 ns). The bench fails unless
+the delay rises with the code.
 
 The bench
 ---------
@@ -455,9 +457,9 @@ The same working trees at the other corners, each in a ``signoff sim`` of its ow
 With the phase trim
 ~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/frontend.toml model --corner tt`` and ``--corner
-ss_cold`` on the working tree of commit 3151e09 (2026-12-25), with the
-differential ``phase_trim`` banks, ``lna_core`` and ``mixer_quad`` extracted and
+From the model bench at tt and ss_cold in the clean-clone CI run of commit
+9e01dee (2026-12-26), with the differential ``phase_trim`` banks and their hold
+lines, ``lna_core`` and ``mixer_quad`` extracted and
 the other leaves, the banks and ``trim_complement`` from their schematics. The
 delay per code comes from the schematic of the LO chain with its bank, the
 transistor columns from the switching chain, and the model columns from the
@@ -471,14 +473,14 @@ model with that corner's fitted parameters.
      - Transistors
      - Model
    * - Delay per code (``lo_code_delay_fs``)
-     - 167.1 fs
+     - 165.2 fs
      -
    * - I/Q phase, code 0
-     - 59.10 deg
-     - 60.32 deg
+     - 59.70 deg
+     - 60.65 deg
    * - I/Q phase, code 63
-     - 119.85 deg
-     - 116.96 deg
+     - 119.55 deg
+     - 116.69 deg
    * - Conversion gain, high gain, two tones
      - 14.88 dB
      - 14.78 dB
@@ -490,27 +492,28 @@ model with that corner's fitted parameters.
      - -0.74 dB
    * - IIP3 (row iip3)
      -
-     - -5.3 dBm
+     - -5.4 dBm
 
-At ss_cold the delay per code was 201.5 fs, the largest shift 6.4 ps, the gains
-17.32 dB on transistors and 16.92 dB for the model (0.40 dB, row model_agreement)
+At ss_cold the delay per code was 199.5 fs, the largest shift 6.4 ps, the gains
+17.32 dB on transistors and 17.03 dB for the model (0.30 dB, row model_agreement)
 and the model's IIP3 -10.6 dBm (row iip3).
 
-At the record's 5.21 GHz LO the bank's delays alone move the I/Q phase by 20.0
-degrees from the centre to code 0 and by 19.4 degrees to code 63. At the
+At the record's 5.21 GHz LO the bank's delays alone move the I/Q phase by 19.8
+degrees from the centre to code 0 and by 19.2 degrees to code 63. At the
 baseband both the transistors and the model move about half as far again, since
 the I and Q quads share the quad nodes and their overlapping gate pairs share
-the current by their timing. The transistors' two ends lie 60.8 degrees apart,
-the model's 56.6.
+the current by their timing. The transistors' two ends lie 59.9 degrees apart,
+the model's 56.0.
 
-The bench took 836 s of CPU at tt in that run (``/usr/bin/time``). The bench of
-commit 3151e09 without the trim's runs took 500 s on the same circuits up to its
-first model run, where its ports no longer matched the fixture, and its model
-runs took about 77 s at commit eef7b14, about 577 s in all. The trim's runs
-added about 222 s: 187 s for the transistors' record at both ends of the code,
-2 s for the model's record, and 33 s on the LO block, which took 38 s against
-5 s before. The machine was shared, and the two-tone reference took 210 to 294 s
-in the three runs on these circuits.
+The bench took 456 s at tt in that CI run, from its first file to its last. On
+the circuits of commit 3151e09 it took 836 s of CPU at tt (``/usr/bin/time``) on
+a shared machine, and the bench of that commit without the trim's runs took 500
+s on the same circuits up to its first model run, where its ports no longer
+matched the fixture, and its model runs took about 77 s at commit eef7b14, about
+577 s in all. The trim's runs added about 222 s: 187 s for the transistors'
+record at both ends of the code, 2 s for the model's record, and 33 s on the LO
+block, which took 38 s against 5 s before. The two-tone reference took 210 to
+294 s in the three runs on those circuits.
 
 Limits of the model
 -------------------
@@ -529,11 +532,11 @@ numerical floor, so their intercept there is a rough figure. The model holds no
 memory at the tone spacing, so the LNA's product is carried by its size alone.
 
 The model's I/Q phase moves unevenly with the trim: from 90 degrees at the
-centre it moves 29.7 degrees down to code 0 and 27.0 up to code 63 at tt, so it
-reads 1.2 degrees high at code 0 and 2.9 degrees low at code 63. Its gates rise
+centre it moves 29.4 degrees down to code 0 and 26.7 up to code 63 at tt, so it
+reads 0.9 degrees high at code 0 and 2.9 degrees low at code 63. Its gates rise
 and fall through one time constant, while the driver's edge is nearly
-symmetric. In runs of the model's phase deck with the tt parameters of the run
-above, the model read 90.02 and 89.99 degrees with ``code_delay`` at 0, and
+symmetric. In runs of the model's phase deck with the tt parameters of the
+model bench on the circuits of commit 3151e09, the model read 90.02 and 89.99 degrees with ``code_delay`` at 0, and
 58.03 and 119.17 degrees with ``tau`` cut to 2 ps. The model's shift is also
 linear in the code, while the bank's delay is not.
 

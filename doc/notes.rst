@@ -1524,21 +1524,25 @@ capacitance delays the LO fundamental by about R C, and the limiting chain
 passes that delay on at any swing (DR-35). Each weight is a MIM from each port
 to its own bottom plate and one NMOS between the two plates. The plates swing in
 antiphase, so the switch sits at a virtual ground, and its gate and the code
-lines carry no LO. An off pair of plates is held at vdd through 100 kohm rhigh
-resistors to the complementary control, so the LO swing keeps both plates above
-vss, and no resistor carries DC in either state (DR-32). The Q bank follows the
-code and the I bank its complement plus a fixed unit, so Q minus I is
-2 code - 64 units and code 32 loads the four ports alike (DR-34). A unit is
-2.85 fF at tt, half a 2 um MIM: the LSB and the fixed unit each put a 2 um MIM
-in series with the port MIM to vss, which halves the part that the switch
-changes.
+lines carry no LO. Each weight's plates are held through 100 kohm rhigh
+resistors on a line of their own, which one minimum NMOS sets to vss while the
+weight is on and another to vcm while it is off, so no resistor carries DC
+(DR-32) and an off plate swings about vcm (DR-36, Terminal voltages of the trim
+banks). The Q bank follows the code and the I bank its complement plus a fixed
+unit, so Q minus I is 2 code - 64 units and code 32 loads the four ports alike
+(DR-34). A unit is 2.81 fF at tt, half a 2 um MIM: the LSB and the fixed unit
+each put a 2 um MIM in series with the port MIM to vss, which halves the part
+that the switch changes.
 
 The weights were sized with the ``trim_bank`` block bench, an AC run at 5.25
-GHz of a Q and an I bank at every code (about 3 CPU seconds). The holds' rhigh
-resistors add about 2.6 fF of fixed capacitance to every plate, which does not
-scale with the weight, so each MIM below the MSB was enlarged until its switched
+GHz of a Q and an I bank at every code (about 3 CPU seconds), on the bank of
+commit 3151e09, whose off plates were held at vdd. The holds' rhigh resistors
+add about 2.6 fF of fixed capacitance to every plate, which does not scale with
+the weight, so each MIM below the MSB was enlarged until its switched
 capacitance is its share of the MSB's at tt (2.07 um for the LSB and the fixed
-unit, 2.205, 3.02, 4.2 and 5.805 um for the 2 to 16 unit weights):
+unit, 2.205, 3.02, 4.2 and 5.805 um for the 2 to 16 unit weights). The present
+holds kept those sizes, and the bank reads (``trim_bank``, circuits of commit
+cb26907):
 
 .. list-table::
    :header-rows: 1
@@ -1549,30 +1553,31 @@ unit, 2.205, 3.02, 4.2 and 5.805 um for the 2 to 16 unit weights):
      - Smallest and largest step, in steps of two units
      - One port at code 32
    * - tt
-     - 2.85 fF
-     - 0.17 fF (0.06 unit)
-     - 0.996 to 1.055
-     - 122.6 fF
+     - 2.81 fF
+     - 0.16 fF (0.06 unit)
+     - 0.991 to 1.057
+     - 123.9 fF
    * - ss_cold
-     - 3.14 fF
-     - 0.13 fF (0.04 unit)
-     - 0.979 to 1.033
-     - 133.2 fF
+     - 3.10 fF
+     - 0.14 fF (0.05 unit)
+     - 0.983 to 1.026
+     - 134.4 fF
    * - ss_hot
-     - 3.13 fF
-     - 0.34 fF (0.11 unit)
-     - 0.965 to 1.071
-     - 133.0 fF
+     - 3.09 fF
+     - 0.37 fF (0.12 unit)
+     - 0.970 to 1.088
+     - 134.2 fF
    * - ff_cold
-     - 2.56 fF
-     - 0.31 fF (0.12 unit)
-     - 0.973 to 1.124
-     - 111.7 fF
+     - 2.51 fF
+     - 0.25 fF (0.10 unit)
+     - 0.972 to 1.112
+     - 113.0 fF
 
-The conversion bench at tt and band centre, no mismatch, reads 90.07 deg at
+The conversion bench at tt and band centre, no mismatch, reads 90.05 deg at
 the centre code with the LO at 0 dBm and 89.95 deg with each phase 3 dB weak
-(89.995 and 89.994 deg without the trim), with the gains 0.12 dB and 0.05 dB from
-the untrimmed front end's.
+(CI run of commit 9e01dee; 89.995 and 89.994 deg without the trim). At 0 dBm
+the gain to I lies within 0.01 dB of the bank held at vdd (14.935 against 14.932
+dB), which put the gains 0.12 dB and 0.05 dB from the untrimmed front end's.
 
 Four designs failed before this one, each run at tt and band centre on the
 extracted core:
@@ -1614,8 +1619,8 @@ SAMPLES=32`` (extracted core, tt, 5.25 GHz). The trim was sized without mismatch
 and the search was tried on the image_rejection row's 8 fixed samples.
 
 The report run on that seed (``make skew TRIM=1 SEED=8803 SAMPLES=32``, circuits
-of commit 594c3cb, extracted core, tt, 5.25 GHz) found codes 26 to 36 with 1.9
-readings a sample on average:
+of commit 8d7d95e, whose bank holds its off plates at vcm, extracted core, tt,
+5.25 GHz) found codes 26 to 38 with 1.9 readings a sample on average:
 
 .. list-table::
    :header-rows: 1
@@ -1624,29 +1629,29 @@ readings a sample on average:
      - Seed 8803, 32 samples
      - Target
    * - Untrimmed image rejection, least
-     - 26.2 dB, 3 samples under 30 dB
+     - 26.3 dB, 3 samples under 30 dB
      -
    * - Trimmed image rejection, least
-     - 47.1 dB, no sample under 40 dB
+     - 46.8 dB, no sample under 40 dB
      - at least 40 dB
    * - RMS residual phase error about 90 deg
-     - 0.295 deg (mean 0.037 deg)
+     - 0.286 deg (mean 0.073 deg)
      -
    * - One-sided 95 % upper bound of that RMS
-     - 0.373 deg
+     - 0.361 deg
      - at most 0.5 deg
 
 The residual is set by the step, about 1 deg a code at tt, whose quantisation
-alone gives an RMS of 0.28 deg; the largest residual is 0.50 deg, about half a
-step. The image_rejection row's 8 samples, on the same circuits, read 26.1 to
-55.2 dB untrimmed and 50.5 to 59.6 dB after the search (``signoff sim
-signoff/frontend.toml trim --corner tt``, design slope 0.99 deg a code).
+alone gives an RMS of 0.28 deg; the largest residual is 0.48 deg, about half a
+step. The same seed on the bank of commit 594c3cb, whose off plates were held at
+vdd, read 26.2 dB untrimmed, 47.1 dB trimmed and a bound of 0.373 deg.
 
-The code found at 27 C was kept and run at -20 and 85 C in the same eight samples
-(``make trim-drift``, the row's fixed samples, tt process, circuits of commit
-594c3cb): the image rejection stays at 47.0 dB or more at -20 C and 49.1 dB or
-more at 85 C, against 50.5 dB or more at 27 C, so a search once at power-up or
-test is enough over the temperature range.
+The code found at 27 C was kept and run at -20 and 85 C in the image_rejection
+row's eight samples (``make trim-drift``, the row's fixed samples, tt process,
+circuits of commit 8d7d95e, design slope 0.96 deg a code): the image rejection
+stays at 49.0 dB or more at -20 C and 46.1 dB or more at 85 C, against 47.4 dB
+or more at 27 C, so a search once at power-up or test is enough over the
+temperature range.
 
 .. list-table::
    :header-rows: 1
@@ -1658,64 +1663,68 @@ test is enough over the temperature range.
      - At -20 C
      - At 85 C
    * - 1
-     - 55.05 dB
+     - 52.66 dB
      - 32
-     - 55.05 dB
-     - 51.21 dB
-     - 64.56 dB
+     - 52.66 dB
+     - 48.97 dB
+     - 58.63 dB
    * - 2
-     - 51.41 dB
+     - 52.47 dB
      - 32
-     - 51.41 dB
-     - 50.84 dB
-     - 50.00 dB
+     - 52.47 dB
+     - 53.78 dB
+     - 50.09 dB
    * - 3
-     - 27.36 dB
+     - 27.34 dB
      - 27
-     - 57.12 dB
-     - 52.55 dB
-     - 71.74 dB
+     - 52.27 dB
+     - 51.10 dB
+     - 55.93 dB
    * - 4
-     - 26.11 dB
+     - 25.90 dB
      - 38
-     - 59.59 dB
-     - 48.80 dB
-     - 53.26 dB
+     - 66.23 dB
+     - 50.55 dB
+     - 48.84 dB
    * - 5
-     - 34.82 dB
+     - 34.18 dB
      - 30
-     - 53.87 dB
-     - 57.68 dB
-     - 49.06 dB
+     - 55.92 dB
+     - 59.01 dB
+     - 50.95 dB
    * - 6
-     - 55.15 dB
+     - 55.48 dB
      - 32
-     - 55.15 dB
-     - 52.26 dB
-     - 58.28 dB
+     - 55.48 dB
+     - 49.31 dB
+     - 61.75 dB
    * - 7
-     - 38.29 dB
-     - 34
-     - 50.51 dB
-     - 47.00 dB
-     - 53.20 dB
+     - 38.68 dB
+     - 33
+     - 47.40 dB
+     - 50.83 dB
+     - 46.09 dB
    * - 8
-     - 31.24 dB
+     - 31.32 dB
      - 29
-     - 57.56 dB
-     - 64.12 dB
-     - 50.94 dB
+     - 60.65 dB
+     - 61.67 dB
+     - 52.82 dB
 
-``make trim-sweep`` (circuits of commit 3151e09, which 594c3cb keeps) stepped
-the code through all 64 values inside one record of the whole front end with the
-RF source at zero, at the four corners and both drives, and read the quad gates'
-I/Q skew at each code. It took 16 to 20 CPU minutes a case, because a weight
-turned off charges its plates through the 100 kohm holds (up to 31 ns for the
-32-unit weight at ss_cold), and each code is held for 4 ns plus 1.25 ns for
-every unit of the largest weight that it flips; against a longer record 59 codes
-at tt and 58 at ss_cold agreed within 0.02 deg. The baseband step is the largest
-gate-skew step times the ratio of the baseband move to the gate-skew move between
-codes 0 and 63, from the ``trim_reach`` record of the same case:
+The search reads the same samples at 27 C as the ``image_rejection`` and
+``image_rejection_trimmed`` rows.
+
+``make trim-sweep`` (circuits of commit cb26907) stepped the code through all 64
+values inside one record of the whole front end with the RF source at zero, at
+the four corners and both drives, and read the quad gates' I/Q skew at each
+code. It took 16 to 20 CPU minutes a case. Each code is held for 4 ns plus 1.25
+ns for every unit of the largest weight that it flips, a schedule set on the
+bank of commit 3151e09, where a weight turned off charged its plates to vdd
+through the 100 kohm holds (up to 31 ns for the 32-unit weight at ss_cold) and
+against a longer record 59 codes at tt and 58 at ss_cold agreed within 0.02 deg.
+The baseband step is the largest gate-skew step times the ratio of the baseband
+move to the gate-skew move between codes 0 and 63, from the ``trim_reach``
+record of the same case, which reads each end 40 ns after its switch:
 
 .. list-table::
    :header-rows: 1
@@ -1729,76 +1738,76 @@ codes 0 and 63, from the ``trim_reach`` record of the same case:
      - Every step one way
    * - tt
      - 0 dBm
-     - -20.36 and 19.66 deg
-     - 1.531
-     - 0.374 and 0.842 deg
-     - 1.289 deg
+     - -19.95 and 19.35 deg
+     - 1.540
+     - 0.444 and 0.773 deg
+     - 1.191 deg
      - yes
    * - ss_cold
      - 0 dBm
-     - -24.65 and 23.85 deg
-     - 1.161
-     - 0.604 and 0.841 deg
-     - 0.976 deg
+     - -24.33 and 23.54 deg
+     - 1.210
+     - 0.528 and 0.831 deg
+     - 1.005 deg
      - yes
    * - ss_hot
      - 0 dBm
-     - -22.76 and 22.05 deg
-     - 1.118
-     - 0.632 and 0.781 deg
-     - 0.873 deg
+     - -22.44 and 21.74 deg
+     - 1.154
+     - 0.590 and 0.751 deg
+     - 0.866 deg
      - yes
    * - ff_cold
      - 0 dBm
-     - -18.14 and 17.52 deg
-     - 1.611
-     - 0.479 and 0.694 deg
-     - 1.118 deg
+     - -17.81 and 17.19 deg
+     - 1.636
+     - 0.471 and 0.621 deg
+     - 1.017 deg
      - yes
    * - tt
      - 3 dB weak
-     - -18.49 and 17.87 deg
-     - 1.581
-     - 0.395 and 0.639 deg
-     - 1.010 deg
+     - -18.43 and 17.81 deg
+     - 1.571
+     - 0.394 and 0.822 deg
+     - 1.291 deg
      - yes
    * - ss_cold
      - 3 dB weak
-     - -24.24 and 23.51 deg
-     - 0.685
-     - 0.515 and 0.888 deg
-     - 0.608 deg
+     - -23.90 and 23.12 deg
+     - 0.789
+     - 0.537 and 0.792 deg
+     - 0.625 deg
      - yes
    * - ss_hot
      - 3 dB weak
-     - -21.72 and 21.05 deg
-     - 0.797
-     - 0.502 and 0.729 deg
-     - 0.582 deg
+     - -21.39 and 20.71 deg
+     - 0.863
+     - 0.543 and 0.725 deg
+     - 0.626 deg
      - yes
    * - ff_cold
      - 3 dB weak
-     - -18.29 and 17.76 deg
-     - 1.679
-     - 0.444 and 0.761 deg
-     - 1.278 deg
+     - -18.01 and 17.47 deg
+     - 1.686
+     - 0.444 and 0.740 deg
+     - 1.247 deg
      - yes
 
-The step target of 1.2 deg is missed in two cases: 1.29 deg at tt with the LO at
-0 dBm, where the reading of code 53 wanders by about 0.1 deg from one window to
-the next and a longer record gives 1.13 deg, and 1.28 deg at ff_cold with the
-weak LO, where the 8-unit weight reads heavy against the smaller ones (the steps
-into codes 8 and 56 are about 0.75 deg at the gates, those into 16 and 48 about
-0.45 deg). The second is a miss of the design, which a unit a little smaller, or
+The step target of 1.2 deg is missed in two cases: 1.29 deg at tt with the weak
+LO, from the step into code 6, whose reading wanders (a sweep of that case that
+held each code 4 ns longer and read six periods gave 0.71 deg at the gates for
+that step against 0.82, and 1.12 deg at the baseband, with ``--at settle=8e-9
+--at periods=6``), and 1.25 deg at ff_cold with the weak LO,
+where the 8-unit weight reads heavy against the smaller ones (the steps into
+codes 8 and 56 are 0.74 and 0.72 deg at the gates, those into 16 and 48 0.44 and
+0.46 deg). The second is a miss of the design, which a unit a little smaller, or
 the 8-unit weight sized at ff_cold rather than tt, would mend; it stands in
-``signoff/pending`` as ``iq_trim_step``. The searched samples above are not held
-back by it, since the search keeps the best reading within a step either way.
-The ``trim_reach`` record of that run read each end 15 ns after its switch, which
-at ss_cold with the LO at 0 dBm left the moves to codes 0 and 63 1.2 and 0.9 deg
-short of separate records; the record now waits 40 ns, and the reaches above
-read low by up to that much at the slow corners. The ss_cold compression at
-codes 0, 32 and 63 read -19.89, -19.52 and -19.00 dBm, all above the
-specification's -21 dBm.
+``signoff/pending`` as ``iq_trim_step``. The bank of commit 3151e09 read 1.28
+deg there and 1.29 deg at tt with the LO at 0 dBm, from a reading of code 53
+that wandered by about 0.1 deg (1.13 deg from a longer record). The searched
+samples are not held back by the step, since the search keeps the best reading
+within a step either way. The ss_cold compression at codes 0, 32 and 63 read
+-19.91, -19.52 and -19.00 dBm, all above the specification's -21 dBm.
 
 CPU budget with the trim
 ------------------------
@@ -1818,3 +1827,147 @@ fewer devices in the banks' holds (their 28 rhigh resistors cost about as much
 as transistors in ngspice), the search's later codes inside the first record,
 and the model's trim record at a shorter settling. The miss stands in
 ``signoff/pending`` as ``ci_cpu_budget``.
+
+With the hold lines and the ``stress`` bench (Terminal voltages of the trim
+banks), the clean-clone ``.ci/run`` took 196.3 CPU minutes (35 min 7 s on the
+wall) at commit 9e01dee and 195.3 (32 min 48 s) at commit 22594f6, each alone on
+the machine, against the same budget of 150. Of the added work the hold lines
+cost about 16 % of every transient and the ``stress`` bench about 16 CPU
+minutes (eight runs of 90 ns of record, the longest 129 s). The earlier pair of
+figures was taken beside other runs, so the two pairs are not on the same
+footing.
+
+Terminal voltages of the trim banks
+-----------------------------------
+
+The kit rates every terminal pair of an sg13_lv transistor at 1.6 V
+(``VGS_MAX`` to ``VSB_MAX`` in its model cards), and no bench compared the
+circuit's device voltages with that rating until the ``stress`` bench. It runs
+the front end in receive with the RF source at zero, at codes 32, 0 and 63, each
+from its own operating point, and writes every terminal node of every
+transistor of ``phase_trim``, ``trim_complement``, ``lo_amp_core`` and
+``lo_driver`` from 20 to 30 ns. Its post finds those transistors and their nodes
+in the run's netlist, so a terminal that the deck does not save fails the run,
+and prints the largest voltage between any two terminals of one transistor. The
+row ``lo_device_voltage`` holds it to 1.6 V at every corner with each LO phase
+at 0 dBm and at +3 dBm (``lo_emf`` 0.894 and 1.263 V), the ends of the
+documented drive range that stress the devices most.
+
+The bank of commit 3151e09 held the plates of an off weight at vdd through its
+100 kohm holds. The MIM couples nearly the whole port swing onto its plate (the
+port reaches 0.62 V with a +3 dBm LO), so an off plate swung from vdd minus to
+vdd plus that amplitude, and its switch, gate at vss, saw the upper end from
+gate to drain and from drain to bulk. Every weight is off at one of the three
+codes. The bank now holds each weight's plates on a line of their own, which one
+minimum NMOS sets to vcm while the weight is off and another to vss while it is
+on, and the fixed unit's plates directly on vss (I bank, always on) or vcm (Q
+bank, always off). An off plate then swings about vcm, from about -0.2 to 0.9 V
+at ff_cold with a +3 dBm LO. The on state is as before, so the weights kept
+their sizes.
+
+``stress`` bench at every corner, the banks and LO chains from their schematics
+with the extracted core (``signoff sim signoff/frontend.toml stress`` on the
+circuits of commits b97b29c and cb26907), largest voltage between two terminals
+of one transistor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO of each phase
+     - Banks, held at vdd
+     - Banks, held at vcm
+     - LO chains
+   * - tt
+     - 0 dBm
+     - 1.601 V
+     - 1.310 V
+     - 1.265 V
+   * - tt
+     - +3 dBm
+     - 1.768 V
+     - 1.364 V
+     - 1.336 V
+   * - ss_cold
+     - 0 dBm
+     - 1.485 V
+     - 1.230 V
+     - 1.184 V
+   * - ss_cold
+     - +3 dBm
+     - 1.653 V
+     - 1.310 V
+     - 1.354 V
+   * - ss_hot
+     - 0 dBm
+     - 1.483 V
+     - 1.249 V
+     - 1.161 V
+   * - ss_hot
+     - +3 dBm
+     - 1.652 V
+     - 1.338 V
+     - 1.332 V
+   * - ff_cold
+     - 0 dBm
+     - 1.717 V
+     - 1.401 V
+     - 1.386 V
+   * - ff_cold
+     - +3 dBm
+     - 1.883 V
+     - 1.437 V
+     - 1.390 V
+
+Held at vdd, the highest pair was the gate and drain of an off switch, the
+32-unit weight's in the I bank at code 63 at ff_cold. Held at vcm, it is the
+gate and drain of the I bank's 2-unit switch, which is on at code 32 and whose
+plates dip about 0.1 V below vss on the LO edges that its 1 um switch cannot
+follow. The LO chains read the same on both banks, within 1 mV. The 20 to 30 ns
+window reads the same as one from 60 to 110 ns, within 0.2 mV, at ss_cold and
+ff_cold with the +3 dBm LO. In sleep, where vcm falls to vss, the banks read
+1.437 V at ff_cold and 1.365 V at tt with the +3 dBm LO (the same deck with
+``asleep = 1``, run once outside CI); the LO chains' figure in sleep belongs to
+``lo_amp_core``'s sleep state, which the ``stress`` row does not cover.
+
+Two other holds were tried in the ``trim_bank`` block bench (AC at 5.25 GHz, a Q
+and an I bank at every code) and not taken:
+
+- Every plate held at vcm in both states, with no line devices. The on switches
+  then have vcm at source and drain, and the small weights fell short of their
+  share, the 1-unit weight to 0.74 of it at ss_cold, so Q minus I at code 32
+  read 0.42 to 1.78 units over the corners and the steps 0.48 to 1.89 units.
+- The same with every switch twice as wide. The small weights came back (steps
+  0.52 to 1.12 units), but the banks' standing load rose by 15 fF a port, and
+  every weight would have needed new sizes.
+
+With the lines the bank reads as the ``trim_bank`` table of I/Q phase trim
+above gives, against a unit of 2.848 fF, Q minus I of 0.061 unit at code 32 and
+steps of 0.997 to 1.056 units at tt with the old holds, and within the old
+holds' spread at the other corners.
+
+The off plates' junctions now sit 0.3 V rather than vdd from their bulk, which
+adds about 2.5 fF to each port with every unit off. After a code switch the
+flipped weights' plates move between vss and vcm, where the old holds moved
+them between vss and vdd, and a unit turned on conducts at once: in the model's
+LO block deck held 50 ns at code 63, the gate's delay 10 ns after the switch lay
+within 0.002 ps of its final value at tt and 0.05 ps at ss_cold (10.4 and 12.5
+ps moves), and in a scratch copy of that deck switched from code 32 to 31 and
+back, the gate's phase at ss_cold lay 0.16 to 0.17 deg from its final value 10
+ns after the switch back to 32, where the old holds left it 5.9 to 7.1 deg away.
+
+On the whole front end the trim keeps its figures (I/Q phase trim above, circuits
+of commits cb26907 and 8d7d95e, against the bank held at vdd): the reach is
+least at ss_hot with the weak LO, 17.8 deg, against 17.9 deg at ss_cold in the
+CI run of commit 50c80c4, so the ``iq_trim_reach`` row moved to ss_hot; the
+largest baseband steps are 1.29 and 1.25 deg against 1.29 and 1.28 deg; the
+trimmed image rejection of seed 8803 reads 46.8 dB against 47.1 dB; the centre
+code reads 89.91 to 90.19 deg against 89.89 to 90.15 deg; and the ss_cold
+compression at codes 0, 32 and 63 is within 0.02 dB of its earlier figures. The
+design slope of the search follows the smaller unit, 0.96 deg a code at tt
+(``trim_reach``, 59.3 and 119.8 deg at codes 0 and 63).
+
+The line transistors make every transient of the front end dearer. The
+conversion bench at tt and band centre took 77.5 CPU seconds against 66.8 on
+the circuits of commit b97b29c, in two runs side by side (16 % more), about the
+cost of 24 more PSP instances.

@@ -16,7 +16,7 @@ sit outside the core, which holds the LNA transistors and both quads.
  (100 ohm                                                                               +-- quad Q (lo90, lo270) -- bbqp, bbqn
   differential)     lna_bias: ibias -- mirror -- Rg to each gate, vcas, vcm             +-- Rb to vcm
  lo0, lo90, lo180, lo270 -+- lo_amp -- lo_driver -- quad gates           (3 pF and a 1 Mohm bleed to vcm on each output)
-                           +- phase_trim (trim0 .. trim5 through trim_decoder)
+                           +- phase_trim, I pair and Q pair (trim0 .. trim5, trim_complement)
 ```
 
 ## Blocks
@@ -38,11 +38,11 @@ them by the level above.
 | `lo_driver` | one inverter (8 um NMOS, 14 um PMOS) that drives one gate pair of a quad, and a 1 um PMOS that holds its input at vdd in sleep |
 | `lna_bias` | diode-connected mirror (100 uA sets about 3.1 mA in each input device) with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider; in sleep the mirror's diode connection and the divider open and the mirror gate is pulled to vss |
 | `gain_step` | one 60 um PMOS across the tank, from dp to dn, on in low gain |
-| `phase_trim` | on one LO port, used four times: 2 um to 8.2 um MIMs of 1, 2, 4, 8 and 16 units (5.7 fF a unit) and a fixed unit, each switched at its bottom plate to vss by an NMOS of 1 um a unit behind a 20 kohm and MIM gate filter, the off plate held high from the complementary control |
-| `trim_decoder` | the trim code to the banks' controls: from code 32 up the Q banks take code - 32 units, below it the I banks take 32 - code, and at code 32 every unit is off |
+| `phase_trim` | on one antiphase pair of LO ports, used twice (I and Q): weights of 1 to 32 units (2.81 fF a unit at tt) and a fixed unit, each a MIM of 2.07 to 8.16 um from each port to its own bottom plate (the one-unit weights with a 2 um MIM from each plate to vss) and one NMOS between the two plates, 0.5 um a unit and at least 1 um; each weight's plates held through 100 kohm rhigh on a line that two minimum NMOS set to vss while the weight is on and to vcm while it is off |
+| `trim_complement` | six inverters, the complement of the trim code, which switches the I bank and sets the Q bank's hold lines |
 | `coil` | ideal inductor with its series loss for Q = 10 at 5.25 GHz |
 | `lna` | `lna_core`, Lg = 4.8 nH, Ls = 0.2 nH, 80 fF gate-source MIMs, Ld = 2.5 nH with 0.27 pF and 177 ohm across it, `gain_step` across the tank, Cin = 3 pF, Cc = 1.9 pF, Rb = 5 kohm to vcm |
-| `frontend` | `lna`, `lna_bias`, four `lo_amp` and `lo_driver` pairs, two `mixer_quad`, a 1 Mohm rhigh bleed from each baseband output to vcm, four `phase_trim` banks and the `trim_decoder` |
+| `frontend` | `lna`, `lna_bias`, four `lo_amp` and `lo_driver` pairs, two `mixer_quad`, a 1 Mohm rhigh bleed from each baseband output to vcm, two `phase_trim` banks and `trim_complement` |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -68,8 +68,8 @@ integrator's top level.
 
 Two static CMOS pins set the mode. Each block makes its own inverted copy of a
 pin where it needs one. The trim code is static in every mode and draws no
-current, since its inverters are static and its hold resistors carry no DC; every
-bench of the modes runs at the centre code, 32.
+current, since its inverters are static and its holds and hold lines carry no
+DC; every bench of the modes runs at the centre code, 32.
 
 | Mode | en | gain_low | trim0 .. trim5 | Supply current at tt | Conversion gain at tt, band centre |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ no path, so a reference fed from a PMOS mirror stops by itself. A reference
 that is an ideal current source must be switched off by the system in sleep.
 vcm and the baseband outputs fall to vss. After en rises, with the supply,
 reference and LO already on, the receiver reaches the start-up row's ready
-condition in 202 ns at tt and 227 ns at ss_cold, since the quad nodes
+condition in 204 ns at tt and 229 ns at ss_cold, since the quad nodes
 recharge to vcm through (Rb + 2 R_th)(Cc + 6 pF).
 
 In low gain `gain_step` puts one 60 um PMOS across the tank, about 35 ohm at tt,
@@ -100,29 +100,34 @@ these figures.
 Each antiphase pair of LO ports carries a `phase_trim` bank, whose capacitance
 with the 50 ohm LO source delays that pair's LO fundamental. The Q bank follows
 the code on trim0 .. trim5 and the I bank its complement plus a fixed unit, so the
-Q ports carry 2 code - 64 units more than the I ports (2.85 fF a unit at tt) and
-code 32 loads all four ports alike. The I/Q phase rises with the code, by about
-1 deg a code at tt and 0.5 deg a code at ss_hot with each LO phase 3 dB weak. The
+Q ports carry 2 code - 64 units more than the I ports (2.81 fF a unit at tt) and
+code 32 loads all four ports alike. Each weight's plates are held through 100
+kohm on a line of their own, at vss while the weight is on and at vcm while it
+is off, so an off plate swings about vcm with its port and every transistor of
+the banks stays within the kit's 1.6 V rating with each LO phase up to +3 dBm
+(`lo_device_voltage`). The I/Q phase rises with the code, by about 1 deg a code
+at tt and 0.6 deg a code at the slow corners with each LO phase 3 dB weak. The
 system finds the code once, at power-up or test, with a loopback tone; the
 `trim` bench does the same from the baseband in each mismatch sample. It reads
 the image rejection at code 32, which is the `image_rejection` row's figure,
-predicts a code from the design's 0.99 deg a code, reads there, and where the
+predicts a code from the design's 0.96 deg a code, reads there, and where the
 residual still exceeds half a step reads once more at the code that the two
 readings predict, and keeps the best reading. Step and reach scale with the LO
 source impedance, so the figures here hold for 50 ohm.
 
 | Figure (schematic LO chain and banks, extracted core, band centre) | Value | Run |
 |---|---|---|
-| Reach either side of code 32, least of four corners and both drives | 16.0 deg (ss_cold, each phase 3 dB weak; 17.9 deg with the record's 40 ns settling in the CI run of 50c80c4) | `trim_reach` at every corner and drive, commit 594c3cb, 15 ns settling |
-| Step, tt and ff_cold / slow corners with the weak LO | about 1.0 / 0.5 deg a code | the same |
-| Largest step, every code, four corners and both drives (target 1.2 deg, pending) | 1.28 deg (ff_cold, weak LO), every step one way | `make trim-sweep`, commit 3151e09 |
-| I/Q phase at code 32, no mismatch | 89.89 to 90.15 deg | the same |
-| Trimmed image rejection, 32 samples of seed 8803, least | 47.1 dB (untrimmed 26.2 dB) | `make skew TRIM=1 SEED=8803 SAMPLES=32` |
-| 95 % upper bound of the RMS residual phase error, same samples | 0.37 deg (target 0.5 deg) | the same |
-| Code found at 27 C kept at -20 and 85 C, least of the row's 8 samples | 47.0 and 49.1 dB | `make trim-drift` |
+| Reach either side of code 32, least of four corners and both drives | 17.8 deg (ss_hot, each phase 3 dB weak) | `trim_reach` at every corner and drive in `make trim-sweep`, circuits of commit cb26907 |
+| Step, tt and ff_cold / slow corners with the weak LO | about 1.0 / 0.6 deg a code | the same |
+| Largest step, every code, four corners and both drives (target 1.2 deg, pending) | 1.29 deg (tt, weak LO, into code 6) and 1.25 deg (ff_cold, weak LO), every step one way | `make trim-sweep`, circuits of commit cb26907 |
+| I/Q phase at code 32, no mismatch | 89.91 to 90.19 deg | the same |
+| Trimmed image rejection, 32 samples of seed 8803, least | 46.8 dB (untrimmed 26.3 dB) | `make skew TRIM=1 SEED=8803 SAMPLES=32`, commit 8d7d95e |
+| 95 % upper bound of the RMS residual phase error, same samples | 0.36 deg (target 0.5 deg) | the same |
+| Code found at 27 C kept at -20 and 85 C, least of the row's 8 samples | 49.0 and 46.1 dB (47.4 dB at 27 C) | `make trim-drift`, commit 8d7d95e |
 
-The banks add about a quarter to the CPU time of every transient of the front
-end (design notes, I/Q phase trim). `make trim-sweep` runs every code at the
+The banks and their hold lines add about half to the CPU time of every transient
+of the front end (design notes, I/Q phase trim and Terminal voltages of the trim
+banks). `make trim-sweep` runs every code at the
 four corners and both drives in a short LO block run and prints the largest step
 and the sign of every step, with the baseband figures at codes 0, 32 and 63;
 `make skew TRIM=1` runs the search over any seed, and `make trim-drift` keeps
@@ -152,7 +157,7 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit 50c80c4 (2026-12-25), with `lna_core`
+the `.ci/run` on a clean clone at commit 9e01dee (2026-12-26), with `lna_core`
 and `mixer_quad` simulated from their extracted layouts and `lna_bias`,
 `lo_amp`, `lo_driver`, `gain_step`, `phase_trim`, `trim_complement` and the
 coils from the schematic with estimated wire loads. Every bench runs at the
@@ -166,7 +171,7 @@ of the reference, fed from a PMOS mirror.
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
 | I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.1 deg | | |
-| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.1 deg | 89.9 to 90.1 deg | ss_cold and tt, 5.15 GHz |
+| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.1 deg | 89.9 to 90.1 deg | ss_cold, 5.25 GHz, and ff_cold, 5.35 GHz |
 | Conversion gain, I | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold, 5.35 GHz |
 | Conversion gain, Q | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold, 5.35 GHz |
 | DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
@@ -177,20 +182,21 @@ of the reference, fed from a PMOS mirror.
 | Supply current, LO buffers included | at most 20 mA | 10.9 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
 | lo_amp loop phase margin | at least 45 deg | 88.4 deg | 83.4 deg | ff_cold |
-| Start-up from a supply ramp | at most 1000 ns | 217 ns | 262 ns | ss_cold |
+| Start-up from a supply ramp | at most 1000 ns | 219 ns | 263 ns | ss_cold |
 | vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.26 V to 0.33 V | ss_hot, ff_cold |
 | Operating point, receive and sleep, without a failed stepping or the transient fallback (own row) | 1 | 1 | 1 | every corner |
-| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.3 dBm | -10.6 dBm | ss_cold |
-| Model against transistors, conversion gain at band centre | at most 1 dB | 0.10 dB | 0.40 dB | ss_cold |
+| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.4 dBm | -10.6 dBm | ss_cold |
+| Model against transistors, conversion gain at band centre | at most 1 dB | 0.10 dB | 0.34 dB | ss_hot |
 | Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold |
-| Image rejection at the centre trim code, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 26.1 to 55.2 dB | 26.1 dB | tt, sample 4 (missed, and 27.4 dB in sample 3) |
-| Image rejection after the trim search, the same 8 samples (own row, image_rejection_trimmed) | at least 40 dB | 50.5 to 59.6 dB | 50.5 dB | tt, sample 7 |
-| Trim reach either side of code 32, band centre (own row, iq_trim_reach) | at least 12 deg | | 17.9 deg | ss_cold, each LO phase 3 dB weak, the least of eight cases |
+| Image rejection at the centre trim code, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 25.9 to 55.5 dB | 25.9 dB | tt, sample 4 (missed, and 27.3 dB in sample 3) |
+| Image rejection after the trim search, the same 8 samples (own row, image_rejection_trimmed) | at least 40 dB | 47.4 to 66.2 dB | 47.4 dB | tt, sample 7 |
+| Trim reach either side of code 32, band centre (own row, iq_trim_reach) | at least 12 deg | | 17.8 deg | ss_hot, each LO phase 3 dB weak, the least of eight cases |
+| Highest voltage between two terminals of a transistor of the trim banks, their code inverters and the LO chains, receive, codes 32, 0 and 63, each LO phase at 0 and +3 dBm (own row, lo_device_voltage) | at most 1.6 V | 1.31 V (0 dBm), 1.36 V (+3 dBm) | 1.44 V | ff_cold, +3 dBm, the I bank's 2-unit switch from gate to drain |
 | IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.6 dBm | ss_cold |
-| Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.022 uA | 0.025 uA | ff_cold |
-| Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.29 uA | ff_cold, 85 C |
+| Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.022 uA | 0.026 uA | ff_cold |
+| Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.30 uA | ff_cold, 85 C |
 | Highest quad gate in sleep, LO idle and running (own row, sleep_hold) | at most 0.1 V | 0.3 mV | 0.4 mV | ss_hot |
-| Wake from en rising to ready (own row, wake_time) | at most 500 ns | 202 ns | 227 ns | ss_cold |
+| Wake from en rising to ready (own row, wake_time) | at most 500 ns | 204 ns | 229 ns | ss_cold |
 | Gain step, high minus low gain, band centre (own row, gain_step) | 12 to 20 dB | 15.7 dB | 14.8 dB to 16.8 dB | ss_hot, ff_cold |
 | I/Q phase in low gain, band centre (own row, function_low_gain) | 80 to 100 deg | 90.0 deg | 89.9 deg | ss_cold |
 | S11 in low gain, 5.15 to 5.35 GHz (own row, s11_low_gain) | at most -7 dB | -11.4 dB | -10.2 dB | ff_cold |
@@ -216,9 +222,10 @@ still converts (17.8 dB) with the record's floor at -35 dB and the I/Q phase at
 
 The image rejection row does not hold. The kit draws each device's mismatch
 from one random sequence in netlist order, so the sleep devices gave the row's 8
-fixed samples new draws, and two of them now fall under 30 dB: 26.1 dB in
-sample 4 and 27.1 dB in sample 3, with 30.7 to 63.7 dB in the other six (31.1 to
-46.6 dB before the modes, on which samples the LO chain had been chosen). On 64
+fixed samples new draws, and two of them now fall under 30 dB: 25.9 dB in
+sample 4 and 27.3 dB in sample 3, with 31.3 to 55.5 dB in the other six in the
+CI run of commit 9e01dee (31.1 to 46.6 dB before the modes, on which samples the
+LO chain had been chosen). On 64
 samples of a seed written down before its first run and used for no design
 choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt, 5.25 GHz), the I/Q
 phase error about 90 deg reads an RMS of 2.75 deg with the final footers (the
@@ -242,11 +249,13 @@ ss_cold) and their I/Q skew, and the noise bench the held R_on (106 to 248 ohm),
 G_c, F_rf (1.8 to 2.6 dB) and the switch term (0.15 to 0.28). The match bench prints the tank's loaded Q with
 the quads held (`q_loaded`, 0.60 at tt and 0.89 at ss_cold).
 
-The three planted faults of the front end are caught in the same run: the
+The four planted faults of the front end are caught in the same run: the
 swapped Q phases turn the I/Q phase over (function_typ), the long tank
-resistors lower the model's IIP3 at ss_cold (iip3_least), and the lo0 buffer's
+resistors lower the model's IIP3 at ss_cold (iip3_least), the lo0 buffer's
 enable strapped to vdd raises the sleep current at ff_cold and 85 C to about
-1.7 mA (sleep_current_hot, `tests/faults/strapped_enable.patch`).
+1.7 mA (sleep_current_hot, `tests/faults/strapped_enable.patch`), and the I bank
+wired to the code instead of its complement leaves the trim a reach of 0.08 deg
+(iq_trim_reach, `tests/faults/i_bank_on_code.patch`).
 
 The drawn cells' own configurations, in the `.ci/run` on a clean clone:
 
@@ -269,11 +278,11 @@ transistors with two tones 20 and 30 MHz above the LO as the reference for the
 gain, and sweeps the model with tones 5 and 6 MHz above the LO for its IIP3.
 The model takes the trim pins: it shifts its Q ports' LO by the chain's delay
 per code times (code - 32) and its I ports' by the same the other way, with the
-delay per code fitted from the LO block run at codes 0 and 63 (167 fs a code at
+delay per code fitted from the LO block run at codes 0 and 63 (165 fs a code at
 tt). At tt the bench also runs one transistor record switched from code 0 to
 code 63 and prints the I/Q phase at both ends beside the model's, a figure of
-the project's own: 59.1 and 119.9 deg on transistors, 60.3 and 117.0 deg from
-the model (the model bench at tt on the circuits of commit 3151e09; doc/model.rst,
+the project's own: 59.7 and 119.6 deg on transistors, 60.6 and 116.7 deg from
+the model (the model bench at tt in the CI run of commit 9e01dee; doc/model.rst,
 Trim). Model of the front end (`doc/model.rst`) gives the equations, the fits and
 the results at each corner. A planted fault, `tests/faults/long_tank_resistors.patch`,
 draws the tank resistors ten times too long, and the iip3 row must miss.
@@ -290,52 +299,49 @@ the LO 20 MHz below it. The noise bench puts the LO 5 MHz below it and reads G_c
 from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 5.25 GHz.
 
-| Bench | What it runs | Runs in CI | Longest run in the CI run of 50c80c4 |
+| Bench | What it runs | Runs in CI | Longest run in the CI run of 9e01dee |
 |---|---|---|---|
-| op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 1 s (ff_cold) |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 1 for the Q-phase fault | 197 s (ff_cold, weak LO) |
-| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 267 s (ff_cold, 5.35 GHz) |
+| op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 2 s (ff_cold) |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 1 for the Q-phase fault | 101 s (ff_cold, 5.25 GHz) |
+| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 137 s (ff_cold, 5.35 GHz) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q (high gain only) | 4, and 4 in low gain | 2 s |
-| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 684 s (ff_cold) |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 39 s (a sample) |
-| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 3 s |
-| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 564 s (ss_cold) |
-| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model), and at tt an 85 ns transistor record switched from code 0 to 63 | 4, and 1 for the tank fault | 768 s (tt, with the low-gain and trim runs) |
-| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 95 s (ff_cold) |
-| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 441 s (tt) |
-| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 274 s (ff_cold) |
-| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 705 s (ss_hot) |
-| trim | command bench: in each mismatch sample the conversion record at code 32 (the untrimmed image rejection), at the code that the design's 0.97 deg a code predicts, and where the residual exceeds half a step at the code that the two readings predict; the best reading is the trimmed figure | 8 samples | 368 s (sample 7, three readings) |
-| trim_reach | the conversion record from code 32, switched to code 0 at 70 ns and to 63 at 160 ns, each read over one IF period after 40 ns (250 ns) | 1 (ss_cold, weak LO), 1 for the trim fault | 393 s (ss_cold) |
+| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 421 s (ss_cold) |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 20 s (a sample) |
+| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 5 s |
+| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 348 s (ss_cold) |
+| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model), and at tt an 85 ns transistor record switched from code 0 to 63 | 4, and 1 for the tank fault | 456 s (tt, with the low-gain and trim runs) |
+| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 52 s (ff_cold) |
+| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 309 s (ss_cold) |
+| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 175 s (ff_cold) |
+| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 484 s (ss_hot) |
+| trim | command bench: in each mismatch sample the conversion record at code 32 (the untrimmed image rejection), at the code that the design's 0.96 deg a code predicts, and where the residual exceeds half a step at the code that the two readings predict; the best reading is the trimmed figure | 8 samples | 236 s (sample 7) |
+| trim_reach | the conversion record from code 32, switched to code 0 at 70 ns and to 63 at 160 ns, each read over one IF period after 40 ns (250 ns) | 1 (ss_hot, weak LO), 1 for the trim fault | 256 s (ss_hot) |
+| stress | receive, RF source at zero, codes 32, 0 and 63 each from its own operating point, 30 ns records at reltol 3e-4 with trapezoidal integration and KLU read from 20 ns; every terminal of every transistor of the trim banks, the code inverters and the LO chains, and the largest voltage between two terminals of one transistor | 8 (four corners, LO at 0 and +3 dBm) | 129 s (ss_hot, +3 dBm) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
-and the three configurations with their planted faults) at commit 50c80c4 took
-53 min 41 s on the wall and 295.9 CPU minutes (17655 s user and 99 s system) on
-this project's 8-core machine, and ended with 492 passed, 0 failed, SIGNOFF OPEN
-for the front end (the untrimmed image rejection row, out of reach and in
-`signoff/pending`) and SIGNOFF PASS for `lna_core` and `mixer_quad`. It started
-while the last run of the clean clone of commit b3cdb20 was finishing (its
-low-gain compression record, then its faults), so it had company for about its
-first 20 minutes. That earlier run, whose simulated files differ only in the
-`trim_reach` record's 15 ns settling, ran beside the trimmed skew report, the
-drift run and the trim sweep and took 312.9 CPU minutes and 72 min on the wall,
-with 488 passed, 0 failed and the same verdicts. The budget for everything that
-CI runs with the trim is 150 CPU minutes, and it is missed: the trim's banks make
-every transient of the front end about a quarter dearer (design notes, I/Q phase
-trim), the search adds about 1.9 conversion records a sample against one before,
-and the model bench adds a transistor record at tt. The miss stands in
-`signoff/pending` as `ci_cpu_budget`. Part of the rise is this machine's:
-here the conversion deck of the front end without the trim took 82 to 128 CPU
-seconds at tt in runs side by side, against 60 to 65 s in the CI run of 31f72c0,
-and every bench's longest run reads about twice its earlier figure, while side
-by side the trim added 28 % to a conversion run. The modes' work had taken 136.0 and 113.3
-CPU minutes in two clean-clone runs (commits 31f72c0 and 4eadb25).
+and the three configurations with their planted faults) took 196.3 CPU minutes
+(11679 s user and 96 s system) and 35 min 7 s on the wall at commit 9e01dee, and
+195.3 CPU minutes (11624 s user and 91 s system) and 32 min 48 s at commit
+22594f6, which changes only the `stress` post's reading of include names and its
+tests, each alone on this project's 8-core machine. Both ended with 509 and 510
+passed, 0 failed, SIGNOFF OPEN for the front end (the untrimmed image rejection
+row, out of reach and in `signoff/pending`) and SIGNOFF PASS for `lna_core` and
+`mixer_quad`, with the same figures. The budget for everything that CI runs with
+the trim is 150 CPU minutes, and the larger run, 196.3 CPU minutes, misses it:
+the trim's banks and their hold lines make every transient of the front end
+about half again as dear as without a trim (design notes, I/Q phase trim and
+Terminal voltages of the trim banks), the search adds about 1.9 conversion
+records a sample against one before, the model bench adds a transistor record at
+tt, and the `stress` bench adds eight runs of three 30 ns records. The miss
+stands in `signoff/pending` as `ci_cpu_budget`. The trim as first built, with
+its off plates at vdd, read 295.9 and 312.9 CPU minutes in two clean-clone runs
+that shared the machine with other runs (commits 50c80c4 and b3cdb20), so those
+figures are not on the same footing as these. The modes' work had taken 136.0
+and 113.3 CPU minutes in two clean-clone runs (commits 31f72c0 and 4eadb25).
 
 The times in the table are the longest single run of each bench in the CI run
-of commit 50c80c4, from the start of its deck to the end of its log (the model
-bench from its first file to its last), each run one ngspice thread beside up
-to seven others; a run alone takes about a tenth less (the conversion bench at
-tt 60 s alone against 65 s on average in that run). The sleep footers cost
+of commit 9e01dee, from the first file of its run folder to the last, each run
+one ngspice thread beside up to seven others. The sleep footers cost
 about 5 % of a conversion run (58.8 s against 61.7 s without them, four runs
 side by side). The tolerances and records behind the times were each checked
 at the bench's worst corner (design notes, CPU budget of the mended chain and
@@ -420,17 +426,17 @@ which concerns the drawn LO buffer, not drawn yet; the upper bound of the
 untrimmed RMS I/Q phase error on samples not used for design (3.22 deg against
 1.2 deg on the report seed 2712), a design target that `make skew` records
 rather than a row; the untrimmed image rejection row, which its 8 fixed samples
-miss in two samples (26.1 and 27.4 dB at the centre trim code); the trim's step,
-at most 1.28 deg of baseband phase against a 1.2 deg target (`make trim-sweep`,
-ff_cold with the weak LO); and the CPU budget, 295.9 and 312.9 CPU minutes in two
-clean-clone runs against 150. The untrimmed bound and row are out of reach after
+miss in two samples (25.9 and 27.3 dB at the centre trim code); the trim's step,
+at most 1.29 deg of baseband phase against a 1.2 deg target (`make trim-sweep`,
+tt and ff_cold with the weak LO); and the CPU budget, 196.3 and 195.3 CPU
+minutes in two clean-clone runs against 150. The untrimmed bound and row are out of reach after
 three recorded attempts, each written up in its own record, which the row lists
 under `out_of_reach`; the front end's `signoff run` ends SIGNOFF OPEN on that
-row. After the trim search every one of the row's samples holds 50.5 dB or more
+row. After the trim search every one of the row's samples holds 47.4 dB or more
 (`image_rejection_trimmed`), and on 32 samples of an unused seed the trimmed
-image rejection holds 47.1 dB and the residual's bound is 0.37 deg. Every row of
-the specification, lo_margin, every mode row and both trim rows are met at every
-corner where they are set.
+image rejection holds 46.8 dB and the residual's bound is 0.36 deg. Every row of
+the specification, lo_margin, every mode row, both trim rows and
+lo_device_voltage are met at every corner where they are set.
 
 The specification asks for a script of the project's own that measures two kit
 rules, LU.b and the wide-metal spacing. It is not written. Both rules are in the
