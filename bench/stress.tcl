@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
+source [file join $root meas deck.tcl]
 source [file join $root meas stress.tcl]
 
 # the cells whose transistors face the lo ports, by figure, and the deck's codes

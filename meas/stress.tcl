@@ -3,13 +3,12 @@ namespace eval stress {
     variable pairs {{0 1 gd} {0 2 ds} {0 3 db} {1 2 gs} {1 3 gb} {2 3 sb}}
 }
 
-# The statements of a netlist and of the files that it includes, in lower case,
-# with continuations joined and comments dropped. An include is read relative
-# to the file that names it.
+# The statements of a netlist with its includes expanded by deck::expand, in
+# lower case, with continuations joined and comments dropped
 proc stress::statements {path} {
     set result {}
-    foreach line [split [wave::text $path] \n] {
-        set line [string trim [lindex [split $line {;}] 0]]
+    foreach line [split [deck::expand $path {}] \n] {
+        set line [string tolower [string trim [lindex [split $line {;}] 0]]]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
@@ -17,19 +16,10 @@ proc stress::statements {path} {
             if {[llength $result] == 0} {
                 error "stress: $path begins with a continuation"
             }
-            lset result end "[lindex $result end] [string tolower [string range $line 1 end]]"
+            lset result end "[lindex $result end] [string range $line 1 end]"
             continue
         }
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] in {.include .inc}} {
-            if {[llength $words] != 2} {
-                error "stress: $path has an include without one file: $line"
-            }
-            set name [string trim [lindex $words 1] {"'}]
-            lappend result {*}[statements [file join [file dirname $path] $name]]
-            continue
-        }
-        lappend result [string tolower $line]
+        lappend result $line
     }
     return $result
 }

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas wave.tcl]
+source [file join $root meas deck.tcl]
 source [file join $root meas stress.tcl]
 set cases [file join $root tests cases]
 
