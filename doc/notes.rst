@@ -1831,11 +1831,11 @@ and the model's trim record at a shorter settling. The miss stands in
 With the hold lines and the ``stress`` bench (Terminal voltages of the trim
 banks), the clean-clone ``.ci/run`` took 196.3 CPU minutes (35 min 7 s on the
 wall) at commit 9e01dee and 195.3 (32 min 48 s) at commit 22594f6, each alone on
-the machine, against the same budget of 150. Of the added work the hold lines
-cost about 16 % of every transient and the ``stress`` bench about 16 CPU
-minutes (eight runs of 90 ns of record, the longest 129 s). The earlier pair of
-figures was taken beside other runs, so the two pairs are not on the same
-footing.
+the machine, against the same budget of 150, and the same simulated work took
+188.2 and 209.0 CPU minutes at commits 8b34c97 and 646ecd6. Of the added work
+the hold lines cost about 16 % of every transient and the ``stress`` bench about
+16 CPU minutes (eight runs of 90 ns of record, the longest 129 s). The earlier
+pair of figures was taken beside other runs, so it is not on the same footing.
 
 Terminal voltages of the trim banks
 -----------------------------------

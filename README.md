@@ -323,11 +323,15 @@ and the three configurations with their planted faults) took 196.3 CPU minutes
 (11679 s user and 96 s system) and 35 min 7 s on the wall at commit 9e01dee, and
 195.3 CPU minutes (11624 s user and 91 s system) and 32 min 48 s at commit
 22594f6, which changes only the `stress` post's reading of include names and its
-tests, each alone on this project's 8-core machine. Both ended with 509 and 510
-passed, 0 failed, SIGNOFF OPEN for the front end (the untrimmed image rejection
-row, out of reach and in `signoff/pending`) and SIGNOFF PASS for `lna_core` and
-`mixer_quad`, with the same figures. The budget for everything that CI runs with
-the trim is 150 CPU minutes, and the larger run, 196.3 CPU minutes, misses it:
+tests, each alone on this project's 8-core machine. Two more runs of the same
+simulated work, at commits 8b34c97 and 646ecd6, which change only documents and
+the `stress` post's include reading, took 188.2 and 209.0 CPU minutes (12440 s
+user and 98 s system, 34 min 53 s, at 646ecd6), so one figure wanders by about a
+tenth. All four ended with 509 or 510 passed, 0 failed, SIGNOFF OPEN for the
+front end (the untrimmed image rejection row, out of reach and in
+`signoff/pending`) and SIGNOFF PASS for `lna_core` and `mixer_quad`, with the
+same figures. The budget for everything that CI runs with the trim is 150 CPU
+minutes, and the largest run, 209.0 CPU minutes, misses it:
 the trim's banks and their hold lines make every transient of the front end
 about half again as dear as without a trim (design notes, I/Q phase trim and
 Terminal voltages of the trim banks), the search adds about 1.9 conversion
@@ -428,8 +432,8 @@ untrimmed RMS I/Q phase error on samples not used for design (3.22 deg against
 rather than a row; the untrimmed image rejection row, which its 8 fixed samples
 miss in two samples (25.9 and 27.3 dB at the centre trim code); the trim's step,
 at most 1.29 deg of baseband phase against a 1.2 deg target (`make trim-sweep`,
-tt and ff_cold with the weak LO); and the CPU budget, 196.3 and 195.3 CPU
-minutes in two clean-clone runs against 150. The untrimmed bound and row are out of reach after
+tt and ff_cold with the weak LO); and the CPU budget, 188.2 to 209.0 CPU
+minutes in four clean-clone runs against 150. The untrimmed bound and row are out of reach after
 three recorded attempts, each written up in its own record, which the row lists
 under `out_of_reach`; the front end's `signoff run` ends SIGNOFF OPEN on that
 row. After the trim search every one of the row's samples holds 47.4 dB or more
