@@ -2,14 +2,18 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join $root meas deck.tcl]
 source [file join $root meas stress.tcl]
 
-# the cells whose transistors face the lo ports, by figure, and the deck's codes
+# the cells whose transistors face the lo ports, by figure
 set groups {
     stress_trim_v {phase_trim trim_complement}
     stress_chain_v {lo_amp_core lo_driver}
 }
-set codes {32 0 63}
+# the trim codes of the deck's records, one stress_CODE.txt each
+set codes $argv
 
 main {
+    if {[llength $codes] == 0} {
+        error "stress: name the trim codes of the deck's records"
+    }
     set cells [concat {*}[dict values $groups]]
     set devices [stress::devices [run_file run.sp] $cells]
     set peaks [dict create]

@@ -111,7 +111,7 @@ test stress-3.1 {post: each group's highest and the worst of all} -body {
         32 [list $quiet {1.2 1.2 0.0 0.0 1.9 0.3 0.6 0.6}] \
         0 [list {1.2 1.2 1.2 0.0 0.3 0.3 -0.5 0.6} $quiet] \
         63 [list $quiet $quiet]]
-    lassign [run_post stress.tcl $folder] status output
+    lassign [run_post stress.tcl $folder 32 0 63] status output
     list $status [figure $output stress_trim_v] [figure $output stress_chain_v] [figure $output stress_v] \
         [regexp {highest: 1.900 V, db of xfe.xtrim.xm at code 32, 4 transistors read} $output]
 } -result {0 1.90 1.70 1.90 1}
@@ -121,14 +121,14 @@ test stress-3.2 {post: the worst in the chain at another code} -body {
         32 [list $quiet $quiet] \
         0 [list {1.2 1.2 1.4 0.0 0.3 0.3 -0.5 0.6} $quiet] \
         63 [list $quiet {1.2 1.2 0.0 0.0 1.7 0.3 0.6 0.6}]]
-    lassign [run_post stress.tcl $folder] status output
+    lassign [run_post stress.tcl $folder 32 0 63] status output
     list $status [figure $output stress_trim_v] [figure $output stress_chain_v] [figure $output stress_v] \
         [regexp {highest: 1.900 V, gd of xfe.xamp.xn at code 0} $output]
 } -result {0 1.70 1.90 1.90 1}
 
 test stress-3.3 {post: a missing code's record fails} -body {
     write_run $folder [dict create 32 [list $quiet $quiet] 0 [list $quiet $quiet]]
-    lassign [run_post stress.tcl $folder] status output
+    lassign [run_post stress.tcl $folder 32 0 63] status output
     list $status [regexp {cannot read .*stress_63.txt} $output]
 } -result {1 1}
 
@@ -141,8 +141,22 @@ test stress-3.4 {post: a record without a terminal's node fails} -body {
     set channel [open $path w]
     puts -nonewline $channel [string map {xfe.gate xfe.other} $text]
     close $channel
-    lassign [run_post stress.tcl $folder] status output
+    lassign [run_post stress.tcl $folder 32 0 63] status output
     list $status [regexp {no node xfe.gate} $output]
+} -result {1 1}
+
+# the sleep deck writes code 0 alone
+test stress-3.5 {post: the codes named on its command line, and no other} -body {
+    write_run $folder [dict create 0 [list $quiet {1.2 1.2 0.0 0.0 0.3 0.3 1.6 -0.2}]]
+    lassign [run_post stress.tcl $folder 0] status output
+    list $status [figure $output stress_trim_v] [figure $output stress_chain_v] [figure $output stress_v] \
+        [regexp {highest: 1.800 V, gd of xfe.xdriver.xp at code 0} $output]
+} -result {0 1.20 1.80 1.80 1}
+
+test stress-3.6 {post: no code named fails} -body {
+    write_run $folder [dict create 0 [list $quiet $quiet]]
+    lassign [run_post stress.tcl $folder] status output
+    list $status [regexp {name the trim codes} $output]
 } -result {1 1}
 
 cleanupTests
