@@ -10,7 +10,8 @@ xcore in gate gate out en vdd vss lo_amp_core
 * offsets between stages no longer shift the edges.
 .subckt lo_amp_core in gate feedback out en vdd vss
 * In sleep the footers open every stage's only path to vss, so every stage output
-* rises to vdd and lo_driver's gate pair stays off, also with the lo running.
+* rises to vdd and lo_driver's gate pair stays off, also with the lo running, and
+* xmh holds the input nmos gate at vdd.
 
 * input stage, the nmos and the pmos each coupled through 150 fF
 * A self-biased inverter near threshold at ss_cold has a gain under 1 at 5.25 GHz.
@@ -55,4 +56,10 @@ xr2 out g2 vss rhigh w=0.5u l=4u b=0
 xmf1 foot1 en vss vss sg13_lv_nmos w=12u l=0.13u ng=2
 xmf2 foot2 en vss vss sg13_lv_nmos w=12u l=0.13u ng=2
 xmf3 foot3 en vss vss sg13_lv_nmos w=24u l=0.13u ng=3
+
+* sleep hold of the input nmos gate at vdd
+* Through the 150 fF the lo would ride on the gate with its whole swing, 2.07 V
+* against the substrate at ff_cold with +3 dBm. About 40 ohm at 1.32 V keeps the
+* gate within 0.2 V of vdd there; 30 um left 1.55 V, 10 um 1.76 V.
+xmh gate en vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10
 .ends lo_amp_core
