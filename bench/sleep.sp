@@ -8,9 +8,8 @@ vsp emfp 0 0
 vsn emfn 0 0
 
 * The row reads the record with the lo idle, 6 ns from the operating point, over
-* its last 20 lo periods. With the lo running the input stages' nodes pump up
-* from the idle operating point for about 20 ns, so that record runs 30 ns and
-* its last 20 periods give the current beside the gates' and outputs' highest level.
+* its last 20 lo periods. The record with the lo running runs 30 ns, and its last
+* 20 periods give the current beside the gates' and outputs' highest level.
 .options method=trap klu
 
 .control

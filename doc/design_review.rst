@@ -9,9 +9,9 @@ end added DR-16 to DR-22; DR-18 to DR-20 concern the modes, and DR-21 the drawn
 LO chain, which is not built yet and stands in ``signoff/pending``. A review of
 the I/Q balance on mismatch samples that no design choice used added DR-23 to
 DR-29, and a review of the I/Q phase trim before it was built added DR-30 to
-DR-35. DR-36 was found on the built trim. Each case below is covered by a
-bench or a run of the project, or is listed in ``signoff/pending`` until the part
-that covers it is built.
+DR-35. DR-36 was found on the built trim, and DR-37 on the built sleep state.
+Each case below is covered by a bench or a run of the project, or is listed in
+``signoff/pending`` until the part that covers it is built.
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +268,10 @@ that covers it is built.
        figure. The CI row keeps its 8 fixed samples as a guard.
      - ``make skew SEED=2712 SAMPLES=64``: RMS 2.85 deg, bound 3.34 deg,
        11 samples under 30 dB before the modes; RMS 2.75 deg, bound 3.22 deg,
-       16 samples under 30 dB with the sleep footers. The ``image_rejection``
-       row at tt, which two of its 8 samples now miss; it lists the records of
-       the three attempts under ``out_of_reach``.
+       16 samples under 30 dB with the sleep footers; RMS 2.35 deg, bound
+       2.76 deg, 8 samples under 30 dB with the input stage header. The
+       ``image_rejection`` row at tt, which three of its 8 samples now miss;
+       it lists the records of the three attempts under ``out_of_reach``.
    * - DR-24
      - A 25 % duty chain could not pass the start-up figure, whose ready
        condition asked every driver output for 45 to 55 % duty.
@@ -380,3 +381,9 @@ that covers it is built.
      - high
      - Off plates held at vcm, on plates at vss.
      - ``lo_device_voltage``, every corner, both drives.
+   * - DR-37
+     - In sleep the LO rides on the lo_amp_core input gate above vdd, 2.07 V
+       to the substrate at ff_cold with +3 dBm.
+     - high
+     - A header over the input stage lets its gate sit at vss.
+     - ``lo_device_voltage_sleep``, every corner, both drives.

@@ -1028,10 +1028,12 @@ resistor:
        on the mirror gate, 8 um PMOS at the top of the vcm divider
      - the reference has no path, the input gates and vcm at vss
    * - ``lo_amp_core``
-     - an NMOS footer under each stage (12 um under the input stage and its
-       replica, 12 and 24 um under the coupled stages), each about a quarter
-       of its stage's pull-down resistance
-     - every stage output near vdd, no crowbar path
+     - a 30 um PMOS header over the input stage's PMOS and its replica (gate
+       enb) with a 1 um NMOS holding the header's drain at vss, and an NMOS
+       footer under each coupled stage (12 and 24 um), each about a quarter of
+       its stage's pull-down resistance
+     - the input stage's drain and gate at vss, every later stage output near
+       vdd, no crowbar path
    * - ``lo_driver``
      - 1 um PMOS hold from its input to vdd (gate en)
      - input at vdd, quad gates at vss, every switch off
@@ -1049,7 +1051,9 @@ their inputs to a rail, because the feedback resistor then carries about 110 uA
 from the output. A transmission gate in the feedback path was measured too, one
 1 um NMOS and one 1 um PMOS at half the supply: 115 kohm at ss_cold, 7.4 kohm
 0.15 V below and 13.8 kohm 0.15 V above, too nonlinear for a bias path. The
-footer was taken instead, first one under each stage (12, 12 and 24 um).
+footer was taken instead, first one under each stage (12, 12 and 24 um). The
+input stage's footer later gave way to a header (Terminal voltages of the LO
+chains in sleep).
 
 Every sleep device adds a PSP instance to each transient, and the time per
 time point grows with the number of instances, while the number of time points
@@ -1071,20 +1075,20 @@ at tt, 85.8 deg at ff_cold, 125.9 deg at ss_cold), but in that commit's
 ``.ci/run`` 5 of the image rejection row's 8 samples fell under 30 dB (25.4 to
 39.2 dB, median 28.9 dB), against 2 of 8 with a footer a stage on the same
 seeds (25.8 to 57.6 dB, median 35.7 dB); the shared node couples the two
-stages' edges. That run was stopped before its end. Each stage now has its own
-footer (12, 12 and 24 um), and the stability bench reads 88.4 deg at tt and
+stages' edges. That run was stopped before its end. Each stage then had its own
+footer (12, 12 and 24 um), and the stability bench read 88.4 deg at tt and
 83.4 deg at ff_cold. In runs side by side, the conversion bench at tt took
 91.8 s with a footer a stage against 74.8 s for commit acacd98. In receive the
 footers move the quad gates' duty by under half a point (49.3 % at tt, 51.7 %
 at ss_cold, 48.4 % at ff_cold, against 49.8, 52.7 and 48.8 %) and the gain at
 band centre by under 0.1 dB.
 
-With the LO running in sleep, the input stage's floating nodes pump up from the
-idle operating point for about 20 ns: the sleep current read 14.7 uA in the
-first 3 ns and 1.2 uA after 27 ns at tt, and no gate rose above 0.5 mV. The
-``sleep`` bench therefore reads the row from a record with the LO idle, as
-the row is defined, and runs the LO for 30 ns beside it for the gates and the
-current of its last 20 periods.
+With the LO running in sleep, the input stage's gate swings about vss (Terminal
+voltages of the LO chains in sleep) and no quad gate rises above 0.4 mV. The
+``sleep`` bench reads the row from a record with the LO idle, as the row is
+defined, and runs the LO for 30 ns beside it for the gates and the current of
+its last 20 periods, -0.003 to 0.039 uA at the four corners (``signoff sim
+signoff/frontend.toml sleep`` on the circuits of commit 13b80b4).
 
 Sleep figures (``signoff sim signoff/frontend.toml sleep`` on the tree above
 commit acacd98, extracted core, schematic LO chain and bias), with the reference
@@ -1927,8 +1931,8 @@ follow. The LO chains read the same on both banks, within 1 mV. The 20 to 30 ns
 window reads the same as one from 60 to 110 ns, within 0.2 mV, at ss_cold and
 ff_cold with the +3 dBm LO. In sleep, where vcm falls to vss, the banks read
 1.437 V at ff_cold and 1.365 V at tt with the +3 dBm LO (the same deck with
-``asleep = 1``, run once outside CI); the LO chains' figure in sleep belongs to
-``lo_amp_core``'s sleep state, which the ``stress`` row does not cover.
+``asleep = 1``, run once outside CI). The LO chains in sleep have a row of
+their own (Terminal voltages of the LO chains in sleep).
 
 Two other holds were tried in the ``trim_bank`` block bench (AC at 5.25 GHz, a Q
 and an I bank at every code) and not taken:
@@ -1971,3 +1975,251 @@ The line transistors make every transient of the front end dearer. The
 conversion bench at tt and band centre took 77.5 CPU seconds against 66.8 on
 the circuits of commit b97b29c, in two runs side by side (16 % more), about the
 cost of 24 more PSP instances.
+
+Terminal voltages of the LO chains in sleep
+-------------------------------------------
+
+Sleep with the LO running is documented use (README, Modes), so the sleep state
+keeps the kit's 1.6 V rating too. The ``stress_sleep`` bench runs the front end
+with en low and the reference from the kit PMOS mirror at code 0, where the Q
+ports carry no trim unit and the I ports all 64, the lightest and the heaviest
+LO load of any code, and writes the nodes of the ``stress`` bench from 20 to 30
+ns. The row ``lo_device_voltage_sleep`` holds it to 1.6 V at every corner with
+each LO phase at 0 dBm and +3 dBm.
+
+With a footer under every ``lo_amp_core`` stage (commit 12cab99), sleep opened
+each stage's only path to vss, so the input stage's drain and source and,
+through the 12 kohm feedback, its NMOS gate rose to vdd. The LO, coupled through
+the 150 fF with nearly its whole swing, rode on that gate and pumped it further:
+at ff_cold with +3 dBm the gate ran from 0.86 to 2.06 V against the substrate,
+the drain reached 1.65 V and the source 1.62 V, and the current of vdd and the
+reference ran backwards. In a 110 ns record the highest pair read 2.062 V from
+0 to 10 ns and 2.057 V from 100 to 110 ns, so the fault stands from the first LO
+periods.
+
+A gate held at a rail must still keep its LO swing, about 0.6 V either way,
+within 1.6 V of the substrate and of its drain. With the footer the stage's
+PMOS keeps the drain at vdd, so a gate held at vss would sit 1.9 V under it and
+one held at vdd 1.9 V over the substrate.
+
+The first mend held the gate at vdd through a PMOS (gate en) low enough in
+resistance to attenuate the LO against the 150 fF, whose reactance is about 200
+ohm at 5.25 GHz. Hold width against the highest pair at ff_cold with +3 dBm (the
+sleep record at code 32, scratch copies of the circuits of commit 12cab99 with
+the hold added):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold
+     - Highest pair
+     - Input gate, least and most
+   * - none
+     - 2.062 V
+     - 0.86 and 2.06 V
+   * - 10 um
+     - 1.756 V
+     - 0.75 and 1.76 V
+   * - 20 um
+     - 1.621 V
+     - 0.95 and 1.62 V
+   * - 30 um
+     - 1.546 V
+     - 1.05 and 1.55 V
+   * - 40 um
+     - 1.501 V
+     - 1.11 and 1.50 V
+
+With 40 um (commit 3389654) the ``stress_sleep`` row held at 1.32 to 1.53 V, but
+in receive the hold's junction and overlap on the gate cost the chain its
+margin where the LO is weakest. ``make trim-sweep`` on that commit found the
+gate skew at ss_cold with each phase 3 dB weak still moving -23.4 and +22.6 deg
+from code 32, but the baseband I/Q phase only -11.4 and +10.8 deg, a reach of
+10.8 deg against the trim's 12 deg (14.0 deg at ss_hot with the weak LO, against
+17.8 deg before). Conversion at ss_cold with the weak LO read 79.2 and 101.1 deg
+at codes 0 and 63, against 71.4 and 108.3 deg without the hold, and the gain to
+I 17.8 and 18.4 dB where it had been flat, so the chain no longer limited fully
+there. The lo_amp loop's phase margin fell by 2 deg. In 8 fingers of 5 um the
+hold also stopped the ``sleep`` bench's idle transient at ss_cold at its first
+step (timestep too small at vdd's branch, trapezoidal integration), where 4, 6
+or 10 fingers ran. The hold was taken out.
+
+The input stage now sleeps from the top. A 30 um PMOS header, gated by an
+inverted copy of en made inside ``lo_amp_core``, sits between vdd and the source
+and n-well of the stage's PMOS and its replica, about the resistance of the 12
+um footer that it replaces, and the NMOS source and the replica's resistor go
+to vss. In sleep the NMOS pulls the drain and, through the feedback, the gate to
+vss, so the gate swings about vss, and a 1 um NMOS holds the header's drain, the
+n-well of the PMOS pair, at vss, so the PMOS gates swing about their own bulk.
+Without that hold the n-well followed the LO below vss through the PMOS's gate
+capacitance, and the header read 1.61 V from drain to source at ff_cold with +3
+dBm. No LO node carries a new device.
+
+``stress_sleep`` bench at every corner (``signoff sim signoff/frontend.toml
+stress_sleep``, the banks and LO chains from their schematics with the extracted
+core, circuits of commits 12cab99 and 13b80b4), the highest pair of the LO
+chains and of the banks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO of each phase
+     - LO chains, footer
+     - LO chains, header
+     - Banks, header
+   * - tt
+     - 0 dBm
+     - 1.726 V
+     - 1.284 V
+     - 1.292 V
+   * - tt
+     - +3 dBm
+     - 1.943 V
+     - 1.315 V
+     - 1.336 V
+   * - ss_cold
+     - 0 dBm
+     - 1.598 V
+     - 1.170 V
+     - 1.202 V
+   * - ss_cold
+     - +3 dBm
+     - 1.816 V
+     - 1.207 V
+     - 1.266 V
+   * - ss_hot
+     - 0 dBm
+     - 1.601 V
+     - 1.177 V
+     - 1.218 V
+   * - ss_hot
+     - +3 dBm
+     - 1.814 V
+     - 1.214 V
+     - 1.290 V
+   * - ff_cold
+     - 0 dBm
+     - 1.849 V
+     - 1.396 V
+     - 1.390 V
+   * - ff_cold
+     - +3 dBm
+     - 2.070 V
+     - 1.423 V
+     - 1.421 V
+
+With the header the highest pair of the chains is the header's own, from drain
+(vss) to source (vdd) plus the LO's ripple on the held drain; the banks read as
+with the footer. A 110 ns record of the ``stress_sleep`` deck at
+ff_cold with +3 dBm and at ss_cold with 0 dBm reads the same highest pair
+within 1 mV in every 10 ns window. The receive deck run asleep at ff_cold with
++3 dBm reads the chains at 1.423, 1.411 and 1.424 V at codes 0, 32 and 63, and
+the banks at most 1.437 V at code 32, the I bank's 2-unit switch as in receive;
+the row runs code 0, where the chains read their highest, and the banks' highest
+stands in ``lo_device_voltage``.
+
+Sleep figures on the header (``signoff sim signoff/frontend.toml sleep``, commit
+13b80b4): 0.0003 to 0.030 uA with the LO idle, 1.57 uA at ff_cold and 85 C
+(1.31 uA with the footer, the header leaking more than the footer did), and with
+the LO running -0.003 to 0.039 uA, where the footer's chain drove the current
+backwards.
+
+In receive the header drops its share of the input stage's current above the
+PMOS half, where the footer's sat under the NMOS half, and no LO node carries a
+new device. In the clean-clone CI run of commit 13b80b4, against that of commit
+9e01dee with the footer: the lo_amp loop's phase margin reads 89.8 deg at tt
+and 84.6 deg at ff_cold (88.4 and 83.4 deg), the input P1dB -19.6 dBm at ss_cold
+(-19.5 dBm), the conversion gain and noise within about 0.1 dB, and the sleep current
+at ff_cold and 85 C 1.57 uA (1.30 uA). The trim keeps its reach; ``make
+trim-sweep`` on commit 13b80b4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO of each phase
+     - Gate skew at codes 0 and 63
+     - Ratio
+     - Largest baseband step
+     - Reach
+   * - tt
+     - 0 dBm
+     - -19.99 and 19.31 deg
+     - 1.549
+     - 1.433 deg
+     - 30.18 deg
+   * - ss_cold
+     - 0 dBm
+     - -24.37 and 23.58 deg
+     - 1.208
+     - 0.988 deg
+     - 28.66 deg
+   * - ss_hot
+     - 0 dBm
+     - -22.52 and 21.81 deg
+     - 1.158
+     - 0.851 deg
+     - 25.33 deg
+   * - ff_cold
+     - 0 dBm
+     - -17.94 and 17.33 deg
+     - 1.647
+     - 1.081 deg
+     - 28.77 deg
+   * - tt
+     - 3 dB weak
+     - -18.22 and 17.61 deg
+     - 1.565
+     - 1.097 deg
+     - 27.64 deg
+   * - ss_cold
+     - 3 dB weak
+     - -23.62 and 22.84 deg
+     - 0.732
+     - 0.590 deg
+     - 16.75 deg
+   * - ss_hot
+     - 3 dB weak
+     - -21.22 and 20.53 deg
+     - 0.854
+     - 0.625 deg
+     - 17.50 deg
+   * - ff_cold
+     - 3 dB weak
+     - -17.89 and 17.34 deg
+     - 1.698
+     - 1.139 deg
+     - 29.50 deg
+
+Every step runs one way. The reach is now least at ss_cold with the weak LO,
+16.75 deg against 17.50 deg at ss_hot, so the ``iq_trim_reach`` row moved to
+ss_cold. The largest baseband step, 1.433 deg into code 56 at tt with 0 dBm, is
+the sweep's gate-skew step of 0.925 deg times the ratio, and the steps beside it
+read 0.547 and 0.517 deg, the wandering of the sweep's short reading. Conversion
+records of codes 54 to 57 at tt with 0 dBm, each from its own operating point,
+read baseband steps of 0.98, 1.27 and 1.04 deg on this commit and 0.98, 1.35 and
+0.94 deg on the circuits of commit 12cab99, whose sweep had read 1.191 deg at
+most at that drive. The largest step thus did not grow; it stays over the 1.2
+deg target, in ``signoff/pending``. The ss_cold compression at codes 0, 32 and
+63 reads -19.95, -19.55 and -19.10 dBm.
+
+On 64 samples of seed 2712 (``make skew SEED=2712 SAMPLES=64``, commit 13b80b4)
+the I/Q phase error reads an RMS of 2.35 deg, upper bound 2.76 deg, 8 samples
+under 30 dB and the least 26.8 dB, against 2.75 deg, 3.22 deg and 16 samples
+with a footer a stage (commit 31f72c0). The header, like every device before it,
+gave all later devices new draws, so the two runs are different samples of the
+same seed. The row's 8 fixed samples read 27.0 to 47.4 dB untrimmed, three
+under 30 dB (25.9 to 55.5 dB, two under, with the footer), and 47.4 to 55.2 dB
+after the search.
+
+``make lo-drive`` on commit 13b80b4 converts at every corner with each phase at
++3 dBm and with lo0 and lo90 at 45 % duty, and at -6 dBm at tt, ss_hot and
+ff_cold, but not at ss_cold: 6.1 dB to I, 2.5 dB to Q and 70.8 deg. The point
+had already failed on commit 12cab99, after the trim banks had loaded the LO
+ports (10.0 and 7.4 dB, 79.97 deg); it converted on commit 407a4bb, before them.
+At -5 dBm (``lo_emf`` 0.5) ss_cold converts on both, with 14.7 and 13.7 dB at
+90.5 deg on the header against 16.1 and 15.6 dB at 91.0 deg with the footer, so
+the header costs the chain about 1 dB of LO drive there. The documented
+LO range is now -5 to +3 dBm. A wider header, which would degenerate the PMOS
+half less, was not tried.

@@ -36,6 +36,7 @@ namespace eval datasheet {
         image_rejection_trimmed "Image rejection under mismatch after the trim search"
         iq_trim_reach "I/Q phase trim reach either side of code 32"
         lo_device_voltage "Highest voltage between transistor terminals, trim banks and LO chains"
+        lo_device_voltage_sleep "Highest voltage between transistor terminals in sleep, LO running"
         iip3_least "Input IIP3 at ss_cold"
         sleep_current "Supply current in sleep, reference included"
         sleep_current_hot "Supply current in sleep at 85 C"

@@ -34,7 +34,7 @@ them by the level above.
 | `lna_core` | input pair M1 (72 um in 8 fingers of 9 um) and cascodes M2 (128 um in 8 fingers of 16 um), L = 0.13 um, drawn |
 | `mixer_quad` | four 8 um switches in 2 fingers, used twice (I and Q), drawn |
 | `lo_amp` | wrapper of `lo_amp_core` that closes its self-bias loop |
-| `lo_amp_core` | class-A input stage (NMOS and PMOS each coupled through 150 fF, NMOS self-biased through 12 kohm, PMOS biased from a quarter-size replica, about 300 uA), then two inverters each coupled through a MIM and self-biased at its own trip point; an NMOS footer under each stage that opens in sleep |
+| `lo_amp_core` | class-A input stage (NMOS and PMOS each coupled through 150 fF, NMOS self-biased through 12 kohm, PMOS biased from a quarter-size replica, about 300 uA), then two inverters each coupled through a MIM and self-biased at its own trip point; in sleep a 30 um PMOS header opens the input stage from vdd and an NMOS footer under each coupled stage opens its path to vss |
 | `lo_driver` | one inverter (8 um NMOS, 14 um PMOS) that drives one gate pair of a quad, and a 1 um PMOS that holds its input at vdd in sleep |
 | `lna_bias` | diode-connected mirror (100 uA sets about 3.1 mA in each input device) with 10 kohm gate feeds, RC-filtered cascode gate at vdd, and the vcm divider; in sleep the mirror's diode connection and the divider open and the mirror gate is pulled to vss |
 | `gain_step` | one 60 um PMOS across the tank, from dp to dn, on in low gain |
@@ -49,7 +49,7 @@ them by the level above.
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | rfp, rfn | in | RF input, 100 ohm differential, DC at 0 V outside the IP |
 | ibias | in | reference current into the bias mirror, 100 uA |
-| lo0, lo90, lo180, lo270 | in | four-phase LO, each 0 dBm from 50 ohm (-6 dBm to +3 dBm accepted, `make lo-drive`), 50 % duty |
+| lo0, lo90, lo180, lo270 | in | four-phase LO, each 0 dBm from 50 ohm (-5 dBm to +3 dBm accepted, `make lo-drive`), 50 % duty |
 | bbip, bbin, bbqp, bbqn | out | I and Q baseband, each loaded by 3 pF |
 | en | in | high: receive; low: sleep; static CMOS level |
 | gain_low | in | high: low gain; low: high gain; static CMOS level |
@@ -78,22 +78,25 @@ DC; every bench of the modes runs at the centre code, 32.
 | Sleep | low | either | any | 0.02 uA with the LO idle, reference included | none |
 
 In sleep both LNA halves are off, the mirror's diode connection and the vcm
-divider are open, a footer under each `lo_amp_core` stage opens its path to vss,
-and each `lo_driver` holds its input at vdd, so every quad gate stays at vss,
-also with the LO running. The mirror's gate is pulled to vss, and `ibias` has
-no path, so a reference fed from a PMOS mirror stops by itself. A reference
-that is an ideal current source must be switched off by the system in sleep.
-vcm and the baseband outputs fall to vss. After en rises, with the supply,
-reference and LO already on, the receiver reaches the start-up row's ready
-condition in 204 ns at tt and 229 ns at ss_cold, since the quad nodes
+divider are open, a header opens the `lo_amp_core` input stage from vdd and a
+footer under each coupled stage opens its path to vss, and each `lo_driver`
+holds its input at vdd, so every quad gate stays at vss, also with the LO
+running. The input stage's gate then swings about vss, and every transistor that
+faces the LO ports stays within the kit's 1.6 V rating in sleep with each LO
+phase up to +3 dBm (`lo_device_voltage_sleep`). The mirror's gate is pulled to
+vss, and `ibias` has no path, so a reference fed from a PMOS mirror stops by
+itself. A reference that is an ideal current source must be switched off by the
+system in sleep. vcm and the baseband outputs fall to vss. After en rises, with
+the supply, reference and LO already on, the receiver reaches the start-up row's
+ready condition in 204 ns at tt and 229 ns at ss_cold, since the quad nodes
 recharge to vcm through (Rb + 2 R_th)(Cc + 6 pF).
 
 In low gain `gain_step` puts one 60 um PMOS across the tank, about 35 ohm at tt,
 and the conversion gain falls by 14.8 to 16.8 dB over the corners. The cascode
 keeps the match (S11 -10.2 dB or better), and the input P1dB rises to the input
 pair's own limit, -4.6 dBm at ss_hot and above -3 dBm at tt and ff_cold. The
-design notes (Sleep mode, Low-gain mode) give the choices and every run behind
-these figures.
+design notes (Sleep mode, Terminal voltages of the LO chains in sleep, Low-gain
+mode) give the choices and every run behind these figures.
 
 ## I/Q phase trim
 
@@ -117,13 +120,13 @@ source impedance, so the figures here hold for 50 ohm.
 
 | Figure (schematic LO chain and banks, extracted core, band centre) | Value | Run |
 |---|---|---|
-| Reach either side of code 32, least of four corners and both drives | 17.8 deg (ss_hot, each phase 3 dB weak) | `trim_reach` at every corner and drive in `make trim-sweep`, circuits of commit cb26907 |
+| Reach either side of code 32, least of four corners and both drives | 16.8 deg (ss_cold, each phase 3 dB weak) | `trim_reach` at every corner and drive in `make trim-sweep`, circuits of commit 13b80b4 |
 | Step, tt and ff_cold / slow corners with the weak LO | about 1.0 / 0.6 deg a code | the same |
-| Largest step, every code, four corners and both drives (target 1.2 deg, pending) | 1.29 deg (tt, weak LO, into code 6) and 1.25 deg (ff_cold, weak LO), every step one way | `make trim-sweep`, circuits of commit cb26907 |
-| I/Q phase at code 32, no mismatch | 89.91 to 90.19 deg | the same |
-| Trimmed image rejection, 32 samples of seed 8803, least | 46.8 dB (untrimmed 26.3 dB) | `make skew TRIM=1 SEED=8803 SAMPLES=32`, commit 8d7d95e |
+| Largest step, every code, four corners and both drives (target 1.2 deg, pending) | 1.43 deg from the sweep's short reading (tt, 0 dBm, into code 56), 1.27 deg from conversion records of codes 55 and 56 each from its own operating point; every step one way | `make trim-sweep` and `conversion` at codes 54 to 57, circuits of commit 13b80b4 |
+| I/Q phase at code 32, no mismatch | 89.87 to 90.19 deg | `make trim-sweep`, circuits of commit 13b80b4 |
+| Trimmed image rejection, 32 samples of seed 8803, least | 46.8 dB (untrimmed 26.3 dB) | `make skew TRIM=1 SEED=8803 SAMPLES=32`, commit 8d7d95e, before the input stage's header |
 | 95 % upper bound of the RMS residual phase error, same samples | 0.36 deg (target 0.5 deg) | the same |
-| Code found at 27 C kept at -20 and 85 C, least of the row's 8 samples | 49.0 and 46.1 dB (47.4 dB at 27 C) | `make trim-drift`, commit 8d7d95e |
+| Code found at 27 C kept at -20 and 85 C, least of the row's 8 samples | 49.0 and 46.1 dB (47.4 dB at 27 C) | `make trim-drift`, commit 8d7d95e, before the input stage's header |
 
 The banks and their hold lines add about half to the CPU time of every transient
 of the front end (design notes, I/Q phase trim and Terminal voltages of the trim
@@ -157,7 +160,7 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit 9e01dee (2026-12-26), with `lna_core`
+the `.ci/run` on a clean clone at commit 13b80b4 (2026-12-26), with `lna_core`
 and `mixer_quad` simulated from their extracted layouts and `lna_bias`,
 `lo_amp`, `lo_driver`, `gain_step`, `phase_trim`, `trim_complement` and the
 coils from the schematic with estimated wire loads. Every bench runs at the
@@ -170,77 +173,86 @@ of the reference, fed from a PMOS mirror.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 90.1 deg | | |
-| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 90.1 deg | 89.9 to 90.1 deg | ss_cold, 5.25 GHz, and ff_cold, 5.35 GHz |
-| Conversion gain, I | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold, 5.35 GHz |
-| Conversion gain, Q | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold, 5.35 GHz |
+| I/Q phase, Q minus I, band centre (function_typ) | 80 to 100 deg | 89.9 deg | | |
+| I/Q phase, Q minus I, across the band (function) | 80 to 100 deg | 89.8 to 90.0 deg | 89.8 to 90.0 deg | tt, 5.15 GHz, and ss_hot, 5.35 GHz |
+| Conversion gain, I | at least 5 dB | 14.9 dB | 13.2 dB | ff_cold, 5.35 GHz |
+| Conversion gain, Q | at least 5 dB | 14.9 dB | 13.2 dB | ff_cold, 5.35 GHz |
 | DSB noise figure, 1 to 20 MHz IF (estimate) | at most 7 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | DSB noise figure, 100 kHz IF (estimate, stretch) | at most 10 dB | 3.5 dB | 4.0 dB | ss_hot, 5.35 GHz |
 | S11, 5.15 to 5.35 GHz | at most -7 dB | -11.7 dB | -10.4 dB | ff_cold |
-| Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -19.5 dBm | ss_cold |
-| LO leakage at the RF input | at most -50 dBm | -97.7 dBm | | tt, sample 5 |
+| Input P1dB, band centre | at least -21 dBm | -13.1 dBm | -19.6 dBm | ss_cold |
+| LO leakage at the RF input | at most -50 dBm | -94.6 dBm | | tt, sample 1 |
 | Supply current, LO buffers included | at most 20 mA | 10.9 mA | | tt only, 5.35 GHz |
 | LNA mu factor, 0.1 to 20 GHz | at least 1 | 1.12 | 1.08 | ff_cold |
-| lo_amp loop phase margin | at least 45 deg | 88.4 deg | 83.4 deg | ff_cold |
-| Start-up from a supply ramp | at most 1000 ns | 219 ns | 263 ns | ss_cold |
+| lo_amp loop phase margin | at least 45 deg | 89.8 deg | 84.6 deg | ff_cold |
+| Start-up from a supply ramp | at most 1000 ns | 221 ns | 263 ns | ss_cold |
 | vcm at the end of start-up (own row) | 0.2 to 0.4 V | 0.30 V | 0.26 V to 0.33 V | ss_hot, ff_cold |
 | Operating point, receive and sleep, without a failed stepping or the transient fallback (own row) | 1 | 1 | 1 | every corner |
-| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.4 dBm | -10.6 dBm | ss_cold |
-| Model against transistors, conversion gain at band centre | at most 1 dB | 0.10 dB | 0.34 dB | ss_hot |
-| Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.3 dB | ff_cold |
-| Image rejection at the centre trim code, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 25.9 to 55.5 dB | 25.9 dB | tt, sample 4 (missed, and 27.3 dB in sample 3) |
-| Image rejection after the trim search, the same 8 samples (own row, image_rejection_trimmed) | at least 40 dB | 47.4 to 66.2 dB | 47.4 dB | tt, sample 7 |
-| Trim reach either side of code 32, band centre (own row, iq_trim_reach) | at least 12 deg | | 17.8 deg | ss_hot, each LO phase 3 dB weak, the least of eight cases |
+| IIP3 of the model, tones 5 and 6 MHz above the LO | at least -12 dBm | -5.3 dBm | -10.5 dBm | ss_cold |
+| Model against transistors, conversion gain at band centre | at most 1 dB | 0.07 dB | 0.35 dB | ss_cold |
+| Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.2 dB | ff_cold |
+| Image rejection at the centre trim code, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 27.0 to 47.4 dB | 27.0 dB | tt, sample 5 (missed, and 28.1 and 28.7 dB in samples 2 and 4) |
+| Image rejection after the trim search, the same 8 samples (own row, image_rejection_trimmed) | at least 40 dB | 47.4 to 55.2 dB | 47.4 dB | tt, sample 6 |
+| Trim reach either side of code 32, band centre (own row, iq_trim_reach) | at least 12 deg | | 17.5 deg | ss_hot, each LO phase 3 dB weak (16.8 deg at ss_cold in `make trim-sweep`, where the row now runs) |
 | Highest voltage between two terminals of a transistor of the trim banks, their code inverters and the LO chains, receive, codes 32, 0 and 63, each LO phase at 0 and +3 dBm (own row, lo_device_voltage) | at most 1.6 V | 1.31 V (0 dBm), 1.36 V (+3 dBm) | 1.44 V | ff_cold, +3 dBm, the I bank's 2-unit switch from gate to drain |
-| IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.6 dBm | ss_cold |
-| Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.022 uA | 0.026 uA | ff_cold |
-| Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.30 uA | ff_cold, 85 C |
+| The same in sleep, code 0, each LO phase at 0 and +3 dBm (own row, lo_device_voltage_sleep) | at most 1.6 V | 1.29 V (0 dBm), 1.34 V (+3 dBm) | 1.42 V | ff_cold, +3 dBm, the lo90 input stage's header from drain to source |
+| IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.5 dBm | ss_cold |
+| Sleep current, vdd and reference, LO idle (own row, sleep_current) | at most 5 uA | 0.024 uA | 0.030 uA | ff_cold |
+| Sleep current at ff_cold and 85 C (own row, sleep_current_hot) | at most 5 uA | | 1.57 uA | ff_cold, 85 C |
 | Highest quad gate in sleep, LO idle and running (own row, sleep_hold) | at most 0.1 V | 0.3 mV | 0.4 mV | ss_hot |
 | Wake from en rising to ready (own row, wake_time) | at most 500 ns | 204 ns | 229 ns | ss_cold |
-| Gain step, high minus low gain, band centre (own row, gain_step) | 12 to 20 dB | 15.7 dB | 14.8 dB to 16.8 dB | ss_hot, ff_cold |
-| I/Q phase in low gain, band centre (own row, function_low_gain) | 80 to 100 deg | 90.0 deg | 89.9 deg | ss_cold |
+| Gain step, high minus low gain, band centre (own row, gain_step) | 12 to 20 dB | 15.6 dB | 14.8 dB to 16.8 dB | ss_hot, ff_cold |
+| I/Q phase in low gain, band centre (own row, function_low_gain) | 80 to 100 deg | 89.9 deg | 89.9 deg | tt |
 | S11 in low gain, 5.15 to 5.35 GHz (own row, s11_low_gain) | at most -7 dB | -11.4 dB | -10.2 dB | ff_cold |
 | Input P1dB in low gain, band centre (own row, ip1db_low_gain) | at least -12 dBm | | -4.6 dBm | ss_hot, the least of the four corners |
 
-The front end accepts each LO phase from 50 ohm between -6 dBm and +3 dBm
-(`lo_emf` 0.448 to 1.263 V), and an LO whose lo0 and lo90 run at 45 % duty
+The front end accepts each LO phase from 50 ohm between -5 dBm and +3 dBm
+(`lo_emf` 0.5 to 1.263 V), and an LO whose lo0 and lo90 run at 45 % duty
 (lo180 and lo270, their inverted copies, then run at 55 %). `make lo-drive` runs
-the conversion bench at band centre at the four corners for each of these, on
-the extracted core with the circuits and benches of commit 407a4bb, and every
-run converts with both gains above 5 dB and the I/Q phase within 80 to 100 deg:
+the conversion bench at band centre at the four corners at -6 dBm, +3 dBm and
+45 % duty, on the extracted core with the circuits and benches of commit
+13b80b4; a run converts with both gains above 5 dB and the I/Q phase within 80
+to 100 deg:
 
 | LO of each phase | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| -6 dBm, 50 % duty | 14.9 dB, 89.98 deg | 18.8 dB, 90.11 deg | 17.7 dB, 90.04 deg | 13.2 dB, 90.00 deg |
-| 0 dBm, lo0 and lo90 at 45 % | 15.0 dB, 90.09 deg | 17.5 dB, 89.94 deg | 16.6 dB, 89.96 deg | 13.1 dB, 89.97 deg |
-| +3 dBm, 50 % duty | 15.1 dB, 90.00 deg | 17.4 dB, 90.00 deg | 16.5 dB, 90.00 deg | 13.0 dB, 90.00 deg |
+| -6 dBm, 50 % duty | 15.0 dB, 90.64 deg | fails: 6.1 dB to I, 2.5 dB to Q, 70.8 deg | 14.2 dB, 89.11 deg | 13.3 dB, 90.05 deg |
+| -5 dBm, 50 % duty | | 14.7 dB, 90.54 deg | | |
+| 0 dBm, lo0 and lo90 at 45 % | 14.9 dB, 90.08 deg | 17.7 dB, 89.89 deg | 16.8 dB, 90.01 deg | 13.2 dB, 90.18 deg |
+| +3 dBm, 50 % duty | 15.0 dB, 89.98 deg | 17.5 dB, 89.99 deg | 16.5 dB, 89.91 deg | 13.2 dB, 90.05 deg |
 
-The gain is that of I; Q reads within 0.02 dB of it. An earlier run of the same
-bench found the limit at ss_cold, where the chain is slowest: 0.40 V (-7 dBm)
-still converts (17.8 dB) with the record's floor at -35 dB and the I/Q phase at
-92.7 deg, and 0.32 V (-9 dBm) fails (5.1 dB to I, 1.4 dB to Q).
+The gain is that of I; Q reads within 0.02 dB of it but at -6 and -5 dBm, where
+it reads up to 0.6 dB lower at ss_hot and 1.0 dB lower at ss_cold. The -5 dBm
+point at ss_cold is a conversion run of its own (`signoff sim` at `lo_emf` 0.5).
+At ss_cold, where the chain is slowest, -6 dBm converted on the circuits of
+commit 407a4bb, before the trim banks loaded the LO ports; on those of commit
+12cab99, with the banks, it read 10.0 and 7.4 dB at 79.97 deg, and -5 dBm 16.1
+and 15.6 dB at 91.0 deg (design notes, Terminal voltages of the LO chains in
+sleep).
 
 The image rejection row does not hold. The kit draws each device's mismatch
-from one random sequence in netlist order, so the sleep devices gave the row's 8
-fixed samples new draws, and two of them now fall under 30 dB: 25.9 dB in
-sample 4 and 27.3 dB in sample 3, with 31.3 to 55.5 dB in the other six in the
-CI run of commit 9e01dee (31.1 to 46.6 dB before the modes, on which samples the
-LO chain had been chosen). On 64
-samples of a seed written down before its first run and used for no design
-choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt, 5.25 GHz), the I/Q
-phase error about 90 deg reads an RMS of 2.75 deg with the final footers (the
-circuits and conversion deck of commit 31f72c0), whose one-sided 95 % upper
-bound is 3.22 deg, with 16 of the 64 samples under 30 dB; before the modes
-(commit 407a4bb) it read 2.85 deg, bound 3.34 deg, 11 samples under 30 dB. All
-8 fixed samples thus hold only by chance, about one time in five to ten. The I
-and Q gains stay within 0.06 dB of each other, so the phase sets the image
-rejection. The design target, a bound of at most 1.2 deg (30 dB at three times
-it), is out of reach after three recorded attempts (a 25 % duty LO from gates,
-25 % conduction from series switches, and a 50 % chain sized against the kit's
-L mismatch), each written up in its own record that the row lists under
-`out_of_reach`, and both it and the image rejection row stand in
+from one random sequence in netlist order, so the sleep devices and later the
+input stage's header gave the row's 8 fixed samples new draws, and three of them
+now fall under 30 dB: 27.0 dB in sample 5, 28.1 dB in sample 2 and 28.7 dB in
+sample 4, with 36.0 to 47.4 dB in the other five in the CI run of commit 13b80b4
+(31.1 to 46.6 dB before the modes, on which samples the LO chain had been
+chosen). On 64 samples of a seed written down before its first run and used for
+no design choice (`make skew SEED=2712 SAMPLES=64`, extracted core, tt, 5.25
+GHz), the I/Q phase error about 90 deg reads an RMS of 2.35 deg on the circuits
+and conversion deck of commit 13b80b4, whose one-sided 95 % upper bound is 2.76
+deg, with 8 of the 64 samples under 30 dB and the least at 26.8 dB; with a
+footer under the input stage (commit 31f72c0) it read 2.75 deg, bound 3.22 deg,
+16 samples under 30 dB, and before the modes (commit 407a4bb) 2.85 deg, bound
+3.34 deg, 11 samples under 30 dB. All 8 fixed samples thus hold only by chance.
+The I and Q gains stay within 0.03 dB of each other (sigma 0.024 dB), so the
+phase sets the image rejection. The design target, a bound of at most 1.2 deg
+(30 dB at three times it), is out of reach after three recorded attempts (a 25
+% duty LO from gates, 25 % conduction from series switches, and a 50 % chain
+sized against the kit's L mismatch), each written up in its own record that the
+row lists under `out_of_reach`, and both it and the image rejection row stand in
 `signoff/pending` with these figures (design notes, I/Q balance on samples not
-used for design, and I/Q balance with the sleep devices).
+used for design, I/Q balance with the sleep devices, and Terminal voltages of
+the LO chains in sleep).
 
 The conversion bench also prints the LNA gain in place with the LO running
 (`lna_gain_db`, 17.2 dB at tt and band centre, 15.7 dB at ff_cold), the quad
@@ -281,8 +293,8 @@ per code times (code - 32) and its I ports' by the same the other way, with the
 delay per code fitted from the LO block run at codes 0 and 63 (165 fs a code at
 tt). At tt the bench also runs one transistor record switched from code 0 to
 code 63 and prints the I/Q phase at both ends beside the model's, a figure of
-the project's own: 59.7 and 119.6 deg on transistors, 60.6 and 116.7 deg from
-the model (the model bench at tt in the CI run of commit 9e01dee; doc/model.rst,
+the project's own: 59.5 and 119.7 deg on transistors, 60.7 and 116.8 deg from
+the model (the model bench at tt in the CI run of commit 13b80b4; doc/model.rst,
 Trim). Model of the front end (`doc/model.rst`) gives the equations, the fits and
 the results at each corner. A planted fault, `tests/faults/long_tank_resistors.patch`,
 draws the tank resistors ten times too long, and the iip3 row must miss.
@@ -299,24 +311,25 @@ the LO 20 MHz below it. The noise bench puts the LO 5 MHz below it and reads G_c
 from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 5.25 GHz.
 
-| Bench | What it runs | Runs in CI | Longest run in the CI run of 9e01dee |
+| Bench | What it runs | Runs in CI | Longest run in the CI run of 13b80b4 |
 |---|---|---|---|
-| op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 2 s (ff_cold) |
-| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 1 for the Q-phase fault | 101 s (ff_cold, 5.25 GHz) |
-| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 137 s (ff_cold, 5.35 GHz) |
+| op | operating point with the LO idle, in receive and then in sleep fed from a PMOS mirror; fails on a failed stepping or the transient fallback in either | 4 | 2 s (tt) |
+| conversion | 70 ns transient at -40 dBm and a 20 MHz IF, reltol 3e-4, trapezoidal integration, KLU; single-bin DFT of I, Q and the quad input over one IF period after 20 ns, the image rejection from I and Q, the quad gates' duty and I/Q skew from their crossings of half the supply, and the rising and falling crossings of every LO stage | 12 band points, 4 with the LO 3 dB weak, 1 for the Q-phase fault | 93 s (ff_cold, 5.35 GHz) |
+| noise | 70 ns switching transient for G_c at reltol 1e-3 with KLU, read from 20 ns, then the quads held through the drivers, on Sparse: R_on from a 1 kHz AC run and per-device `.noise` at ten RF points | 12 | 118 s (ff_cold, 5.35 GHz) |
 | match | quads held, AC from 5.15 to 5.35 GHz for S11, and the tank's impedance from 1 to 15 GHz for its loaded Q (high gain only) | 4, and 4 in low gain | 2 s |
-| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 421 s (ss_cold) |
-| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 20 s (a sample) |
-| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 5 s |
-| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 348 s (ss_cold) |
-| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model), and at tt an 85 ns transistor record switched from code 0 to 63 | 4, and 1 for the tank fault | 456 s (tt, with the low-gain and trim runs) |
-| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 52 s (ff_cold) |
-| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 309 s (ss_cold) |
-| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 175 s (ff_cold) |
-| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 484 s (ss_hot) |
-| trim | command bench: in each mismatch sample the conversion record at code 32 (the untrimmed image rejection), at the code that the design's 0.96 deg a code predicts, and where the residual exceeds half a step at the code that the two readings predict; the best reading is the trimmed figure | 8 samples | 236 s (sample 7) |
-| trim_reach | the conversion record from code 32, switched to code 0 at 70 ns and to 63 at 160 ns, each read over one IF period after 40 ns (250 ns) | 1 (ss_hot, weak LO), 1 for the trim fault | 256 s (ss_hot) |
-| stress | receive, RF source at zero, codes 32, 0 and 63 each from its own operating point, 30 ns records at reltol 3e-4 with trapezoidal integration and KLU read from 20 ns; every terminal of every transistor of the trim banks, the code inverters and the LO chains, and the largest voltage between two terminals of one transistor | 8 (four corners, LO at 0 and +3 dBm) | 129 s (ss_hot, +3 dBm) |
+| compression | one 380 ns record at a 20 MHz IF, reltol 1e-3, trapezoidal integration and KLU, 20 ns settling, then six 60 ns steps from -40 to -9 dBm | 4 | 352 s (ss_cold) |
+| leakage | 8 ns transient with no RF signal, LO at 5.25 GHz, trapezoidal integration, KLU, DFT of both RF pins | 20 samples | 16 s (a sample) |
+| stability | quads held, mixed-mode Z-parameters of the LNA from 0.1 to 20 GHz, and Tian's probe on two copies of the lo_amp loop | 4 | 4 s |
+| startup | 350 ns transient at reltol 1e-3 with trapezoidal integration and KLU from a 100 ns ramp of vdd and ibias, LO and a -40 dBm tone running | 4 | 287 s (ff_cold) |
+| model | block runs in both gain modes, the 130 ns two-tone reference of the whole chain (reltol 3e-4, trapezoidal, KLU), at tt a 60 ns one-tone run of the chain in low gain, and the model's runs (see Model), and at tt an 85 ns transistor record switched from code 0 to 63 | 4, and 1 for the tank fault | 450 s (tt, with the low-gain and trim runs) |
+| sleep | en low, `ibias` from a PMOS mirror; 6 ns transient with the LO idle for the current of vdd and the reference over its last 20 LO periods, and 30 ns with the LO running for the highest quad gate and baseband output | 4, 1 at ff_cold and 85 C, 1 for the enable fault | 56 s (ff_cold) |
+| wake | 350 ns transient at reltol 1e-3 from sleep, en rising at 20 ns with the supply, the PMOS-mirror reference, the LO and a -40 dBm tone running; the start-up figure's ready condition, counted from en | 2 (tt, ss_cold) | 300 s (tt) |
+| gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 177 s (ff_cold) |
+| compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 480 s (ss_hot) |
+| trim | command bench: in each mismatch sample the conversion record at code 32 (the untrimmed image rejection), at the code that the design's 0.96 deg a code predicts, and where the residual exceeds half a step at the code that the two readings predict; the best reading is the trimmed figure | 8 samples | 170 s (sample 2) |
+| trim_reach | the conversion record from code 32, switched to code 0 at 70 ns and to 63 at 160 ns, each read over one IF period after 40 ns (250 ns) | 1 (ss_cold, weak LO), 1 for the trim fault | 256 s (ss_hot) |
+| stress | receive, RF source at zero, codes 32, 0 and 63 each from its own operating point, 30 ns records at reltol 3e-4 with trapezoidal integration and KLU read from 20 ns; every terminal of every transistor of the trim banks, the code inverters and the LO chains, and the largest voltage between two terminals of one transistor | 8 (four corners, LO at 0 and +3 dBm) | 134 s (ff_cold, 0 dBm) |
+| stress_sleep | sleep, `ibias` from a PMOS mirror, code 0 (the Q ports with no trim unit, the I ports with all 64), one 30 ns record at reltol 3e-4 with trapezoidal integration and KLU read from 20 ns; the terminals of `stress` and the same figure | 8 (four corners, LO at 0 and +3 dBm) | 50 s (tt, +3 dBm) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
 and the three configurations with their planted faults) took 196.3 CPU minutes
@@ -344,7 +357,7 @@ figures are not on the same footing as these. The modes' work had taken 136.0
 and 113.3 CPU minutes in two clean-clone runs (commits 31f72c0 and 4eadb25).
 
 The times in the table are the longest single run of each bench in the CI run
-of commit 9e01dee, from the first file of its run folder to the last, each run
+of commit 13b80b4, from the first file of its run folder to the last, each run
 one ngspice thread beside up to seven others. The sleep footers cost
 about 5 % of a conversion run (58.8 s against 61.7 s without them, four runs
 side by side). The tolerances and records behind the times were each checked
