@@ -1841,6 +1841,13 @@ the hold lines cost about 16 % of every transient and the ``stress`` bench about
 16 CPU minutes (eight runs of 90 ns of record, the longest 129 s). The earlier
 pair of figures was taken beside other runs, so it is not on the same footing.
 
+With the sleep rows and the input stage's header (Terminal voltages of the LO
+chains in sleep) it took 201.8 CPU minutes (33 min 50 s) at commit 13b80b4 and
+207.1 (34 min 11 s) at commit fed9c92, which moves the reach row to ss_cold,
+each alone on the machine. The ``stress_sleep`` bench adds about 5.5 CPU minutes
+(eight runs of 30 ns, the longest 50 s); the run of commit 3389654,
+with the 40 um gate hold in the header's place, took 220.1 CPU minutes.
+
 Terminal voltages of the trim banks
 -----------------------------------
 
@@ -2041,8 +2048,8 @@ at codes 0 and 63, against 71.4 and 108.3 deg without the hold, and the gain to
 I 17.8 and 18.4 dB where it had been flat, so the chain no longer limited fully
 there. The lo_amp loop's phase margin fell by 2 deg. In 8 fingers of 5 um the
 hold also stopped the ``sleep`` bench's idle transient at ss_cold at its first
-step (timestep too small at vdd's branch, trapezoidal integration), where 4, 6
-or 10 fingers ran. The hold was taken out.
+step (timestep too small at vdd's branch, trapezoidal integration), where 40 um
+in 4 or 10 fingers ran. The hold was taken out.
 
 The input stage now sleeps from the top. A 30 um PMOS header, gated by an
 inverted copy of en made inside ``lo_amp_core``, sits between vdd and the source
@@ -2121,7 +2128,7 @@ stands in ``lo_device_voltage``.
 
 Sleep figures on the header (``signoff sim signoff/frontend.toml sleep``, commit
 13b80b4): 0.0003 to 0.030 uA with the LO idle, 1.57 uA at ff_cold and 85 C
-(1.31 uA with the footer, the header leaking more than the footer did), and with
+(1.30 uA with the footer, the header leaking more than the footer did), and with
 the LO running -0.003 to 0.039 uA, where the footer's chain drove the current
 backwards.
 

@@ -160,7 +160,7 @@ tracks of M1p and M1n as one piece, as for a pair with a tail current source.
 ## Results
 
 All figures below come from the whole `signoff run signoff/frontend.toml` inside
-the `.ci/run` on a clean clone at commit 13b80b4 (2026-12-26), with `lna_core`
+the `.ci/run` on a clean clone at commit fed9c92 (2026-12-26), with `lna_core`
 and `mixer_quad` simulated from their extracted layouts and `lna_bias`,
 `lo_amp`, `lo_driver`, `gain_step`, `phase_trim`, `trim_complement` and the
 coils from the schematic with estimated wire loads. Every bench runs at the
@@ -193,7 +193,7 @@ of the reference, fed from a PMOS mirror.
 | Conversion gain to I, band centre, each LO phase 3 dB weak (own row, lo_margin) | at least 5 dB | 14.9 dB | 13.2 dB | ff_cold |
 | Image rejection at the centre trim code, band centre, 8 mismatch samples (own row, image_rejection, out of reach, pending) | at least 30 dB | 27.0 to 47.4 dB | 27.0 dB | tt, sample 5 (missed, and 28.1 and 28.7 dB in samples 2 and 4) |
 | Image rejection after the trim search, the same 8 samples (own row, image_rejection_trimmed) | at least 40 dB | 47.4 to 55.2 dB | 47.4 dB | tt, sample 6 |
-| Trim reach either side of code 32, band centre (own row, iq_trim_reach) | at least 12 deg | | 17.5 deg | ss_hot, each LO phase 3 dB weak (16.8 deg at ss_cold in `make trim-sweep`, where the row now runs) |
+| Trim reach either side of code 32, band centre (own row, iq_trim_reach) | at least 12 deg | | 16.75 deg | ss_cold, each LO phase 3 dB weak, the least of eight cases |
 | Highest voltage between two terminals of a transistor of the trim banks, their code inverters and the LO chains, receive, codes 32, 0 and 63, each LO phase at 0 and +3 dBm (own row, lo_device_voltage) | at most 1.6 V | 1.31 V (0 dBm), 1.36 V (+3 dBm) | 1.44 V | ff_cold, +3 dBm, the I bank's 2-unit switch from gate to drain |
 | The same in sleep, code 0, each LO phase at 0 and +3 dBm (own row, lo_device_voltage_sleep) | at most 1.6 V | 1.29 V (0 dBm), 1.34 V (+3 dBm) | 1.42 V | ff_cold, +3 dBm, the lo90 input stage's header from drain to source |
 | IIP3 of the model at ss_cold (own row, iip3_least, the tank fault's target) | at least -12 dBm | | -10.5 dBm | ss_cold |
@@ -327,34 +327,34 @@ from a tone 20 MHz above the LO, and the leakage bench runs the LO alone at
 | gain_step | the conversion record (70 ns, -40 dBm, 20 MHz IF, trapezoidal, KLU, reltol 3e-4) in high and then in low gain at band centre; the gain to I in each, their difference and the low-gain I/Q phase | 4 | 177 s (ff_cold) |
 | compression_low | low gain, one 280 ns record at a 20 MHz IF, reltol 3e-4, trapezoidal integration and KLU, 40 ns settling, then 60 ns steps at -30, -12, -6 and -3 dBm | 1 (ss_hot) | 480 s (ss_hot) |
 | trim | command bench: in each mismatch sample the conversion record at code 32 (the untrimmed image rejection), at the code that the design's 0.96 deg a code predicts, and where the residual exceeds half a step at the code that the two readings predict; the best reading is the trimmed figure | 8 samples | 170 s (sample 2) |
-| trim_reach | the conversion record from code 32, switched to code 0 at 70 ns and to 63 at 160 ns, each read over one IF period after 40 ns (250 ns) | 1 (ss_cold, weak LO), 1 for the trim fault | 256 s (ss_hot) |
+| trim_reach | the conversion record from code 32, switched to code 0 at 70 ns and to 63 at 160 ns, each read over one IF period after 40 ns (250 ns) | 1 (ss_cold, weak LO), 1 for the trim fault | 264 s (ss_cold, in the CI run of fed9c92) |
 | stress | receive, RF source at zero, codes 32, 0 and 63 each from its own operating point, 30 ns records at reltol 3e-4 with trapezoidal integration and KLU read from 20 ns; every terminal of every transistor of the trim banks, the code inverters and the LO chains, and the largest voltage between two terminals of one transistor | 8 (four corners, LO at 0 and +3 dBm) | 134 s (ff_cold, 0 dBm) |
 | stress_sleep | sleep, `ibias` from a PMOS mirror, code 0 (the Q ports with no trim unit, the I ports with all 64), one 30 ns record at reltol 3e-4 with trapezoidal integration and KLU read from 20 ns; the terminals of `stress` and the same figure | 8 (four corners, LO at 0 and +3 dBm) | 50 s (tt, +3 dBm) |
 
 The whole `.ci/run` on a clean clone with an empty HOME (the tests, the layouts
-and the three configurations with their planted faults) took 196.3 CPU minutes
-(11679 s user and 96 s system) and 35 min 7 s on the wall at commit 9e01dee, and
-195.3 CPU minutes (11624 s user and 91 s system) and 32 min 48 s at commit
-22594f6, which changes only the `stress` post's reading of include names and its
-tests, each alone on this project's 8-core machine. Two more runs of the same
-simulated work, at commits 8b34c97 and 646ecd6, which change only documents and
-the `stress` post's include reading, took 188.2 and 209.0 CPU minutes (12440 s
-user and 98 s system, 34 min 53 s, at 646ecd6), so one figure wanders by about a
-tenth. All four ended with 509 or 510 passed, 0 failed, SIGNOFF OPEN for the
-front end (the untrimmed image rejection row, out of reach and in
-`signoff/pending`) and SIGNOFF PASS for `lna_core` and `mixer_quad`, with the
-same figures. The budget for everything that CI runs with the trim is 150 CPU
-minutes, and the largest run, 209.0 CPU minutes, misses it:
-the trim's banks and their hold lines make every transient of the front end
-about half again as dear as without a trim (design notes, I/Q phase trim and
-Terminal voltages of the trim banks), the search adds about 1.9 conversion
-records a sample against one before, the model bench adds a transistor record at
-tt, and the `stress` bench adds eight runs of three 30 ns records. The miss
-stands in `signoff/pending` as `ci_cpu_budget`. The trim as first built, with
-its off plates at vdd, read 295.9 and 312.9 CPU minutes in two clean-clone runs
-that shared the machine with other runs (commits 50c80c4 and b3cdb20), so those
-figures are not on the same footing as these. The modes' work had taken 136.0
-and 113.3 CPU minutes in two clean-clone runs (commits 31f72c0 and 4eadb25).
+and the three configurations with their planted faults) took 201.8 CPU minutes
+(12013 s user and 92 s system) and 33 min 50 s on the wall at commit 13b80b4,
+and 207.1 CPU minutes (12334 s user and 93 s system) and 34 min 11 s at commit
+fed9c92, which moves the `iq_trim_reach` row from ss_hot to ss_cold and changes
+documents, each alone on this project's 8-core machine. Both ended with 512
+passed, 0 failed, SIGNOFF OPEN for the front end (the untrimmed image rejection
+row, out of reach and in `signoff/pending`) and SIGNOFF PASS for `lna_core` and
+`mixer_quad`, with the same figures but the reach row's. The budget for
+everything that CI runs with the trim is 150 CPU minutes, and the larger run,
+207.1 CPU minutes, misses it: the trim's banks and their hold lines make every
+transient of the front end about half again as dear as without a trim (design
+notes, I/Q phase trim and Terminal voltages of the trim banks), the search adds
+about 1.9 conversion records a sample against one before, the model bench adds
+a transistor record at tt, the `stress` bench adds eight runs of three 30 ns
+records and the `stress_sleep` bench eight runs of one. The miss stands in
+`signoff/pending` as `ci_cpu_budget`. Before the sleep rows, the same work read
+188.2 to 209.0 CPU minutes in four clean-clone runs (commits 9e01dee, 22594f6,
+8b34c97 and 646ecd6), so one figure wanders by about a tenth. The trim as first
+built, with its off plates at vdd, read 295.9 and 312.9 CPU minutes in two
+clean-clone runs that shared the machine with other runs (commits 50c80c4 and
+b3cdb20), so those figures are not on the same footing as these. The modes'
+work had taken 136.0 and 113.3 CPU minutes in two clean-clone runs (commits
+31f72c0 and 4eadb25).
 
 The times in the table are the longest single run of each bench in the CI run
 of commit 13b80b4, from the first file of its run folder to the last, each run
