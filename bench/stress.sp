@@ -17,13 +17,13 @@ vsn emfn 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save $pins $bank_i $bank_q $chain0 $chain90 $chain180 $chain270
+save $record
 
 foreach code 32 0 63
   alterparam trim_code=$code
   reset
   tran 5p 30n 20n
-  wrdata stress_{$code}.txt $pins $bank_i $bank_q $chain0 $chain90 $chain180 $chain270
+  wrdata stress_{$code}.txt $record
 end
 .endc
 .end

@@ -19,8 +19,8 @@ vsn emfn 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save $pins $bank_i $bank_q $chain0 $chain90 $chain180 $chain270
+save $record
 tran 5p 30n 20n
-wrdata stress_0.txt $pins $bank_i $bank_q $chain0 $chain90 $chain180 $chain270
+wrdata stress_0.txt $record
 .endc
 .end
